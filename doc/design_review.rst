@@ -1,0 +1,412 @@
+=========================
+glelayout design review
+=========================
+
+The design review of the architecture found twelve ways in which the plan for
+``ota_miller`` and ``flf_stage1`` would fail sign-off or let a fault pass. This
+table ties each finding to its fix and to the test or run that catches it, so
+that a finding stays closed while the parts are built.
+
+The plan is cited as "glelayout architecture" and its review as "Design review
+of the architecture", each by section number.
+
+
+1 Findings of the design review
+===============================
+
+1.1 Parts in place
+------------------
+
+Whether a finding is covered today depends on which parts exist. The following
+table gives the state of each part once the current work has landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Part
+     - State
+     - Sign-off
+   * - ``guard_ring``
+     - built
+     - drc, lvs and pex pass in ``signoff run signoff/integrator_1v8.toml``
+   * - ``diffpair_interdigitated``
+     - built
+     - drc, lvs and pex pass in the same run
+   * - ``diffpair_centroid``
+     - built
+     - drc, lvs and pex pass in the same run
+   * - ``diffpair_centroid_pfet``
+     - built
+     - drc, lvs and pex pass in the same run
+   * - ``signoff/integrator_1v8.toml``
+     - written
+     - start-up rows open under ``integrator_1v8:spec:startup*``
+   * - ``mirror_cascode``, ``resistor_array``, ``mim_array``
+     - not built yet
+     -
+   * - gm/ID tables, FLF record, OTA sizing
+     - not built yet
+     -
+   * - ``ota_miller``, ``flf_stage1``
+     - not built yet
+     -
+   * - geometry checker, loop probe
+     - not built yet
+     -
+   * - every bench and every planted fault
+     - not built yet
+     -
+   * - xschem symbols, LEF, Verilog-A model, datasheet
+     - not built yet
+     -
+
+1.2 Failing cases
+-----------------
+
+Each finding is listed below with the case that fails and its severity in the
+words of the review. The review grades none of the smaller points of R11, and
+they are split into four rows here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - ID
+     - Failing case
+     - Severity
+   * - R1
+     - The CMFB loop is broken at the sense node inside ``ota_miller``. After
+       extraction no source can be placed in series with that net, so
+       ``cmloop.pm_deg`` cannot be measured and ``cmfb_swapped`` is never
+       caught.
+     - blocks sign-off
+   * - R2
+     - Exchanging the sense string ends at ``outp`` and ``outn`` leaves
+       (outp + outn)/2 unchanged, so the planted CMFB fault changes nothing.
+     - lets a fault through
+   * - R3
+     - A phase past -180 deg is wrapped. With the Miller capacitor open, a
+       crossing near 700 MHz at -193 deg reads as +167 deg, a margin of
+       347 deg.
+     - lets a fault through
+   * - R4
+     - A UGF sized at tt shrinks at ss, 125 C and cap high (gm1 falls to
+       0.83 of tt and Cc rises by 13.6 %), which leaves no margin on the
+       60 MHz row before extraction.
+     - breaks a binding row
+   * - R5
+     - The project's binding start-up row had no locked pending row, and the
+       project may add only ``tool:`` rows. Every landing before the
+       extracted integrator starts up would end in SIGNOFF FAIL.
+     - blocks sign-off
+   * - R6
+     - Every block has a closed p-tap ring around the NMOS region outside the
+       input-pair ring. A checker that accepts any closed ring passes
+       ``ring_opened``.
+     - lets a fault through
+   * - R7
+     - A centroid finger moved by one pitch lands its poly on a neighbour or
+       uncovers the channel. The net trace fails first and the symmetry check
+       is never reached.
+     - lets a fault through
+   * - R8
+     - The quarter-width patch went to the committed sizing record while the
+       cells were drawn from the build copy, so ``spec:ugf`` saw no change.
+     - blocks sign-off
+   * - R9
+     - Rule capm.2b keeps separate met3 bottom plates 1.2 um apart after a
+       0.14 um grow. The 2 x 8 pF array with its dummy ring takes 12000 to
+       15000 um2, and the stage about 25000 um2 against the 20000 um2 row.
+     - breaks a stretch row
+   * - R10
+     - Locked drc, lvs, pex and fault rows have nothing under them until
+       their parts exist, and signoff refuses such rows. A full copy of the
+       locked list fails the first run.
+     - wastes time
+   * - R11a
+     - The resistor array used ``b`` for a group end and for the substrate.
+     - not graded
+   * - R11b
+     - The OTA sizing needs the integrator's feedback factor and load, which
+       only the filter record holds.
+     - not graded
+   * - R11c
+     - An hd3 capture of 32 periods is longer than needed, and hd3 dominates
+       the CI time.
+     - not graded
+   * - R11d
+     - The tee's series resistor R/(10 F3') adds 10 F3' to the noise
+       weight, not F3'.
+     - not graded
+   * - R12
+     - With an NMOS pair and the inputs tied to the outputs, .op at tt in a
+       rough schematic settled with both outputs at 0.03 to 0.06 V, the tail
+       at 0 V and the pair off, even with .nodeset hints. A bench that lands
+       there measures a different circuit, and a chip can power up there.
+     - blocks sign-off
+
+1.3 Fixes and coverage
+----------------------
+
+The fix for each finding and the test or run that catches it are given in the
+following table. A finding whose test belongs to a part not built yet names
+that part, and the test comes with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 30 22
+
+   * - ID
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - The string midpoint and the sense gate come out as ports ``cms`` and
+       ``cmi``. ``flf_stage1`` joins them in metal, every other bench with a
+       0 V source, and cmloop places its probe between them.
+     - the cmloop bench at every corner, and the ``cmfb_swapped`` fault
+     - the OTA, the cmloop bench and the ``cmfb_swapped`` fault, not built
+       yet
+   * - R2
+     - ``cmfb_swapped`` exchanges ``cmi`` and ``vcm`` at the CMFB pair's
+       gates, in layout and schematic alike.
+     - ``cmfb_swapped`` must fail ``spec:cmfb_phase_margin``
+     - the cmloop bench and the ``cmfb_swapped`` fault, not built yet
+   * - R3
+     - The probe unwraps the phase from the lowest frequency, sweeps to
+       10 GHz and reports 180 deg plus the phase at the crossing, with no
+       modulo.
+     - a probe test on a three-pole loop with a known margin of -13 deg,
+       which must print -13, and the ``miller_open_pm`` fault
+     - the loop probe, the loopgain bench and ``miller_open_pm``, not built
+       yet
+   * - R4
+     - The UGF is sized to gm1/(2 pi Cc) of at least 70 MHz at ss, 125 C and
+       cap high. The second pole is checked at ff, -40 C and cap low. The
+       sizing record predicts UGF and phase margin at every corner.
+     - the ugf and phase_margin rows at all 15 points, and a sizing test of
+       predicted against simulated UGF at ss, 125 C
+     - the gm/ID tables, the sizing, the OTA and the loopgain bench, not
+       built yet
+   * - R5
+     - The locked pending list gains ``integrator_1v8:spec:startup*``.
+     - the lock check (``signoff lock``, and the lock item of every
+       ``signoff run``), which CI runs
+     - in place
+   * - R6
+     - The checker judges the innermost tap ring around the pair. It must be
+       closed, hold no other device and lie within the spacing that
+       ``guard_ring`` draws.
+     - a case in tests/cases with an open inner ring inside a closed outer
+       ring, which must fail, and the ``ring_opened`` fault
+     - the geometry checker, not built yet
+   * - R7
+     - ``centroid_finger_moved`` exchanges the gate and drain straps of the
+       end A finger of row one and the end B finger of row two.
+       ``dummy_removed`` drops the dummy with its diffusion and contacts.
+       Each fault's ``says`` is the check's own message.
+     - ``centroid_finger_moved``, ``dummy_removed`` and ``ring_opened``
+     - the geometry checker and its three faults, not built yet
+   * - R8
+     - The cells are drawn from the committed ``design/ota_miller.toml``. A
+       ``[[rebuilt]]`` entry holds it equal to a fresh sizing, and the
+       fault's build step is ``make all``.
+     - ``input_pair_quarter`` must fail ``spec:ugf``
+     - the sizing, the OTA and the ``input_pair_quarter`` fault, not built
+       yet
+   * - R9
+     - The units of one capacitor share one bottom plate, and the integrating
+       array may sit over the resistor array. Otherwise the area row is
+       reported unmet with its figure.
+     - the area row in every signoff run
+     - ``mim_array``, ``resistor_array`` and ``flf_stage1``, not built yet
+   * - R10
+     - The project's copy holds only rows under which something fails now. A
+       locked row comes back in the landing that adds its part.
+     - the lock and pending items of every CI run of
+       ``signoff run signoff/integrator_1v8.toml``
+     - in place
+   * - R11a
+     - The substrate port is ``sub``.
+     - the cell's own test, which comes with it
+     - ``resistor_array``, not built yet
+   * - R11b
+     - The filter record is derived before the sizing.
+     - the order of work
+     - the FLF record and the sizing, not built yet
+   * - R11c
+     - The capture is cut to at least 4 coherent periods. Its tolerances are
+       set so that the ngspice ``fourier`` cross-check agrees within 1 dB.
+     - the hd3 bench and its ``fourier`` cross-check
+     - the hd3 bench, not built yet
+   * - R11d
+     - The output noise per side is (1 + K1 + F2' + 10 F3') kT/C.
+     - the noise bench, with its cross-check against the formula within
+       0.5 dB
+     - the noise bench and the FLF record, not built yet
+   * - R12
+     - The design must remove the second state, for example with a small
+       pull-down on the stage-one outputs or a start-up branch, and the
+       sizing record states how. The op bench prints ``vcm_out_v`` and
+       ``tail_vds_v``.
+     - the rows ``startup_ota_vcm_out`` and ``startup_ota_tail_vds`` of
+       section 2.1, and the start-up row of ``flf_stage1``
+     - the OTA, the op bench and the start-up bench, not built yet
+
+1.4 Notes on the findings
+-------------------------
+
+R5 and R10 are the only findings whose coverage runs today. Every other test
+above comes with a part that is not built yet, so those findings are closed in
+the plan and still open in the repository.
+
+The factors given for R4 do not reproduce its figures exactly. From 0.83 and
+1.136 alone, a UGF of 90 MHz at tt becomes about 66 MHz at the slowest corner
+(the review gives about 62 MHz), and 70 MHz at that corner corresponds to
+about 96 MHz at tt (the review and the plan give about 103 MHz). The sizing
+target of 70 MHz at ss, 125 C and cap high is the binding one, and the sizing
+test of R4 compares the prediction with simulation at that corner.
+
+The fix of R11b is not yet carried into the order of work in section 11 of the
+plan, which still lists sizing before the filter. The data flow in section 1
+of the plan derives the filter record first, and this table follows R11b.
+
+The review names the op rows at all 15 points and the start-up row as the
+coverage of R12. No op row reads ``vcm_out_v`` or ``tail_vds_v``, because the
+op rows are ``supply_current`` (a maximum only) and ``offset_3sigma``, and the
+plan's start-up bench drives ``flf_stage1``, which always starts (section 2.1).
+The two OTA start-up rows of section 2.1 close that gap.
+
+
+2 Second review of the plan
+===========================
+
+A second review of the plan was made from the plan and the specification
+alone. Nothing was simulated, and every figure in this section is arithmetic
+from the plan's values. The following table lists its two cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 12 30 20
+
+   * - Case
+     - Title
+     - Plan sections
+     - Done now
+     - State
+   * - 1
+     - The OTA's false operating point is tested only where it cannot occur
+     - 5.2, 8.2
+     - binding rows ``startup_ota_vcm_out`` and ``startup_ota_tail_vds`` in
+       the project's configuration, pending under
+       ``integrator_1v8:spec:startup*``
+     - the OTA and the start-up bench, not built yet
+   * - 2
+     - The filter input, not the output, sets the OTA's input common mode
+     - 5.2, 6.3
+     - a rule for the port table of ``flf_stage1``, the OTA tail and the hd3
+       rows
+     - ``flf_stage1``, the sizing and the hd3 bench, not built yet
+
+2.1 Case 1, false operating point
+---------------------------------
+
+If the OTA's pull-down is too weak at one corner, both DC states of R12 exist
+there. The .op of the op, loopgain and cmloop benches can land in the good
+state, and every row passes. No row reads ``vcm_out_v`` or ``tail_vds_v``, and
+``supply_current`` has only a maximum, so a bench in the false state is not
+caught either.
+
+The only power-up bench drives ``flf_stage1``. With its outputs at 0 V and the
+input, x2 and x3 paths at ``vcm``, each summing node sits at 21.64/22.64 of
+``vcm``, which is 0.956 V at ``vcm`` = 1.0 V. The input pair stays on and the
+block always starts. The OTA alone in unity-gain feedback, powered from 0 V,
+would stay near ground.
+
+The project's configuration now carries the two binding rows below for
+``ota_miller`` in unity-gain feedback, ramped from an all-zero state at every
+corner and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``startup_ota_vcm_out``
+     - final output common mode
+     - within 50 mV of ``vcm``
+   * - ``startup_ota_tail_vds``
+     - final tail voltage
+     - at least 150 mV
+
+Both rows stay pending under ``integrator_1v8:spec:startup*`` until the OTA
+and the start-up bench are built.
+
+2.2 Case 2, input common mode
+-----------------------------
+
+The plan takes the OTA's input common mode to be ``vcm``, because the
+integrator's resistors tie the virtual ground to the outputs. The input
+resistor R/K1 carries most of the conductance at the summing node, so the
+filter input's common mode sets the OTA's input common mode instead. The
+following table gives the DC weight of each path at the summing node, in units
+of 1/R, for ``vcm`` = 1.0 V and a filter input at 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 20 25
+
+   * - Path
+     - Resistor
+     - Weight
+     - DC level
+   * - filter input
+     - R/K1
+     - 20
+     - 0.9 V
+   * - state x2
+     - R/F2'
+     - 0.70122
+     - 1.0 V
+   * - state x3, through the tee
+     - R/(10 F3')
+     - 0.93662
+     - 1.0 V
+   * - feedback from the output
+     - R
+     - 1
+     - 1.0 V
+   * - total
+     -
+     - 22.63784
+     -
+
+The summing node therefore sits at (20 x 0.9 + 1.63784 x 1.0 + 1 x 1.0) /
+22.63784 = 0.912 V, which is 88 mV below ``vcm``. The source node of the
+input pair follows its gates, so to first order the tail loses the same
+88 mV, and its 150 mV at ss and -40 C falls to about 62 mV.
+
+The resistance seen at each summing node is R/22.64, which is 7.2 kohm at
+R = 162 kohm. A DAC that sinks 10 uA of common-mode current from each summing
+node lowers it by another 72 mV. The two shifts together come to 160 mV,
+which is more than the 150 mV that the plan keeps across the tail.
+
+The following rule now applies to the parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Part
+     - Rule
+   * - port table of ``flf_stage1``
+     - states the allowed input common mode relative to ``vcm`` and the
+       allowed common-mode DAC current per summing node
+   * - OTA tail
+     - is sized for both limits at once
+   * - hd3 rows
+     - also run at those extremes, pending under
+       ``integrator_1v8:spec:hd3*``

@@ -1,0 +1,243 @@
+# ==============================================================================
+#  mos.py    Multi-finger nfet_01v8 and pfet_01v8 rows
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from . import guard_ring, spice, tech
+from .draw import Shapes, cut_positions, cuts, mcon_pad, via1_pad, via2_pad
+from .tech import rule
+
+BUS_PITCH = 0.48
+BUS_HEIGHT = 0.28
+TRACK_WIDTH = 0.34
+TRACK_PITCH = 0.64
+SD_STRIP = 0.26
+
+
+# ------------------------------------------------------------------------------
+#  Parameters
+# ------------------------------------------------------------------------------
+
+def check_device(kind, w, l, fingers=1):
+    """Refuse a device the kit's rules do not allow, before anything is drawn."""
+    if kind not in tech.MOS:
+        raise ValueError(f"device type {kind!r} is unknown; use one of {sorted(tech.MOS)}")
+    if not isinstance(fingers, int) or isinstance(fingers, bool):
+        raise ValueError(f"finger count {fingers!r} is not an integer")
+    if fingers < 1:
+        raise ValueError(f"finger count {fingers} is below the limit of 1")
+    if w < rule("difftap.2") - 1e-9:
+        raise ValueError(f"finger width {w} um is below {rule('difftap.2')} um (rule difftap.2)")
+    if l < rule("poly.1a") - 1e-9:
+        raise ValueError(f"gate length {l} um is below {rule('poly.1a')} um (rule poly.1a)")
+    tech.require_grid("finger width", w)
+    tech.require_grid("gate length", l)
+
+
+def pad_width(l):
+    return max(l, rule("licon.1") + 2 * rule("licon.8"))
+
+
+def sd_length(l):
+    """Diffusion between gates: one licon column, and room for the gate pads."""
+    contact = rule("licon.1") + 2 * (rule("licon.11") + 0.005)
+    pads = rule("poly.2") + pad_width(l) - l
+    return tech.snap_up(max(contact, pads, rule("poly.7")))
+
+
+def pitch(l):
+    return tech.snap(l + sd_length(l))
+
+
+def level_y(level):
+    """Centre of the gate licon row of a contact level, below the diffusion."""
+    top = -tech.snap_up(rule("licon.9") + rule("n/psdm.5a"))
+    pad_height = rule("licon.1") + 2 * rule("licon.8a")
+    return tech.snap(top - rule("licon.1") / 2 - level * (pad_height + rule("poly.2")))
+
+
+def bus_y(w, level):
+    """Centre of a met2 bus above the diffusion."""
+    return tech.snap(w + 0.30 + level * BUS_PITCH)
+
+
+# ------------------------------------------------------------------------------
+#  Row
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Island:
+    gates: list
+    sd: list
+    dummy: bool = False
+
+
+@dataclass
+class Row:
+    shapes: Shapes = field(default_factory=Shapes)
+    gate_x: list = field(default_factory=list)     # (centre, net, dummy)
+    sd_x: list = field(default_factory=list)       # (centre, net, dummy)
+    pads: dict = field(default_factory=dict)       # net -> (x, y) of its met2 pad
+    ties: list = field(default_factory=list)       # met1 boxes to join to the body
+    width: float = 0.0
+
+
+def island_width(l, count):
+    return sd_length(l) * (count + 1) + l * count
+
+
+def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False):
+    """One row of islands, diffusion from y = 0 to w, gate contacts below.
+
+    gate_level maps a gate net to its contact level, bus_level an SD net to its
+    met2 bus, and pad_at a gate net to 'first' or 'last' SD of the row for its
+    met1-met2 pad. Dummy islands join all their terminals on li and give
+    met1 strips in `ties`, which the caller runs into the body ring.
+    """
+    row = Row()
+    s = row.shapes
+    sd = sd_length(l)
+    gap = rule("difftap.3")
+    half_licon = rule("licon.1") / 2
+
+    x = 0.0
+    for island in islands:
+        if len(island.sd) != len(island.gates) + 1:
+            raise ValueError("an island needs one more source/drain than gates")
+        x1 = x + island_width(l, len(island.gates))
+        s.rect("diff", x, 0, x1, w)
+        for k, net in enumerate(island.sd):
+            row.sd_x.append((tech.snap(x + sd / 2 + k * (l + sd)), net, island.dummy))
+        for k, net in enumerate(island.gates):
+            row.gate_x.append((tech.snap(x + sd + k * (l + sd) + l / 2), net, island.dummy))
+        x = x1 + gap
+    row.width = tech.snap(x - gap)
+    grow = rule("n/psdm.5a")
+    s.rect(tech.MOS[kind]["diff_implant"], -grow, -grow, row.width + grow, w + grow)
+
+    # poly gates and their contact pads
+    pad_w = pad_width(l)
+    pad_half_h = half_licon + rule("licon.8a")
+    endcap = rule("poly.8")
+    used_levels = {}
+    for gx, net, dummy in row.gate_x:
+        level = 0 if dummy else gate_level[net]
+        cy = level_y(level)
+        s.rect("poly", gx - l / 2, cy - pad_half_h, gx + l / 2, w + endcap)
+        s.rect("poly", gx - pad_w / 2, cy - pad_half_h, gx + pad_w / 2, cy + pad_half_h)
+        inner = pad_w / 2 - rule("licon.8")
+        cuts(s, "licon", gx - inner, cy - half_licon, gx + inner, cy + half_licon,
+             rule("licon.1"), rule("licon.2"))
+        used_levels.setdefault(level, []).append(gx)
+
+    if row.gate_x:
+        deepest = max(used_levels)
+        xs = [g[0] for g in row.gate_x]
+        npc_x0 = min(xs) - pad_w / 2 - 0.05
+        npc_x1 = max(xs) + pad_w / 2 + 0.05
+        npc_y0 = level_y(deepest) - half_licon - rule("licon.15")
+        npc_y1 = level_y(0) + half_licon + rule("licon.15")
+        s.rect("npc", npc_x0, npc_y0, npc_x1, npc_y1)
+
+    # source and drain strips
+    edge = 0.06
+    licon_rows = cut_positions(edge, w - edge, rule("licon.1"), rule("licon.2"))
+    li_y0 = licon_rows[0] - half_licon - rule("li.5")
+    li_y1 = licon_rows[-1] + half_licon + rule("li.5")
+    mcon_rows = cut_positions(max(li_y0, 0.10), min(li_y1, w - 0.10), rule("ct.1"), rule("ct.2"))
+    strip_bottom = mcon_rows[0] - rule("ct.1") / 2 - rule("m1.5")
+    strip_top = mcon_rows[-1] + rule("ct.1") / 2 + rule("m1.5")
+    for cx, net, dummy in row.sd_x:
+        for cy in licon_rows:
+            s.rect("licon", cx - half_licon, cy - half_licon, cx + half_licon, cy + half_licon)
+        bottom = level_y(0) - half_licon if dummy else li_y0
+        s.rect("li", cx - half_licon, bottom, cx + half_licon, li_y1)
+        if dummy:
+            continue
+        for cy in mcon_rows:
+            s.rect("mcon", cx - rule("ct.1") / 2, cy - rule("ct.1") / 2,
+                   cx + rule("ct.1") / 2, cy + rule("ct.1") / 2)
+        by = bus_y(w, bus_level[net])
+        top = by + rule("via.1a") / 2 + rule("via1.5a")
+        s.rect("met1", cx - SD_STRIP / 2, strip_bottom, cx + SD_STRIP / 2, top)
+        via1_pad(s, cx, by)
+
+    # gate buses on li, one contact level per net
+    inner = pad_w / 2 - rule("licon.8")
+    licon_reach = max(abs(c) for c in cut_positions(-inner, inner, rule("licon.1"), rule("licon.2")))
+    licon_reach += half_licon
+    real_sd = [x for x, _, dummy in row.sd_x if not dummy]
+    for net, level in gate_level.items():
+        xs = [gx for gx, n, dummy in row.gate_x if n == net and not dummy]
+        if not xs:
+            continue
+        px = real_sd[0] if pad_at[net] == "first" else real_sd[-1]
+        cy = level_y(level)
+        reach = licon_reach + rule("li.5")
+        x0 = min(min(xs) - reach, px - rule("ct.1") / 2)
+        x1 = max(max(xs) + reach, px + rule("ct.1") / 2)
+        s.rect("li", x0, cy - half_licon, x1, cy + half_licon)
+        mcon_pad(s, px, cy)
+        via1_pad(s, px, cy)
+        if met3_pads:
+            via2_pad(s, px, cy)
+        row.pads[net] = (px, cy)
+
+    # dummy islands: one li comb on contact level 0, met1 on the outer strips
+    x = 0.0
+    index_sd = 0
+    for island in islands:
+        count = len(island.sd)
+        strips = row.sd_x[index_sd:index_sd + count]
+        index_sd += count
+        if island.dummy:
+            cy = level_y(0)
+            s.rect("li", strips[0][0] - half_licon, cy - half_licon,
+                   strips[-1][0] + half_licon, cy + half_licon)
+            for cx in (strips[0][0], strips[-1][0]):
+                for cy in mcon_rows:
+                    s.rect("mcon", cx - half_licon, cy - half_licon, cx + half_licon, cy + half_licon)
+                box = s.rect("met1", cx - SD_STRIP / 2, strip_bottom, cx + SD_STRIP / 2, strip_top)
+                row.ties.append(box)
+    return row
+
+
+def draw_buses(shapes, row, w, levels):
+    """met2 buses over the real source/drain strips, labelled with their net."""
+    strips = [(x, net) for x, net, dummy in row.sd_x if not dummy]
+    half = BUS_HEIGHT / 2
+    reach = rule("via.1a") / 2 + rule("m2.5")
+    for net, level in levels.items():
+        xs = [x for x, n in strips if n == net]
+        y = bus_y(w, level)
+        shapes.rect("met2", min(xs) - reach, y - half, max(xs) + reach, y + half)
+        shapes.label(net, "met2", xs[0], y)
+
+
+# ------------------------------------------------------------------------------
+#  Single device
+# ------------------------------------------------------------------------------
+
+def transistor(kind="nfet_01v8", w=1.0, l=0.15, fingers=2, name=None):
+    """One device of `fingers` fingers, source first, a dummy at each end and
+    a guard ring; ports d g s b."""
+    check_device(kind, w, l, fingers)
+    name = name or kind
+    sd = ["s" if k % 2 == 0 else "d" for k in range(fingers + 1)]
+    dummy = Island(gates=["b"], sd=["b", "b"], dummy=True)
+    islands = [dummy, Island(gates=["g"] * fingers, sd=sd), dummy]
+    row = draw_row(kind, w, l, islands, gate_level={"g": 0},
+                   bus_level={"s": 0, "d": 1}, pad_at={"g": "first"})
+    s = row.shapes
+    draw_buses(s, row, w, {"s": 0, "d": 1})
+    s.label("g", "met2", *row.pads["g"])
+
+    guard_ring.enclose(kind, s, row.ties)
+
+    model = tech.MOS[kind]["model"]
+    lines = [
+        spice.device("XM", ["d", "g", "s", "b"], model, w=w, l=l, m=fingers),
+        spice.device("XDUMMY", ["b", "b", "b", "b"], model, w=w, l=l, m=2),
+    ]
+    return s, spice.subckt(name, ["d", "g", "s", "b"], lines)
