@@ -29,7 +29,10 @@ table gives the state of each part once the current work has landed.
      - Sign-off
    * - ``guard_ring``
      - built
-     - drc, lvs and pex pass in ``signoff run signoff/integrator_1v8.toml``
+     - drc and pex pass in ``signoff run signoff/integrator_1v8.toml``. Its
+       lvs item stays open on a ``tool:`` row, because signoff's lvs refuses
+       a schematic without a device, and the project's ring check on the
+       built GDS stands in.
    * - ``diffpair_interdigitated``
      - built
      - drc, lvs and pex pass in the same run
@@ -37,6 +40,9 @@ table gives the state of each part once the current work has landed.
      - built
      - drc, lvs and pex pass in the same run
    * - ``diffpair_centroid_pfet``
+     - built
+     - drc, lvs and pex pass in the same run
+   * - ``mos_nfet``, ``mos_pfet``
      - built
      - drc, lvs and pex pass in the same run
    * - ``signoff/integrator_1v8.toml``
@@ -403,10 +409,12 @@ The following rule now applies to the parts that are not built yet.
    * - Part
      - Rule
    * - port table of ``flf_stage1``
-     - states the allowed input common mode relative to ``vcm`` and the
-       allowed common-mode DAC current per summing node
+     - allows an input common mode within 100 mV of ``vcm`` and a
+       common-mode DAC current of up to 10 uA per summing node
    * - OTA tail
-     - is sized for both limits at once
+     - is sized for both limits at once, and keeps 150 mV at ss and -40 C
+       with the input 100 mV below ``vcm`` and 10 uA of DAC current
    * - hd3 rows
-     - also run at those extremes, pending under
+     - row ``hd3_input_cm`` runs at both input common-mode extremes and at
+       0 and 10 uA of DAC current, pending under
        ``integrator_1v8:spec:hd3*``

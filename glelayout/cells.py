@@ -32,8 +32,9 @@ CELLS = {
 }
 
 
-def build(name, out):
-    shapes, netlist = CELLS[name]()
+def write(out, name, maker):
+    """Draw first and write after, so a refused cell leaves no file behind."""
+    shapes, netlist = maker()
     write_gds(os.path.join(out, "gds", f"{name}.gds"), to_cell(name, shapes))
     path = os.path.join(out, "spice", f"{name}.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -49,10 +50,12 @@ def main(argv=None):
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)
     tech.check_kit(args.kit)
-    for name in args.names or CELLS:
+    names = args.names or list(CELLS)
+    for name in names:
         if name not in CELLS:
             raise SystemExit(f"unknown cell {name!r}")
-        build(name, args.out)
+    for name in names:
+        write(args.out, name, CELLS[name])
     return 0
 
 

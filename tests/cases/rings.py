@@ -1,0 +1,73 @@
+# ==============================================================================
+#  rings.py    Guard-ring layouts for the ring check, good and broken
+# ==============================================================================
+
+from glelayout import cells, tech
+from glelayout.draw import Shapes
+
+WIDTH = 4.0
+HEIGHT = 4.0
+
+
+def clean():
+    shapes, _ = cells.guard_ring_cell("ptap", WIDTH, HEIGHT)
+    return shapes
+
+
+def without(shapes, keep):
+    out = Shapes()
+    out.rects = [r for r in shapes.rects if keep(r)]
+    out.labels = list(shapes.labels)
+    return out
+
+
+def gap(layer, width):
+    """The ring's right side cut across by a slot `width` um wide at mid height."""
+    shapes = clean()
+    out = Shapes()
+    out.labels = list(shapes.labels)
+    y = HEIGHT / 2
+    for rect in shapes.rects:
+        name, x0, y0, x1, y1 = rect
+        right_side = name == layer and x0 >= WIDTH - 1e-9 and y0 <= y <= y1
+        if right_side:
+            out.rects.append((name, x0, y0, x1, tech.snap(y)))
+            out.rects.append((name, x0, tech.snap(y + width), x1, y1))
+        else:
+            out.rects.append(rect)
+    return out
+
+
+def no_cuts_on_left(cut):
+    return without(clean(), lambda r: not (r[0] == cut and r[3] <= 0))
+
+
+def no_label():
+    shapes = clean()
+    shapes.labels = []
+    return shapes
+
+
+def label_off_ring():
+    shapes = clean()
+    shapes.labels = [("ring", "met1", WIDTH / 2, HEIGHT / 2)]
+    return shapes
+
+
+def two_taps():
+    shapes = clean()
+    shapes.rect("tap", 1.0, 1.0, 1.5, 1.5)
+    return shapes
+
+
+CASES = {
+    "clean":           (clean, True),
+    "tap_gap_5nm":     (lambda: gap("tap", 0.005), False),
+    "li_gap_5nm":      (lambda: gap("li", 0.005), False),
+    "met1_gap_5nm":    (lambda: gap("met1", 0.005), False),
+    "no_licon_left":   (lambda: no_cuts_on_left("licon"), False),
+    "no_mcon_left":    (lambda: no_cuts_on_left("mcon"), False),
+    "no_label":        (no_label, False),
+    "label_off_ring":  (label_off_ring, False),
+    "second_tap":      (two_taps, False),
+}

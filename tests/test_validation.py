@@ -1,0 +1,135 @@
+# ==============================================================================
+#  test_validation.py    Refused parameters name the value and the limit
+# ==============================================================================
+
+import os
+
+import pytest
+
+from glelayout import cells, diffpair, guard_ring, mos, tech
+
+MAKERS = [mos.transistor, diffpair.diffpair_interdigitated, diffpair.diffpair_centroid]
+
+
+# ------------------------------------------------------------------------------
+#  Device limits
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("maker", MAKERS)
+def test_width_just_under_limit(maker):
+    with pytest.raises(ValueError, match=r"finger width 0\.415 um is below 0\.42 um \(rule difftap\.2\)"):
+        maker("nfet_01v8", w=0.415, l=0.5, fingers=2)
+
+
+@pytest.mark.parametrize("maker", MAKERS)
+def test_width_at_limit(maker):
+    maker("nfet_01v8", w=0.42, l=0.5, fingers=2)
+
+
+@pytest.mark.parametrize("maker", MAKERS)
+def test_length_just_under_limit(maker):
+    with pytest.raises(ValueError, match=r"gate length 0\.145 um is below 0\.15 um \(rule poly\.1a\)"):
+        maker("pfet_01v8", w=1.0, l=0.145, fingers=2)
+
+
+def test_length_at_limit():
+    mos.transistor("pfet_01v8", w=1.0, l=0.15, fingers=2)
+
+
+@pytest.mark.parametrize("name, w, l", [("finger width", 1.002, 0.5), ("gate length", 1.0, 0.502)])
+def test_off_grid(name, w, l):
+    with pytest.raises(ValueError, match=f"{name} = {w if name == 'finger width' else l} um is off the 5 nm grid"):
+        diffpair.diffpair_centroid("nfet_01v8", w=w, l=l, fingers=4)
+
+
+@pytest.mark.parametrize("maker", MAKERS)
+@pytest.mark.parametrize("fingers", [0, -2])
+def test_no_fingers(maker, fingers):
+    with pytest.raises(ValueError, match=f"finger count {fingers} is below the limit of 1"):
+        maker("nfet_01v8", w=1.0, l=0.5, fingers=fingers)
+
+
+def test_fractional_fingers():
+    with pytest.raises(ValueError, match=r"finger count 2\.0 is not an integer"):
+        mos.transistor("nfet_01v8", w=1.0, l=0.5, fingers=2.0)
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 7])
+def test_odd_centroid(fingers):
+    with pytest.raises(ValueError, match=f"finger count {fingers} per side is odd"):
+        diffpair.diffpair_centroid("nfet_01v8", w=2.0, l=0.5, fingers=fingers)
+
+
+def test_odd_interdigitated_is_drawn():
+    diffpair.diffpair_interdigitated("nfet_01v8", w=2.0, l=0.5, fingers=3)
+
+
+def test_centroid_without_room_for_tracks():
+    with pytest.raises(ValueError, match="leave no room for the source track"):
+        diffpair.diffpair_centroid("nfet_01v8", w=1.0, l=0.15, fingers=2)
+
+
+@pytest.mark.parametrize("maker", MAKERS)
+@pytest.mark.parametrize("kind", ["nfet_5v0", "nokit_nfet", ""])
+def test_unknown_device(maker, kind):
+    with pytest.raises(ValueError, match=f"device type {kind!r} is unknown"):
+        maker(kind, w=1.0, l=0.5, fingers=2)
+
+
+# ------------------------------------------------------------------------------
+#  Guard ring
+# ------------------------------------------------------------------------------
+
+def test_ring_too_small():
+    with pytest.raises(ValueError, match=r"ring box 0\.995 x 4\.000 um is below 1\.0 um a side"):
+        cells.guard_ring_cell("ptap", 0.995, 4.0)
+
+
+def test_ring_at_limit():
+    cells.guard_ring_cell("ntap", 1.0, 1.0)
+
+
+def test_ring_off_grid():
+    with pytest.raises(ValueError, match=r"ring width = 4\.001 um is off the 5 nm grid"):
+        cells.guard_ring_cell("ptap", 4.001, 4.0)
+
+
+def test_ring_kind():
+    with pytest.raises(ValueError, match="ring kind 'ptub' is unknown"):
+        guard_ring.draw_ring("ptub", (0.0, 0.0, 4.0, 4.0))
+
+
+# ------------------------------------------------------------------------------
+#  Kit and output
+# ------------------------------------------------------------------------------
+
+def test_wrong_kit():
+    with pytest.raises(ValueError, match="kit 'nokit' is not supported; the only kit is sky130A"):
+        tech.check_kit("nokit")
+
+
+def test_kit_from_environment(monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(ValueError, match="nokit"):
+        tech.check_kit()
+    monkeypatch.setenv("PDK", "sky130A")
+    assert tech.check_kit() == "sky130A"
+
+
+def test_wrong_kit_writes_nothing(tmp_path):
+    with pytest.raises(ValueError, match="nokit"):
+        cells.main(["--out", str(tmp_path), "--kit", "nokit"])
+    assert os.listdir(tmp_path) == []
+
+
+def test_refused_cell_writes_nothing(tmp_path):
+    with pytest.raises(ValueError, match="odd"):
+        cells.write(tmp_path, "diffpair_centroid",
+                    lambda: diffpair.diffpair_centroid("nfet_01v8", fingers=3))
+    assert os.listdir(tmp_path) == []
+
+
+def test_unknown_cell(tmp_path):
+    with pytest.raises(SystemExit, match="unknown cell 'nokit_cell'"):
+        cells.main(["--out", str(tmp_path), "nokit_cell"])
+    assert os.listdir(tmp_path) == []
