@@ -8,11 +8,22 @@ from . import guard_ring, spice, tech
 from .draw import Shapes, cut_positions, cuts, mcon_pad, via1_pad, via2_pad
 from .tech import rule
 
-BUS_PITCH = 0.48
-BUS_HEIGHT = 0.28
-TRACK_WIDTH = 0.34
-TRACK_PITCH = 0.64
-SD_STRIP = 0.26
+# ------------------------------------------------------------------------------
+#  Pitches
+# ------------------------------------------------------------------------------
+
+# met1 strip wide enough for a via1 landing
+SD_STRIP = tech.snap(rule("via.1a") + 2 * rule("via.4a"))
+
+# met2 buses take a via2 landing, and strips of two rows facing each other
+# across neighbouring buses keep their met1 ends apart
+BUS_HEIGHT = tech.snap(rule("via2.1a") + 2 * rule("via2.4"))
+BUS_PITCH = tech.snap_up(max(BUS_HEIGHT + rule("m2.2"),
+                             rule("via.1a") + 2 * rule("via1.5a") + rule("m1.2")))
+
+# met3 tracks are as wide as a via2 landing
+TRACK_WIDTH = tech.snap(max(rule("via2.1a") + 2 * rule("m3.4"), rule("m3.1")))
+TRACK_PITCH = tech.snap(TRACK_WIDTH + rule("m3.2"))
 
 
 # ------------------------------------------------------------------------------
@@ -59,7 +70,7 @@ def level_y(level):
 
 def bus_y(w, level):
     """Centre of a met2 bus above the diffusion."""
-    return tech.snap(w + 0.30 + level * BUS_PITCH)
+    return tech.snap(w + rule("poly.8") + BUS_HEIGHT / 2 + level * BUS_PITCH)
 
 
 # ------------------------------------------------------------------------------
@@ -141,11 +152,14 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
         s.rect("npc", npc_x0, npc_y0, npc_x1, npc_y1)
 
     # source and drain strips
-    edge = 0.06
+    edge = rule("licon.5c")
     licon_rows = cut_positions(edge, w - edge, rule("licon.1"), rule("licon.2"))
     li_y0 = licon_rows[0] - half_licon - rule("li.5")
     li_y1 = licon_rows[-1] + half_licon + rule("li.5")
-    mcon_rows = cut_positions(max(li_y0, 0.10), min(li_y1, w - 0.10), rule("ct.1"), rule("ct.2"))
+    # start the strips one met1 space above the gate pads
+    pad_top = level_y(0) + rule("via.1a") / 2 + rule("via.4a")
+    lowest = pad_top + rule("m1.2") + rule("m1.5")
+    mcon_rows = cut_positions(max(li_y0, lowest), li_y1, rule("ct.1"), rule("ct.2"))
     strip_bottom = mcon_rows[0] - rule("ct.1") / 2 - rule("m1.5")
     strip_top = mcon_rows[-1] + rule("ct.1") / 2 + rule("m1.5")
     for cx, net, dummy in row.sd_x:

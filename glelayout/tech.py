@@ -57,31 +57,23 @@ PINS = {
 # ------------------------------------------------------------------------------
 
 RULES = {
-    "nwell.1":    0.84,    # nwell width
-    "nwell.2a":   1.27,    # nwell spacing
-    "difftap.1":  0.15,    # diff or tap width
     "difftap.2":  0.42,    # gate width (W)
     "difftap.3":  0.27,    # diff or tap spacing
-    "difftap.8":  0.18,    # nwell enclosure of p+ diff
-    "difftap.9":  0.34,    # n+ diff spacing to nwell
     "difftap.10": 0.18,    # nwell enclosure of n+ tap
-    "difftap.11": 0.13,    # p+ tap spacing to nwell
     "poly.1a":    0.15,    # poly width (L)
     "poly.2":     0.21,    # poly spacing
     "poly.4":     0.075,   # poly on field to diff
-    "poly.5":     0.055,   # poly on field to tap
     "poly.6":     0.30,    # gate to tap
     "poly.7":     0.25,    # source/drain length past the gate
     "poly.8":     0.13,    # poly endcap past diff
     "npc.1":      0.27,    # npc width
     "npc.4":      0.09,    # npc to gate
-    "nsdm.1":     0.38,    # implant width
     "n/psdm.1":   0.38,    # implant spacing
     "n/psdm.5a":  0.125,   # implant enclosure of diff
     "n/psdm.5b":  0.125,   # implant enclosure of tap
     "licon.1":    0.17,    # licon size
     "licon.2":    0.17,    # licon spacing
-    "licon.5":    0.04,    # diff enclosure of licon
+    "licon.5c":   0.06,    # diff enclosure of licon, one direction (Magic's name)
     "licon.7":    0.12,    # tap enclosure of licon, two opposite sides
     "licon.8":    0.05,    # poly enclosure of licon
     "licon.8a":   0.08,    # poly enclosure of licon, two opposite sides
@@ -90,34 +82,25 @@ RULES = {
     "licon.13":   0.09,    # diff or tap licon to npc
     "licon.14":   0.19,    # poly licon to diff or tap
     "licon.15":   0.10,    # npc enclosure of poly licon
-    "li.1":       0.17,    # li width
     "li.3":       0.17,    # li spacing
     "li.5":       0.08,    # li enclosure of licon, two opposite sides
-    "li.6":       0.0561,  # li area
     "ct.1":       0.17,    # mcon size
     "ct.2":       0.19,    # mcon spacing
-    "m1.1":       0.14,    # met1 width
     "m1.2":       0.14,    # met1 spacing
     "m1.4":       0.03,    # met1 enclosure of mcon
     "m1.5":       0.06,    # met1 enclosure of mcon, two opposite sides
-    "m1.6":       0.083,   # met1 area
     "via.1a":     0.15,    # via size
-    "via.2":      0.17,    # via spacing
     "via.4a":     0.055,   # met1 enclosure of via
     "via1.5a":    0.085,   # met1 enclosure of via, two opposite sides
-    "m2.1":       0.14,    # met2 width
     "m2.2":       0.14,    # met2 spacing
     "m2.4":       0.055,   # met2 enclosure of via
     "m2.5":       0.085,   # met2 enclosure of via, two opposite sides
-    "m2.6":       0.0676,  # met2 area
     "via2.1a":    0.20,    # via2 size
-    "via2.2":     0.20,    # via2 spacing
     "via2.4":     0.04,    # met2 enclosure of via2
-    "via2.5":     0.085,   # met3 enclosure of via2, two opposite sides
+    "via2.5":     0.085,   # met2 enclosure of via2, two opposite sides
     "m3.1":       0.30,    # met3 width
     "m3.2":       0.30,    # met3 spacing
     "m3.4":       0.065,   # met3 enclosure of via2
-    "m3.6":       0.24,    # met3 area
 }
 
 # ------------------------------------------------------------------------------
