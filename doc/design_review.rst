@@ -418,3 +418,9 @@ The following rule now applies to the parts that are not built yet.
      - row ``hd3_input_cm`` runs at both input common-mode extremes and at
        0 and 10 uA of DAC current, pending under
        ``integrator_1v8:spec:hd3*``
+
+The same limits stand in the reasons of the pending rows for ``ota_miller``
+and ``flf_stage1`` and in the row ``hd3_input_cm`` of the project's
+configuration, so they reach the sizing and the benches when those are built.
+With both limits at once the summing node sits about 160 mV below ``vcm``,
+and the tail must keep its 150 mV after that drop.
