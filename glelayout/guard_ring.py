@@ -15,7 +15,7 @@ CLEARANCE = {
     "diff":  tech.snap(2 * rule("n/psdm.5a") + rule("n/psdm.1")),
     "poly":  rule("poly.6"),
     "npc":   rule("licon.13"),
-    "li":    rule("li.3") + (TAP_WIDTH - rule("licon.1") - 2 * rule("li.5")) / 2,
+    "li":    rule("li.3"),
     "met1":  rule("m1.2"),
     "licon": rule("licon.14"),
 }

@@ -52,7 +52,8 @@ def pad_width(l):
 
 def sd_length(l):
     """Diffusion between gates: one licon column, and room for the gate pads."""
-    contact = rule("licon.1") + 2 * (rule("licon.11") + 0.005)
+    # one grid step over licon.11 on each side of the contact
+    contact = rule("licon.1") + 2 * (rule("licon.11") + tech.GRID)
     pads = rule("poly.2") + pad_width(l) - l
     return tech.snap_up(max(contact, pads, rule("poly.7")))
 
@@ -129,6 +130,9 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
 
     # poly gates and their contact pads
     pad_w = pad_width(l)
+    inner = pad_w / 2 - rule("licon.8")
+    licon_reach = half_licon + max(
+        abs(c) for c in cut_positions(-inner, inner, rule("licon.1"), rule("licon.2")))
     pad_half_h = half_licon + rule("licon.8a")
     endcap = rule("poly.8")
     used_levels = {}
@@ -137,7 +141,6 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
         cy = level_y(level)
         s.rect("poly", gx - l / 2, cy - pad_half_h, gx + l / 2, w + endcap)
         s.rect("poly", gx - pad_w / 2, cy - pad_half_h, gx + pad_w / 2, cy + pad_half_h)
-        inner = pad_w / 2 - rule("licon.8")
         cuts(s, "licon", gx - inner, cy - half_licon, gx + inner, cy + half_licon,
              rule("licon.1"), rule("licon.2"))
         used_levels.setdefault(level, []).append(gx)
@@ -145,8 +148,8 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
     if row.gate_x:
         deepest = max(used_levels)
         xs = [g[0] for g in row.gate_x]
-        npc_x0 = min(xs) - pad_w / 2 - 0.05
-        npc_x1 = max(xs) + pad_w / 2 + 0.05
+        npc_x0 = min(xs) - licon_reach - rule("licon.15")
+        npc_x1 = max(xs) + licon_reach + rule("licon.15")
         npc_y0 = level_y(deepest) - half_licon - rule("licon.15")
         npc_y1 = level_y(0) + half_licon + rule("licon.15")
         s.rect("npc", npc_x0, npc_y0, npc_x1, npc_y1)
@@ -178,9 +181,6 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
         via1_pad(s, cx, by)
 
     # gate buses on li, one contact level per net
-    inner = pad_w / 2 - rule("licon.8")
-    licon_reach = max(abs(c) for c in cut_positions(-inner, inner, rule("licon.1"), rule("licon.2")))
-    licon_reach += half_licon
     real_sd = [x for x, _, dummy in row.sd_x if not dummy]
     for net, level in gate_level.items():
         xs = [gx for gx, n, dummy in row.gate_x if n == net and not dummy]
