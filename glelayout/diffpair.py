@@ -56,10 +56,6 @@ def pair_island(pattern):
 #  Cell pieces
 # ------------------------------------------------------------------------------
 
-def check_pair(kind, w, l, fingers):
-    mos.check_device(kind, w, l, fingers)
-
-
 def schematic(name, kind, w, l, fingers, dummies):
     model = tech.MOS[kind]["model"]
     lines = [
@@ -77,7 +73,7 @@ def schematic(name, kind, w, l, fingers, dummies):
 def diffpair_interdigitated(kind="nfet_01v8", w=2.0, l=0.5, fingers=4,
                             name="diffpair_interdigitated"):
     """One row A B B A ... of `fingers` per side, a dummy at each end."""
-    check_pair(kind, w, l, fingers)
+    mos.check_device(kind, w, l, fingers)
     pattern = abba(2 * fingers)
     islands = [dummy_island(), pair_island(pattern), dummy_island()]
     row = mos.draw_row(kind, w, l, islands,
@@ -100,11 +96,10 @@ def diffpair_centroid(kind="nfet_01v8", w=2.0, l=0.5, fingers=8,
                       name="diffpair_centroid"):
     """Two rows, ABBA... and its swap, dummies at row ends and a dummy row
     above and below; source/drain buses shared in the middle."""
-    check_pair(kind, w, l, fingers)
+    mos.check_device(kind, w, l, fingers)
     if fingers % 2:
         raise ValueError(f"finger count {fingers} per side is odd; a centroid pair needs an even count")
-    per_row = fingers
-    first = abba(per_row)
+    first = abba(fingers)
     second = swapped(first)
 
     # row one: gates below, buses s, da, db above
@@ -192,7 +187,7 @@ SPACING = {
     ("diff", "poly"): rule("poly.4"),
     ("li", "li"): rule("li.3"),
     ("met1", "met1"): rule("m1.2"),
-    ("npc", "npc"): rule("npc.1"),
+    ("npc", "npc"): rule("npc.2"),
     ("npc", "diff"): rule("npc.4"),
     ("diff", "npc"): rule("npc.4"),
     ("licon", "diff"): rule("licon.14"),

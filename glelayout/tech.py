@@ -66,7 +66,7 @@ RULES = {
     "poly.6":     0.30,    # gate to tap
     "poly.7":     0.25,    # source/drain length past the gate
     "poly.8":     0.13,    # poly endcap past diff
-    "npc.1":      0.27,    # npc width
+    "npc.2":      0.27,    # npc spacing
     "npc.4":      0.09,    # npc to gate
     "n/psdm.1":   0.38,    # implant spacing
     "n/psdm.5a":  0.125,   # implant enclosure of diff
