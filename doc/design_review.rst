@@ -285,6 +285,15 @@ plan's start-up bench drives ``flf_stage1``, which always starts (section 2.1).
 The two OTA start-up rows of section 2.1 close that gap.
 
 
+The centroid pair is drawn as the plan's section 4 and the fault of its
+section 8.4 describe it, with rows ABBA... and BAAB... (the end finger of row
+two is B). The gate-area centroids of A and B coincide, and each device alone
+is symmetric about the vertical centre line. A 180 degree rotation about the
+centroid maps that pattern onto itself only with A and B exchanged, so the
+symmetry rule of the geometry checker must be stated in that form and not as
+a rotation that keeps A on A.
+
+
 2 Second review of the plan
 ===========================
 
