@@ -36,8 +36,8 @@ def load(path, cell_name):
     return layout, cell
 
 
-def region(layout, cell, name, table=tech.LAYERS):
-    number, datatype = table[name]
+def region(layout, cell, name):
+    number, datatype = tech.LAYERS[name]
     index = layout.find_layer(number, datatype)
     if index is None:
         return kdb.Region()
@@ -92,8 +92,7 @@ def check_ring(path, cell_name, port="ring"):
             layers[name].insert(polygon)
 
     box = rings[0].bbox()
-    inner = kdb.Region(kdb.Polygon(rings[0].bbox())) - ring
-    inner_box = inner.bbox()
+    inner_box = (hull - ring).bbox()
     sides = {
         "bottom": kdb.Box(box.left, box.bottom, box.right, inner_box.bottom),
         "top":    kdb.Box(box.left, inner_box.top, box.right, box.top),

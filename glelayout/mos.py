@@ -106,6 +106,9 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
     met2 bus, and pad_at a gate net to 'first' or 'last' SD of the row for its
     met1-met2 pad. Dummy islands join all their terminals on li and give
     met1 strips in `ties`, which the caller runs into the body ring.
+
+    A met3 gate pad alone is under the met3 area of rule m3.6, so met3_pads
+    is only for a caller that runs a met3 track from each pad.
     """
     row = Row()
     s = row.shapes
