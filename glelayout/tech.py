@@ -113,6 +113,7 @@ RULES = {
 
     # poly resistor
     "poly.3":     0.33,    # poly resistor width
+    "p+poly.1a":  0.35,    # res_high_po body width and length (Magic's name)
     "poly.9":     0.48,    # poly resistor to poly, diff or tap
     "licon.1b":   0.19,    # licon width on a poly resistor head
     "licon.1c":   2.00,    # licon length on a poly resistor head

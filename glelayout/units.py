@@ -45,8 +45,9 @@ CORNERS = {
 
 WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 
-# smallest length Magic's device generator draws for res_high_po (lmin)
-MIN_LENGTH = 0.50
+# Magic extracts the body as the POLYRES marker less licon.8a at each end and
+# holds it to its P+ poly.1a width, so that sets the shortest unit.
+MIN_LENGTH = tech.snap(rule("p+poly.1a") + 2 * rule("licon.8a"))
 
 
 # ------------------------------------------------------------------------------

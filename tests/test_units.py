@@ -4,6 +4,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -88,9 +90,9 @@ def test_resistor_width_not_in_kit(width):
 
 
 def test_resistor_too_short():
-    with pytest.raises(ValueError, match=r"resistor length 0\.495 um is below 0\.5 um"):
-        units.res_high_po_ohms(0.69, 0.495)
-    units.res_high_po_ohms(0.69, 0.5)
+    with pytest.raises(ValueError, match=r"resistor length 0\.505 um is below 0\.51 um"):
+        units.res_high_po_ohms(0.69, 0.505)
+    units.res_high_po_ohms(0.69, 0.51)
 
 
 def test_resistor_length_off_grid():
@@ -189,3 +191,39 @@ def test_garbled_kit_line_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(__import__(__name__), "KIT_MODELS", str(tmp_path))
     with pytest.raises(AssertionError, match="no .param sw_poly_head_res"):
         kit_param("parameters_res_nom.spice", "sw_poly_head_res")
+
+
+# ------------------------------------------------------------------------------
+#  Against a simulation of the kit's models
+# ------------------------------------------------------------------------------
+
+DECK = """* units: one res_high_po_0p69 and one cap_mim_m3_1 at tt
+.lib {root}/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include {root}/sky130A/libs.tech/combined/rescap/sky130_fd_pr__model__res.model.spice
+.temp 27
+Vr a 0 1
+Xr a 0 0 sky130_fd_pr__res_high_po_0p69 l=51.9
+Vc c 0 dc 0 ac 1
+Xc c 0 sky130_fd_pr__cap_mim_m3_1 w=9.53 l=9.53
+.control
+set num_threads=1
+op
+let ohms = 1/abs(i(vr))
+print ohms
+ac lin 1 1e6 1e6
+let farads = abs(i(vc))/(2*pi*1e6)
+print farads
+.endc
+.end
+"""
+
+
+def test_values_match_ngspice(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    deck = tmp_path / "units.sp"
+    deck.write_text(DECK.format(root=os.environ.get("PDK_ROOT", "/opt/pdk")))
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    found = dict(re.findall(r"^(ohms|farads) = ([-+.0-9e]+)$", run.stdout, re.M))
+    assert set(found) == {"ohms", "farads"}, run.stdout[-2000:] + run.stderr[-2000:]
+    assert float(found["ohms"]) == pytest.approx(units.res_high_po_ohms(0.69, 51.9), rel=1e-5)
+    assert float(found["farads"]) == pytest.approx(units.mim_farads(9.53, 9.53), rel=1e-5)
