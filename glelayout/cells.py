@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import diffpair, guard_ring, mos, spice, tech
+from . import diffpair, guard_ring, mim, mos, resistor, spice, tech
 from .draw import to_cell, write_gds
 
 
@@ -19,6 +19,13 @@ def guard_ring_cell(kind="ptap", width=4.0, height=4.0, name="guard_ring"):
     return shapes, spice.subckt(name, ["ring"], [])
 
 
+# CMFB sense pair: two groups of eight 0.69 um units in series
+RESISTOR_ARRAY = {"width": 0.69, "length": 51.9, "count": 8, "groups": ("1", "2"),
+                  "connect": "series"}
+
+# Miller pair: two 1.5 pF capacitors of eight 9.53 um units
+MIM_ARRAY = {"width": 9.53, "height": 9.53, "columns": 4, "rows": 2}
+
 CELLS = {
     "guard_ring": lambda: guard_ring_cell(),
     "diffpair_interdigitated": lambda: diffpair.diffpair_interdigitated(
@@ -29,6 +36,8 @@ CELLS = {
         "pfet_01v8", w=2.0, l=0.5, fingers=4, name="diffpair_centroid_pfet"),
     "mos_nfet": lambda: mos.transistor("nfet_01v8", w=0.42, l=0.15, fingers=3, name="mos_nfet"),
     "mos_pfet": lambda: mos.transistor("pfet_01v8", w=1.0, l=0.35, fingers=4, name="mos_pfet"),
+    "resistor_array": lambda: resistor.resistor_array(**RESISTOR_ARRAY),
+    "mim_array": lambda: mim.mim_array(**MIM_ARRAY),
 }
 
 

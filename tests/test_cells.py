@@ -10,6 +10,10 @@ import pytest
 from glelayout import cells, diffpair, geometry, tech
 
 
+PASSIVES = {"resistor_array", "mim_array"}
+RING_PORTS = {"guard_ring": "ring", "resistor_array": "sub", "mim_array": "sub"}
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
@@ -49,7 +53,7 @@ def test_on_grid(built, name):
             assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top)), shape
 
 
-@pytest.mark.parametrize("name", [n for n in sorted(cells.CELLS) if n != "guard_ring"])
+@pytest.mark.parametrize("name", [n for n in sorted(cells.CELLS) if n != "guard_ring" and n not in PASSIVES])
 def test_gates_match_schematic(built, name):
     layout, cell = geometry.load(str(built / "gds" / f"{name}.gds"), name)
     gates = geometry.region(layout, cell, "poly") & geometry.region(layout, cell, "diff")
@@ -112,5 +116,5 @@ def test_centroid_pattern_balanced(fingers):
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_built_rings_closed(built, name):
-    port = "ring" if name == "guard_ring" else "b"
+    port = RING_PORTS.get(name, "b")
     assert geometry.check_ring(str(built / "gds" / f"{name}.gds"), name, port) == []

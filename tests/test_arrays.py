@@ -1,0 +1,191 @@
+# ==============================================================================
+#  test_arrays.py    Resistor and MIM arrays: values, pitches, centroid
+# ==============================================================================
+
+import os
+import re
+
+import klayout.db as kdb
+import pytest
+
+from glelayout import cells, geometry, mim, resistor, units
+
+
+def build(tmp_path, name, maker):
+    cells.write(str(tmp_path), name, maker)
+    return geometry.load(str(tmp_path / "gds" / f"{name}.gds"), name)
+
+
+def boxes(layout, cell, layer):
+    dbu = layout.dbu
+    return sorted((round(b.left * dbu, 3), round(b.bottom * dbu, 3), round(b.right * dbu, 3),
+                   round(b.top * dbu, 3)) for b in (p.bbox() for p in geometry.region(layout, cell, layer).each()))
+
+
+# ------------------------------------------------------------------------------
+#  Resistor array
+# ------------------------------------------------------------------------------
+
+def test_resistor_cell_by_hand():
+    # eight 0.69 um x 51.9 um units in series at tt and 27 C, each
+    # 325 * 52.147 / 0.689 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5) + 345.8312 / 0.8448
+    unit = 24559.98 + 409.364
+    assert resistor.group_ohms(0.69, 51.9, 8) == pytest.approx(8 * unit, rel=1e-6)
+    assert 8 * unit == pytest.approx(200e3, rel=0.005)
+
+
+def test_resistor_parallel_by_hand():
+    unit = units.res_high_po_ohms(1.41, 10.0)
+    assert resistor.group_ohms(1.41, 10.0, 4, "parallel") == pytest.approx(unit / 4)
+
+
+@pytest.mark.parametrize("width, length, count, groups", [
+    (0.69, 51.9, 8, ("1", "2")), (1.41, 3.0, 3, ("x",)), (0.35, 2.0, 2, ("1", "2"))])
+def test_resistor_drawn_at_its_pitch(tmp_path, width, length, count, groups):
+    layout, cell = build(tmp_path, "resistor_array",
+                         lambda: resistor.resistor_array(width, length, count, groups))
+    pitch_x, pitch_y = units.resistor_unit_pitch(width, length)
+    bodies = boxes(layout, cell, "polyres")
+    assert len(bodies) == count * len(groups) + 2
+    for left, right in zip(bodies, bodies[1:]):
+        assert right[0] - left[0] == pytest.approx(pitch_x)
+    for body in bodies:
+        assert (body[2] - body[0], body[3] - body[1]) == (pytest.approx(width), pytest.approx(length))
+    for poly in boxes(layout, cell, "poly"):
+        assert poly[3] - poly[1] == pytest.approx(pitch_y)
+
+
+def test_pattern():
+    assert resistor.pattern(4, ("1", "2")) == list("12211221")
+    assert resistor.pattern(2, ("p", "q")) == list("pqqp")
+    assert resistor.pattern(3, ("x",)) == list("xxx")
+
+
+@pytest.mark.parametrize("count", [2, 4, 6, 8])
+def test_pattern_centroid(count):
+    order = resistor.pattern(count, ("1", "2"))
+    first = sum(k for k, g in enumerate(order) if g == "1")
+    second = sum(k for k, g in enumerate(order) if g == "2")
+    assert first == second
+
+
+def test_links_series_even():
+    straps, pads = resistor.links([1, 4, 5, 8], "series", "1")
+    assert straps == [("top", 1, 4, "n1_1"), ("bottom", 4, 5, "n1_2"), ("top", 5, 8, "n1_3")]
+    assert pads == [("a1", "bottom", 1), ("b1", "bottom", 8)]
+
+
+def test_links_series_odd_and_single():
+    straps, pads = resistor.links([0, 1, 2], "series", "x")
+    assert straps == [("top", 0, 1, "nx_1"), ("bottom", 1, 2, "nx_2")]
+    assert pads == [("ax", "bottom", 0), ("bx", "top", 2)]
+    assert resistor.links([3], "series", "x") == ([], [("ax", "bottom", 3), ("bx", "top", 3)])
+
+
+def test_links_parallel():
+    straps, pads = resistor.links([2, 3, 6], "parallel", "2")
+    assert straps == [("bottom", 2, 3, "a2"), ("bottom", 3, 6, "a2"),
+                      ("top", 2, 3, "b2"), ("top", 3, 6, "b2")]
+    assert pads == [("a2", "bottom", 2), ("b2", "top", 2)]
+
+
+def test_resistor_schematic_names_the_width():
+    _, netlist = resistor.resistor_array(1.41, 3.0, 2, ("1",), "parallel")
+    assert "XR1 a1 b1 sub sky130_fd_pr__res_high_po_1p41 l=3 m=2" in netlist
+    assert "XDUMMY sub sub sub sky130_fd_pr__res_high_po_1p41 l=3 m=2" in netlist
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"width": 0.7}, "resistor width 0.7 um is not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um"),
+    ({"length": 0.505}, "resistor length 0.505 um is below 0.51 um"),
+    ({"count": 3}, "unit count 3 per group is odd; two interleaved groups need an even count"),
+    ({"count": 0}, "unit count 0 per group is below the limit of 1"),
+    ({"count": 2.0}, "unit count 2.0 is not an integer"),
+    ({"connect": "star"}, "connection 'star' is unknown; use series or parallel"),
+    ({"groups": ("1", "2", "3")}, "3 groups are outside the limit of 1 to 2"),
+    ({"groups": ()}, "0 groups are outside the limit of 1 to 2"),
+    ({"groups": ("A", "b")}, "group name 'A' is not lower-case letters and digits"),
+    ({"groups": ("1", "1")}, "group names ['1', '1'] repeat"),
+])
+def test_resistor_refused(tmp_path, kwargs, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        cells.write(str(tmp_path), "resistor_array", lambda: resistor.resistor_array(**kwargs))
+    assert os.listdir(tmp_path) == []
+
+
+def test_single_group_odd_count_is_drawn():
+    resistor.resistor_array(0.69, 2.0, 3, ("1",))
+
+
+# ------------------------------------------------------------------------------
+#  MIM array
+# ------------------------------------------------------------------------------
+
+def test_mim_cell_by_hand():
+    # eight 9.53 um square units: 2 fF/um2 over 9.68 um a side
+    assert mim.capacitor_farads(9.53, 9.53, 4, 2) == pytest.approx(8 * 2e-15 * 9.68 ** 2, rel=1e-9)
+    assert 8 * 2e-15 * 9.68 ** 2 == pytest.approx(1.5e-12, rel=0.001)
+
+
+def test_row_pattern():
+    assert mim.row_pattern(2) == list("ABBA")
+    assert mim.row_pattern(4) == list("ABBAABBA")
+
+
+def plates(layout, cell):
+    """capm rectangles sorted by the met3 plate under them: A, B or dummy."""
+    met3 = geometry.region(layout, cell, "met3")
+    named = {}
+    for text, point in geometry.texts(layout, cell, "met3"):
+        spot = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+        for polygon in met3.each():
+            if not (kdb.Region(polygon) & spot).is_empty():
+                named[text] = kdb.Region(polygon)
+    units_by = {"ba": [], "bb": [], "dummy": []}
+    for capm in geometry.region(layout, cell, "capm").each():
+        owner = [n for n, plate in named.items() if not (plate & kdb.Region(capm)).is_empty()]
+        units_by[owner[0] if owner else "dummy"].append(capm.bbox())
+    return units_by
+
+
+@pytest.mark.parametrize("width, height, columns, rows", [
+    (9.53, 9.53, 4, 2), (3.0, 6.0, 2, 2), (2.0, 2.0, 3, 4), (1.0, 1.0, 1, 2)])
+def test_mim_centroid_and_pitch(tmp_path, width, height, columns, rows):
+    layout, cell = build(tmp_path, "mim_array", lambda: mim.mim_array(width, height, columns, rows))
+    found = plates(layout, cell)
+    assert len(found["ba"]) == len(found["bb"]) == columns * rows
+    assert len(found["dummy"]) == (columns + 2) * (2 * rows + 2) - 2 * columns * rows
+    centres = {}
+    for plate in ("ba", "bb"):
+        xs = [b.center().x for b in found[plate]]
+        ys = [b.center().y for b in found[plate]]
+        centres[plate] = (sum(xs) / len(xs), sum(ys) / len(ys))
+    step = units.tech.GRID / layout.dbu
+    assert abs(centres["ba"][0] - centres["bb"][0]) <= step
+    assert abs(centres["ba"][1] - centres["bb"][1]) <= step
+
+    pitch_x, pitch_y = units.mim_unit_pitch(width, height)
+    active = sorted(found["ba"] + found["bb"], key=lambda b: (b.bottom, b.left))
+    rows_y = sorted({b.bottom for b in active})
+    for low, high in zip(rows_y, rows_y[1:]):
+        assert (high - low) * layout.dbu == pytest.approx(pitch_y)
+    first_row = [b.left for b in active if b.bottom == rows_y[0]]
+    for left, right in zip(first_row, first_row[1:]):
+        assert (right - left) * layout.dbu == pytest.approx(pitch_x)
+    for b in active:
+        assert (b.width() * layout.dbu, b.height() * layout.dbu) == (pytest.approx(width), pytest.approx(height))
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"width": 0.995}, "MIM unit width 0.995 um is below 1.0 um (rule capm.1)"),
+    ({"height": 0.995}, "MIM unit height 0.995 um is below 1.0 um (rule capm.1)"),
+    ({"rows": 3}, "row count 3 per capacitor is odd; the centroid needs an even count"),
+    ({"rows": 0}, "row count 0 is below the limit of 1"),
+    ({"columns": 0}, "column count 0 is below the limit of 1"),
+    ({"columns": 2.0}, "column count 2.0 is not an integer"),
+    ({"width": 5.002}, "MIM unit width = 5.002 um is off the 5 nm grid"),
+])
+def test_mim_refused(tmp_path, kwargs, message):
+    with pytest.raises(ValueError, match=re.escape(message)):
+        cells.write(str(tmp_path), "mim_array", lambda: mim.mim_array(**kwargs))
+    assert os.listdir(tmp_path) == []
