@@ -7,7 +7,7 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/integrator_1v8.toml
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells test signoff values clean
 
 all: cells
 
@@ -25,6 +25,11 @@ cells: $(VENV)/.done
 test: all
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
+	$(PYTHON) -m glelayout.values
+
+# array values against the netlists of the last signoff run
+values:
+	$(PYTHON) -m glelayout.values
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,0 +1,184 @@
+# ==============================================================================
+#  values.py    Stated array values against the extracted netlists
+# ==============================================================================
+
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+
+from . import cells, mim, resistor, units
+
+TOLERANCE = 1e-3
+NETLISTS = "build/signoff/integrator_1v8/netlists"
+RESISTOR_MODEL = re.compile(r"sky130_fd_pr__res_high_po_(\d+)p(\d\d)$")
+
+
+class ValuesError(Exception):
+    """The comparison could not run on its input."""
+
+
+@dataclass
+class Netlist:
+    ports: list
+    devices: list = field(default_factory=list)    # (name, nodes, model, params)
+    wiring: list = field(default_factory=list)     # (net, net, farads)
+
+
+# ------------------------------------------------------------------------------
+#  Input
+# ------------------------------------------------------------------------------
+
+def read(path, cell):
+    """The subcircuit `cell` of an extracted netlist; every line must parse."""
+    if not os.path.isfile(path):
+        raise ValuesError(f"{path}: no such netlist")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    netlist = None
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        where = f"{path}:{number}"
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            netlist = Netlist(ports=words[2:])
+        elif netlist is None:
+            continue
+        elif words[0].lower() == ".ends":
+            return netlist
+        elif words[0][0] in "Xx":
+            netlist.devices.append(device(words, where))
+        elif words[0][0] in "Cc" and len(words) == 4:
+            try:
+                netlist.wiring.append((words[1], words[2], float(words[3])))
+            except ValueError:
+                raise ValuesError(f"{where}: capacitance {words[3]!r} is not a number")
+        else:
+            raise ValuesError(f"{where}: unparsed line {line.strip()!r}")
+    if netlist is None:
+        raise ValuesError(f"{path}: no subcircuit {cell}")
+    raise ValuesError(f"{path}: subcircuit {cell} has no .ends")
+
+
+def device(words, where):
+    split = next((k for k, word in enumerate(words) if "=" in word), len(words))
+    if split < 3:
+        raise ValuesError(f"{where}: device {words[0]} has no nodes and model")
+    params = {}
+    for word in words[split:]:
+        key, _, value = word.partition("=")
+        try:
+            params[key] = float(value)
+        except ValueError:
+            raise ValuesError(f"{where}: parameter {word!r} is not a number")
+    return words[0], words[1:split - 1], words[split - 1], params
+
+
+# ------------------------------------------------------------------------------
+#  Resistor groups
+# ------------------------------------------------------------------------------
+
+def unit_ohms(entry, corner="tt"):
+    name, nodes, model, params = entry
+    found = RESISTOR_MODEL.match(model)
+    if not found or "l" not in params or len(nodes) != 3:
+        raise ValuesError(f"device {name} is not a res_high_po with l ({model})")
+    width = float(f"{found.group(1)}.{found.group(2)}")
+    return units.res_high_po_ohms(width, params["l"], corner)
+
+
+def group_ohms(netlist, a, b, corner="tt"):
+    """Resistance from port a to port b: a chain in series or a parallel set."""
+    bodies = [d for d in netlist.devices if RESISTOR_MODEL.match(d[2]) and d[1][0] != d[1][1]]
+    touching = [d for d in bodies if a in d[1][:2] or b in d[1][:2]]
+    if touching and all(set(d[1][:2]) == {a, b} for d in touching):
+        return 1 / sum(1 / unit_ohms(d, corner) for d in touching)
+
+    total, net, used = 0.0, a, set()
+    while net != b:
+        nexts = [d for d in bodies if net in d[1][:2] and d[0] not in used]
+        if len(nexts) != 1:
+            raise ValuesError(f"net {net} from {a} to {b} has {len(nexts)} unvisited resistors, not one")
+        entry = nexts[0]
+        used.add(entry[0])
+        total += unit_ohms(entry, corner)
+        ends = entry[1][:2]
+        net = ends[1] if ends[0] == net else ends[0]
+        if net in netlist.ports and net != b:
+            raise ValuesError(f"the chain from {a} reaches port {net} before {b}")
+    return total
+
+
+# ------------------------------------------------------------------------------
+#  Capacitors
+# ------------------------------------------------------------------------------
+
+def capacitor_farads(netlist, top, bottom, corner="tt"):
+    """(devices, wiring) between two plates: cap_mim_m3_1 units, then the
+    extracted wiring capacitance between the same nets."""
+    found = 0.0
+    for name, nodes, model, params in netlist.devices:
+        if model != mim.MODEL:
+            continue
+        if nodes == [top, bottom]:
+            if "w" not in params or "l" not in params:
+                raise ValuesError(f"device {name} has no w and l")
+            found += units.mim_farads(params["w"], params["l"], corner)
+        elif nodes[0] != nodes[1] and (top in nodes or bottom in nodes):
+            raise ValuesError(f"device {name} joins {nodes[0]} and {nodes[1]}, not {top} and {bottom}")
+    if not found:
+        raise ValuesError(f"no {mim.MODEL} joins {top} and {bottom}")
+    wiring = sum(c for n1, n2, c in netlist.wiring if {n1, n2} == {top, bottom})
+    return found, wiring
+
+
+# ------------------------------------------------------------------------------
+#  Comparison
+# ------------------------------------------------------------------------------
+
+def agree(stated, extracted):
+    return abs(extracted / stated - 1) <= TOLERANCE
+
+
+def rows(folder):
+    """(item, stated, extracted, wiring) for every group and capacitor."""
+    found = []
+    params = cells.RESISTOR_ARRAY
+    netlist = read(os.path.join(folder, "resistor_array.spice"), "resistor_array")
+    stated = resistor.group_ohms(params["width"], params["length"], params["count"], params["connect"])
+    for group in params["groups"]:
+        extracted = group_ohms(netlist, f"a{group}", f"b{group}")
+        found.append((f"resistor_array a{group}-b{group} (ohm)", stated, extracted, None))
+
+    params = cells.MIM_ARRAY
+    netlist = read(os.path.join(folder, "mim_array.spice"), "mim_array")
+    stated = mim.capacitor_farads(params["width"], params["height"], params["columns"], params["rows"])
+    for top, bottom in (("ta", "ba"), ("tb", "bb")):
+        extracted, wiring = capacitor_farads(netlist, top, bottom)
+        found.append((f"mim_array {top}-{bottom} (F)", stated, extracted, wiring))
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = argv[0] if argv else NETLISTS
+    try:
+        found = rows(folder)
+    except ValuesError as error:
+        print(f"FAIL {error}")
+        return 1
+    failed = False
+    print(f"{'item':34} {'stated':>12} {'extracted':>12} {'wiring':>12}")
+    for item, stated, extracted, wiring in found:
+        ok = agree(stated, extracted)
+        failed |= not ok
+        extra = f"{wiring:12.4g}" if wiring is not None else f"{'':12}"
+        print(f"{item:34} {stated:12.6g} {extracted:12.6g} {extra}  {'PASS' if ok else 'FAIL'}")
+    print(f"stated and extracted device values agree within {TOLERANCE:.1%}" if not failed
+          else f"FAIL a device value is off by more than {TOLERANCE:.1%}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

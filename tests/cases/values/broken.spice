@@ -1,0 +1,5 @@
+* a chain with its middle unit missing
+.subckt resistor_array a1 b1 sub
+X0 a1 n1 sub sky130_fd_pr__res_high_po_0p69 l=10
+X2 n2 b1 sub sky130_fd_pr__res_high_po_0p69 l=10
+.ends resistor_array

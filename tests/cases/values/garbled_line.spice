@@ -1,0 +1,5 @@
+* a line that is neither a device nor a capacitor
+.subckt resistor_array a1 b1 sub
+X0 a1 b1 sub sky130_fd_pr__res_high_po_0p69 l=10
+R5 a1 b1 100
+.ends resistor_array

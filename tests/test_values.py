@@ -1,0 +1,105 @@
+# ==============================================================================
+#  test_values.py    Extracted array values read back from netlists
+# ==============================================================================
+
+import os
+
+import pytest
+
+from glelayout import units, values
+
+CASES = os.path.join(os.path.dirname(__file__), "cases", "values")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# ------------------------------------------------------------------------------
+#  Reading
+# ------------------------------------------------------------------------------
+
+def test_chain_by_hand():
+    netlist = values.read(case("good/resistor_array.spice"), "resistor_array")
+    # eight units of 24969.35 ohm each, as in tests/test_units.py
+    assert values.group_ohms(netlist, "a1", "b1") == pytest.approx(8 * 24969.35, abs=1)
+    assert values.group_ohms(netlist, "a2", "b2") == pytest.approx(8 * 24969.35, abs=1)
+
+
+def test_parallel_by_hand():
+    netlist = values.read(case("parallel.spice"), "resistor_array")
+    unit = units.res_high_po_ohms(1.41, 10.0)
+    assert values.group_ohms(netlist, "a1", "b1") == pytest.approx(unit / 3)
+
+
+def test_capacitor_and_wiring():
+    netlist = values.read(case("good/mim_array.spice"), "mim_array")
+    devices, wiring = values.capacitor_farads(netlist, "ta", "ba")
+    assert devices == pytest.approx(8 * 2e-15 * 9.68 ** 2)
+    assert wiring == pytest.approx(3.66106e-14 + 1e-16)
+
+
+@pytest.mark.parametrize("name, cell, message", [
+    ("missing.spice", "resistor_array", "no such netlist"),
+    ("garbled_line.spice", "resistor_array", "unparsed line 'R5 a1 b1 100'"),
+    ("garbled_value.spice", "mim_array", "capacitance '1.2f3' is not a number"),
+    ("no_ends.spice", "resistor_array", "subcircuit resistor_array has no .ends"),
+    ("good/mim_array.spice", "resistor_array", "no subcircuit resistor_array"),
+])
+def test_bad_netlists_fail(name, cell, message):
+    with pytest.raises(values.ValuesError, match=message):
+        values.read(case(name), cell)
+
+
+@pytest.mark.parametrize("name, ports, message", [
+    ("branch.spice", ("a1", "b1"), "net n1 from a1 to b1 has 2 unvisited resistors"),
+    ("broken.spice", ("a1", "b1"), "net n1 from a1 to b1 has 0 unvisited resistors"),
+    ("crossed.spice", ("a1", "b1"), "reaches port a2 before b1"),
+    ("wrong_model.spice", ("a1", "b1"), "net a1 from a1 to b1 has 0 unvisited resistors"),
+])
+def test_bad_chains_fail(name, ports, message):
+    netlist = values.read(case(name), "resistor_array")
+    with pytest.raises(values.ValuesError, match=message):
+        values.group_ohms(netlist, *ports)
+
+
+def test_unit_on_another_plate_fails():
+    netlist = values.read(case("wrong_pair.spice"), "mim_array")
+    with pytest.raises(values.ValuesError, match="device X1 joins ta and bb, not ta and ba"):
+        values.capacitor_farads(netlist, "ta", "ba")
+
+
+def test_no_capacitor_fails():
+    netlist = values.read(case("good/resistor_array.spice"), "resistor_array")
+    with pytest.raises(values.ValuesError, match="no sky130_fd_pr__cap_mim_m3_1 joins ta and ba"):
+        values.capacitor_farads(netlist, "ta", "ba")
+
+
+# ------------------------------------------------------------------------------
+#  Comparison
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("stated, extracted, ok", [
+    (200e3, 200e3 * 1.0009, True), (200e3, 200e3 * 1.0011, False),
+    (200e3, 200e3 * 0.9991, True), (200e3, 200e3 * 0.9989, False),
+    (1.5e-12, 1.5e-12, True)])
+def test_agree_at_the_tolerance(stated, extracted, ok):
+    assert values.agree(stated, extracted) is ok
+
+
+def test_main_passes_on_the_cells(capsys):
+    assert values.main([case("good")]) == 0
+    out = capsys.readouterr().out
+    assert out.count("PASS") == 4
+    assert "agree within 0.1%" in out
+
+
+def test_main_fails_on_a_missing_netlist(capsys):
+    assert values.main([case("no_mim")]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_main_fails_just_past_the_tolerance(capsys):
+    assert values.main([case("off")]) == 1
+    out = capsys.readouterr().out
+    assert "resistor_array a1-b1 (ohm)" in out and "FAIL a device value is off" in out

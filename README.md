@@ -37,12 +37,28 @@ to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`.
 | `diffpair_centroid_pfet`  | pfet_01v8 | as above, 4 fingers a side                           | da db ga gb s b  |
 | `mos_nfet`                | nfet_01v8 | 3 fingers, W 0.42 um, L 0.15 um                       | d g s b          |
 | `mos_pfet`                | pfet_01v8 | 4 fingers, W 1 um, L 0.35 um                          | d g s b          |
+| `resistor_array`          | res_high_po_0p69 | one row of 16 units 0.69 um x 51.9 um in ABBA order, two groups of eight in series, a dummy at each end, p-tap ring | a1 b1 a2 b2 sub |
+| `mim_array`               | cap_mim_m3_1 | four rows ABBA of four 9.53 um square units, two capacitors of eight, a ring of 20 dummy units, p-tap ring | ta ba tb bb sub |
+
+The two arrays state their values from the kit's models, without wiring. The
+following table gives them at tt and 27 C, from `glelayout.resistor.group_ohms`
+and `glelayout.mim.capacitor_farads`.
+
+| Cell             | Item                    | Stated value  |
+|------------------|-------------------------|---------------|
+| `resistor_array` | each group, a to b      | 199.75 kohm   |
+| `mim_array`      | each capacitor, t to b  | 1.4992 pF     |
+
+`make values` compares them with the devices in the netlists that the last
+`signoff run` extracted, and prints the wiring capacitance between the plates
+of each capacitor beside them. `make test` runs it after the sign-off. A p-tap
+ring around either array is labelled `sub`, and the dummy units are tied to it.
 
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, mos, guard_ring, diffpair, geometry, cells |
+| glelayout/    | the library: tech, units, mos, guard_ring, diffpair, resistor, mim, geometry, values, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs           |
 | doc/          | design review table                                        |
