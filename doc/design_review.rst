@@ -3,9 +3,11 @@ glelayout design review
 =========================
 
 The design review of the architecture found twelve ways in which the plan for
-``ota_miller`` and ``flf_stage1`` would fail sign-off or let a fault pass. This
-table ties each finding to its fix and to the test or run that catches it, so
-that a finding stays closed while the parts are built.
+``ota_miller`` and ``flf_stage1`` would fail sign-off or let a fault pass, and
+ten more (R13 to R22) were found while the first cells were built and by later
+readings of the plan. These tables tie each finding to its fix and to the test
+or run that catches it, so that a finding stays closed while the parts are
+built.
 
 The plan is cited as "glelayout architecture" and its review as "Design review
 of the architecture", each by section number.
@@ -27,15 +29,14 @@ table gives the state of each part once the current work has landed.
    * - Part
      - State
      - Sign-off
-   * - ``guard_ring``
+   * - guard ring (primitive)
      - built
-     - drc and pex pass in ``signoff run signoff/integrator_1v8.toml``. Its
-       lvs item stays open on a ``tool:`` row, because signoff's lvs refuses
-       a schematic without a device, and the project's ring check on the
-       built GDS stands in.
+     - signed off inside every cell below, where lvs checks it as the body
+       terminal ``b`` (R16). The lone ring is a case in tests/cases and no
+       longer a cell of the configuration.
    * - ``diffpair_interdigitated``
      - built
-     - drc, lvs and pex pass in the same run
+     - drc, lvs and pex pass in ``signoff run signoff/integrator_1v8.toml``
    * - ``diffpair_centroid``
      - built
      - drc, lvs and pex pass in the same run
@@ -47,7 +48,9 @@ table gives the state of each part once the current work has landed.
      - drc, lvs and pex pass in the same run
    * - ``signoff/integrator_1v8.toml``
      - written
-     - start-up rows open under ``integrator_1v8:spec:startup*``
+     - project rows open under ``integrator_1v8:spec:startup*``,
+       ``tail_headroom*``, ``dc_gain*``, ``ugf*``, ``phase_margin*`` and
+       ``hd3*``
    * - ``mirror_cascode``, ``resistor_array``, ``mim_array``
      - not built yet
      -
@@ -263,16 +266,16 @@ that part, and the test comes with it.
 1.4 Notes on the findings
 -------------------------
 
-R5 and R10 are the only findings whose coverage runs today. Every other test
-above comes with a part that is not built yet, so those findings are closed in
-the plan and still open in the repository.
+R5 and R10 are the only findings of this section whose coverage runs today.
+Every other test above comes with a part that is not built yet, so those
+findings are closed in the plan and still open in the repository.
 
 The factors given for R4 do not reproduce its figures exactly. From 0.83 and
 1.136 alone, a UGF of 90 MHz at tt becomes about 66 MHz at the slowest corner
-(the review gives about 62 MHz), and 70 MHz at that corner corresponds to
-about 96 MHz at tt (the review and the plan give about 103 MHz). The sizing
-target of 70 MHz at ss, 125 C and cap high is the binding one, and the sizing
-test of R4 compares the prediction with simulation at that corner.
+(the review gives about 62 MHz). The plan now gives 96 MHz at tt for 70 MHz at
+that corner, which the same factors reproduce. The sizing target of 70 MHz at
+ss, 125 C and cap high is the binding one, and the sizing test of R4 compares
+the prediction with simulation at that corner.
 
 The fix of R11b is not yet carried into the order of work in section 11 of the
 plan, which still lists sizing before the filter. The data flow in section 1
@@ -282,16 +285,14 @@ The review names the op rows at all 15 points and the start-up row as the
 coverage of R12. No op row reads ``vcm_out_v`` or ``tail_vds_v``, because the
 op rows are ``supply_current`` (a maximum only) and ``offset_3sigma``, and the
 plan's start-up bench drives ``flf_stage1``, which always starts (section 2.1).
-The two OTA start-up rows of section 2.1 close that gap.
-
+The two OTA start-up rows of R13 close that gap, and the project's row
+``tail_headroom`` now reads ``op.tail_vds_v``.
 
 The centroid pair is drawn as the plan's section 4 and the fault of its
 section 8.4 describe it, with rows ABBA... and BAAB... (the end finger of row
-two is B). The gate-area centroids of A and B coincide, and each device alone
-is symmetric about the vertical centre line. A 180 degree rotation about the
-centroid maps that pattern onto itself only with A and B exchanged, so the
-symmetry rule of the geometry checker must be stated in that form and not as
-a rotation that keeps A on A.
+two is B). The gate-area centroids of A and B coincide. Which symmetry keeps
+each device on itself depends on the row length, and R15 states the rule that
+the geometry checker follows.
 
 
 2 Second review of the plan
@@ -299,32 +300,33 @@ a rotation that keeps A on A.
 
 A second review of the plan was made from the plan and the specification
 alone. Nothing was simulated, and every figure in this section is arithmetic
-from the plan's values. The following table lists its two cases.
+from the plan's values. Its two cases are findings R13 and R14 of the later
+review (section 3), and the following table lists them.
 
 .. list-table::
    :header-rows: 1
    :widths: 8 30 12 30 20
 
-   * - Case
+   * - ID
      - Title
      - Plan sections
      - Done now
      - State
-   * - 1
+   * - R13
      - The OTA's false operating point is tested only where it cannot occur
      - 5.2, 8.2
      - binding rows ``startup_ota_vcm_out`` and ``startup_ota_tail_vds`` in
        the project's configuration, pending under
        ``integrator_1v8:spec:startup*``
      - the OTA and the start-up bench, not built yet
-   * - 2
+   * - R14
      - The filter input, not the output, sets the OTA's input common mode
      - 5.2, 6.3
      - a rule for the port table of ``flf_stage1``, the OTA tail and the hd3
        rows
      - ``flf_stage1``, the sizing and the hd3 bench, not built yet
 
-2.1 Case 1, false operating point
+2.1 R13, false operating point
 ---------------------------------
 
 If the OTA's pull-down is too weak at one corner, both DC states of R12 exist
@@ -360,7 +362,7 @@ corner and temperature.
 Both rows stay pending under ``integrator_1v8:spec:startup*`` until the OTA
 and the start-up bench are built.
 
-2.2 Case 2, input common mode
+2.2 R14, input common mode
 -----------------------------
 
 The plan takes the OTA's input common mode to be ``vcm``, because the
@@ -433,3 +435,150 @@ and ``flf_stage1`` and in the row ``hd3_input_cm`` of the project's
 configuration, so they reach the sizing and the benches when those are built.
 With both limits at once the summing node sits about 160 mV below ``vcm``,
 and the tail must keep its 150 mV after that drop.
+
+The figures of this section are at ``vcm`` = 1.0 V, the plan's value at the
+time. R17 and R18 raise ``vcm`` to at least about 1.16 V for the same reason,
+and the sizing sets its exact value.
+
+
+3 Later findings
+================
+
+Findings R13 to R22 were made after the first review, while the first cells
+were built and by two later readings of the plan. R13 and R14 are the two
+cases of section 2. Each finding is listed below with its failing case and
+its severity in the words of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - ID
+     - Failing case
+     - Severity
+   * - R13
+     - The OTA's false state is tested only in ``flf_stage1``, where the input
+       resistors hold the summing nodes near ``vcm`` and the block always
+       starts. The OTA alone in unity-gain feedback, powered from 0 V, stays
+       near ground, and no row reads its output common mode or tail voltage.
+     - blocks sign-off
+   * - R14
+     - The filter input sets the OTA's input common mode. An input at 0.9 V
+       alone takes the tail's 150 mV at ss and -40 C down to about 62 mV, and
+       10 uA of DAC current takes another 72 mV.
+     - breaks a binding row
+   * - R15
+     - With rows ABBAABBA over BAABBAAB a 180 degree rotation maps A onto B,
+       and with ABBAAB over BAABBA it maps A onto A. A checker written for one
+       symmetry fails every correct pair of the other row length.
+     - wastes time
+   * - R16
+     - A lone guard ring holds no device, signoff refuses its LVS, and a
+       pending row for it would stand at every release.
+     - blocks a release
+   * - R17
+     - At ``vcm`` = 1.0 V the OTA's input common mode at the low end of the
+       range is 0.84 V, while an 8 x 2/0.5 nfet_01v8 at 65 uA needs 0.98 V on
+       its gate with its source at 0.15 V, at ss and -40 C.
+     - breaks a binding row
+   * - R18
+     - The slowest nfet of the kit's combined library is in ``fs`` (0.994 V
+       on the gate at -40 C against 0.981 V at ss), so a sizing by corner
+       name misses it. At ``vcm`` = 1.15 V the tail keeps 146.9 mV at fs.
+     - breaks a binding row
+   * - R19
+     - At the top of the input range, at sf and 125 C, the input pair's gds
+       doubles and the DC gain falls by about 6 dB while gm1 and the UGF
+       hardly move, so no row sees it.
+     - lets a fault through
+   * - R20
+     - The gm/ID tables stopped at VSB = 0.3 V, while the input pair's source
+       sits at 0.28 to 0.47 V and the CMFB pair's at 0.29 to 0.41 V.
+     - wastes time
+   * - R21
+     - Only the input pair's ring was checked for closure. A gap in a
+       mirror's ring stays one net, so DRC and LVS pass, and a ring without a
+       port is seen by nothing.
+     - lets a fault through
+   * - R22
+     - Only ``unbuilt:bench:startup`` was locked. Once the start-up row of
+       ``flf_stage1`` passed, the list could empty with the OTA start-up
+       bench never written.
+     - lets a fault through
+
+The fix for each finding and the test or run that catches it are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 30 22
+
+   * - ID
+     - Fix
+     - Test or run
+     - State
+   * - R13
+     - A startup_ota bench runs the OTA alone in unity-gain feedback, ramped
+       from an all-zero state at every corner and temperature.
+     - binding rows ``startup_ota_vcm_out`` (within 50 mV of ``vcm``) and
+       ``startup_ota_tail_vds`` (at least 150 mV)
+     - rows in the configuration, pending under
+       ``integrator_1v8:spec:startup*``. The bench is not written yet.
+   * - R14
+     - The port table of ``flf_stage1`` allows an input common mode within
+       100 mV of ``vcm`` and 10 uA of DAC current a side. The tail is sized
+       for the low end of the resulting range.
+     - rows ``ugf_input_cm``, ``phase_margin_input_cm`` and ``hd3_input_cm``
+     - rows in the configuration, pending under ``integrator_1v8:spec:ugf*``,
+       ``phase_margin*`` and ``hd3*``
+   * - R15
+     - The centroids of A and B coincide, and each device is symmetric about
+       that centroid under the reflection in the vertical axis (rows of 4k
+       fingers) or the 180 degree rotation (rows of 4k + 2). The check
+       accepts either and fails when neither holds.
+     - the geometry checker's clean cases at 4 and 6 fingers a row, and the
+       ``centroid_finger_moved`` fault
+     - the geometry checker, not built yet
+   * - R16
+     - The ring is signed off inside the cells that carry it, a p-tap ring in
+       every nfet cell and an n-tap ring in every pfet cell, where lvs checks
+       it as the body terminal. ``guard_ring`` left the configuration's cell
+       list and its ``tool:`` row was dropped.
+     - lvs of every cell in ``signoff run signoff/integrator_1v8.toml``, and
+       the ring check on every built cell in tests/test_cells.py
+     - in place
+   * - R17
+     - ``vcm`` is chosen from the gm/ID tables (at least about 1.16 V), and
+       the sizing record states the tail voltage and the input pair's
+       drain-gate margin at both ends of the range.
+     - row ``tail_headroom`` at ``vcm`` - 160 mV and ``vcm`` + 90 mV, and
+       rows ``ugf_input_cm`` and ``phase_margin_input_cm``
+     - rows in the configuration, pending under
+       ``integrator_1v8:spec:tail_headroom*``. The sizing is not built yet.
+   * - R18
+     - The worst corner of every quantity is found over all 15 points, never
+       by name, and ``vcm`` is at least about 1.16 V.
+     - ``tail_headroom`` at all 15 points
+     - the sizing and the op bench, not built yet
+   * - R19
+     - The project's row ``dc_gain_input_cm`` holds the DC gain at both ends
+       of the input common-mode range.
+     - row ``dc_gain_input_cm``
+     - row in the configuration, pending under
+       ``integrator_1v8:spec:dc_gain*``
+   * - R20
+     - VSB is swept at 0, 0.15, 0.3, 0.45 and 0.6 V and interpolated.
+     - the lookup's test against a direct .op at an off-grid VSB
+     - the gm/ID tables, not built yet
+   * - R21
+     - The geometry check holds every tap ring of a cell closed, and a cell
+       that draws a ring gives it a port. tests/cases holds an open ring away
+       from the input pair as a case that must fail.
+     - that case, and the ring check on every built cell. Every built cell
+       labels its ring ``b``, which tests/test_cells.py checks.
+     - the ports are in place. The check of every ring and its case come
+       with the geometry checker.
+   * - R22
+     - The locked list gains ``unbuilt:bench:startup_ota``.
+     - the lock check of every ``signoff run``
+     - in place

@@ -3,38 +3,55 @@
 # ==============================================================================
 
 import argparse
+import ast
+import inspect
 import os
 import sys
 
-from . import diffpair, guard_ring, mos, spice, tech
+from . import diffpair, mos, tech
 from .draw import to_cell, write_gds
 
-
-def guard_ring_cell(kind="ptap", width=4.0, height=4.0, name="guard_ring"):
-    """A lone ring around an empty box, its met1 labelled `ring`."""
-    tech.require_grid("ring width", width)
-    tech.require_grid("ring height", height)
-    shapes, outer = guard_ring.draw_ring(kind, (0.0, 0.0, width, height))
-    shapes.label("ring", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, height / 2)
-    return shapes, spice.subckt(name, ["ring"], [])
-
-
+# name -> (primitive, its parameters)
 CELLS = {
-    "guard_ring": lambda: guard_ring_cell(),
-    "diffpair_interdigitated": lambda: diffpair.diffpair_interdigitated(
-        "nfet_01v8", w=2.0, l=0.5, fingers=4),
-    "diffpair_centroid": lambda: diffpair.diffpair_centroid(
-        "nfet_01v8", w=2.0, l=0.5, fingers=8),
-    "diffpair_centroid_pfet": lambda: diffpair.diffpair_centroid(
-        "pfet_01v8", w=2.0, l=0.5, fingers=4, name="diffpair_centroid_pfet"),
-    "mos_nfet": lambda: mos.transistor("nfet_01v8", w=0.42, l=0.15, fingers=3, name="mos_nfet"),
-    "mos_pfet": lambda: mos.transistor("pfet_01v8", w=1.0, l=0.35, fingers=4, name="mos_pfet"),
+    "diffpair_interdigitated": (diffpair.diffpair_interdigitated,
+                                dict(kind="nfet_01v8", w=2.0, l=0.5, fingers=4)),
+    "diffpair_centroid":       (diffpair.diffpair_centroid,
+                                dict(kind="nfet_01v8", w=2.0, l=0.5, fingers=8)),
+    "diffpair_centroid_pfet":  (diffpair.diffpair_centroid,
+                                dict(kind="pfet_01v8", w=2.0, l=0.5, fingers=4)),
+    "mos_nfet":                (mos.transistor,
+                                dict(kind="nfet_01v8", w=0.42, l=0.15, fingers=3)),
+    "mos_pfet":                (mos.transistor,
+                                dict(kind="pfet_01v8", w=1.0, l=0.35, fingers=4)),
 }
 
 
-def write(out, name, maker):
-    """Draw first and write after, so a refused cell leaves no file behind."""
-    shapes, netlist = maker()
+def draw(name, overrides=None):
+    """Shapes and subcircuit of a listed cell, with some parameters replaced."""
+    if name not in CELLS:
+        raise ValueError(f"cell {name!r} is unknown; use one of {sorted(CELLS)}")
+    function, params = CELLS[name]
+    params = dict(params, name=name)
+    allowed = inspect.signature(function).parameters
+    for key, value in (overrides or {}).items():
+        if key not in allowed or key == "name":
+            choices = sorted(k for k in allowed if k != "name")
+            raise ValueError(f"parameter {key!r} is unknown for {name}; use one of {choices}")
+        params[key] = value
+    return function(**params)
+
+
+def parse_param(text):
+    key, sep, value = text.partition("=")
+    if not sep or not key:
+        raise ValueError(f"parameter {text!r} is not KEY=VALUE")
+    try:
+        return key, ast.literal_eval(value)
+    except (ValueError, SyntaxError):
+        return key, value
+
+
+def write(out, name, shapes, netlist):
     write_gds(os.path.join(out, "gds", f"{name}.gds"), to_cell(name, shapes))
     path = os.path.join(out, "spice", f"{name}.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
@@ -47,15 +64,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glelayout.cells")
     parser.add_argument("--out", default="build")
     parser.add_argument("--kit", default=None)
+    parser.add_argument("--param", action="append", default=[], metavar="KEY=VALUE",
+                        help="replace a parameter of every named cell")
     parser.add_argument("names", nargs="*")
     args = parser.parse_args(argv)
-    tech.check_kit(args.kit)
-    names = args.names or list(CELLS)
-    for name in names:
-        if name not in CELLS:
-            raise SystemExit(f"unknown cell {name!r}")
-    for name in names:
-        write(args.out, name, CELLS[name])
+
+    # Draw every cell before writing any, so a refused value leaves no file.
+    try:
+        tech.check_kit(args.kit)
+        overrides = dict(parse_param(text) for text in args.param)
+        drawn = {name: draw(name, overrides) for name in (args.names or list(CELLS))}
+    except ValueError as error:
+        print(f"glelayout.cells: {error}", file=sys.stderr)
+        return 2
+
+    for name, (shapes, netlist) in drawn.items():
+        write(args.out, name, shapes, netlist)
     return 0
 
 

@@ -38,6 +38,9 @@ def check_device(kind, w, l, fingers=1):
         raise ValueError(f"finger count {fingers!r} is not an integer")
     if fingers < 1:
         raise ValueError(f"finger count {fingers} is below the limit of 1")
+    for label, value in (("finger width", w), ("gate length", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise ValueError(f"{label} {value!r} is not a number of um")
     if w < rule("difftap.2") - 1e-9:
         raise ValueError(f"finger width {w} um is below {rule('difftap.2')} um (rule difftap.2)")
     if l < rule("poly.1a") - 1e-9:

@@ -120,7 +120,7 @@ def rule(name):
 
 
 def check_kit(kit=None):
-    """Refuse any process kit but sky130A, and one that is not installed."""
+    """Refuse any process kit but sky130A, named here or in $PDK."""
     kit = kit or os.environ.get("PDK", KIT)
     if kit != KIT:
         raise ValueError(f"kit {kit!r} is not supported; the only kit is {KIT}")

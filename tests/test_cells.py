@@ -49,7 +49,7 @@ def test_on_grid(built, name):
             assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top)), shape
 
 
-@pytest.mark.parametrize("name", [n for n in sorted(cells.CELLS) if n != "guard_ring"])
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_gates_match_schematic(built, name):
     layout, cell = geometry.load(str(built / "gds" / f"{name}.gds"), name)
     gates = geometry.region(layout, cell, "poly") & geometry.region(layout, cell, "diff")
@@ -112,5 +112,4 @@ def test_centroid_pattern_balanced(fingers):
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_built_rings_closed(built, name):
-    port = "ring" if name == "guard_ring" else "b"
-    assert geometry.check_ring(str(built / "gds" / f"{name}.gds"), name, port) == []
+    assert geometry.check_ring(str(built / "gds" / f"{name}.gds"), name, "b") == []

@@ -82,16 +82,16 @@ def test_unknown_device(maker, kind):
 
 def test_ring_too_small():
     with pytest.raises(ValueError, match=r"ring box 0\.995 x 4\.000 um is below 1\.0 um a side"):
-        cells.guard_ring_cell("ptap", 0.995, 4.0)
+        guard_ring.draw_ring("ptap", (0.0, 0.0, 0.995, 4.0))
 
 
 def test_ring_at_limit():
-    cells.guard_ring_cell("ntap", 1.0, 1.0)
+    guard_ring.draw_ring("ntap", (0.0, 0.0, 1.0, 1.0))
 
 
 def test_ring_off_grid():
-    with pytest.raises(ValueError, match=r"ring width = 4\.001 um is off the 5 nm grid"):
-        cells.guard_ring_cell("ptap", 4.001, 4.0)
+    with pytest.raises(ValueError, match=r"ring box x1 = 4\.001 um is off the 5 nm grid"):
+        guard_ring.draw_ring("ptap", (0.0, 0.0, 4.001, 4.0))
 
 
 def test_ring_kind():
@@ -116,20 +116,51 @@ def test_kit_from_environment(monkeypatch):
     assert tech.check_kit() == "sky130A"
 
 
-def test_wrong_kit_writes_nothing(tmp_path):
-    with pytest.raises(ValueError, match="nokit"):
-        cells.main(["--out", str(tmp_path), "--kit", "nokit"])
+@pytest.mark.parametrize("w", ["wide", None, True])
+def test_width_not_a_number(w):
+    with pytest.raises(ValueError, match=f"finger width {w!r} is not a number of um"):
+        mos.transistor("nfet_01v8", w=w, l=0.5, fingers=2)
+
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
+
+REFUSED = [
+    (["--kit", "nokit"], "kit 'nokit' is not supported; the only kit is sky130A"),
+    (["mos_nfet", "nocell"], "cell 'nocell' is unknown"),
+    (["mos_nfet", "--param", "w=0.415"], "finger width 0.415 um is below 0.42 um (rule difftap.2)"),
+    (["mos_nfet", "--param", "w=wide"], "finger width 'wide' is not a number of um"),
+    (["diffpair_centroid", "--param", "fingers=7"], "finger count 7 per side is odd"),
+    (["mos_nfet", "diffpair_centroid", "--param", "fingers=7"], "finger count 7 per side is odd"),
+    (["mos_nfet", "--param", "colour=red"], "parameter 'colour' is unknown for mos_nfet"),
+    (["mos_nfet", "--param", "w"], "parameter 'w' is not KEY=VALUE"),
+]
+
+
+@pytest.mark.parametrize("args, message", REFUSED)
+def test_command_line_refusal(tmp_path, capsys, args, message):
+    status = cells.main(["--out", str(tmp_path)] + args)
+    err = capsys.readouterr().err
+    assert status == 2
+    assert err.count("\n") == 1 and err.startswith("glelayout.cells: ") and message in err
     assert os.listdir(tmp_path) == []
 
 
-def test_refused_cell_writes_nothing(tmp_path):
-    with pytest.raises(ValueError, match="odd"):
-        cells.write(tmp_path, "diffpair_centroid",
-                    lambda: diffpair.diffpair_centroid("nfet_01v8", fingers=3))
+def test_command_line_refusal_in_process(tmp_path):
+    # a refused value from the shell: status 2, one line, no traceback
+    import subprocess
+    import sys
+    run = subprocess.run([sys.executable, "-m", "glelayout.cells", "--out", str(tmp_path),
+                          "--kit", "nokit"], capture_output=True, text=True)
+    assert run.returncode == 2
+    assert run.stdout == "" and run.stderr.strip().count("\n") == 0
+    assert "Traceback" not in run.stderr
     assert os.listdir(tmp_path) == []
 
 
-def test_unknown_cell(tmp_path):
-    with pytest.raises(SystemExit, match="unknown cell 'nokit_cell'"):
-        cells.main(["--out", str(tmp_path), "nokit_cell"])
-    assert os.listdir(tmp_path) == []
+def test_command_line_one_cell(tmp_path):
+    assert cells.main(["--out", str(tmp_path), "mos_nfet", "--param", "fingers=2"]) == 0
+    assert sorted(os.listdir(tmp_path / "gds")) == ["mos_nfet.gds"]
+    text = open(tmp_path / "spice" / "mos_nfet.spice").read()
+    assert "m=2" in text

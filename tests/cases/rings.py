@@ -2,16 +2,22 @@
 #  rings.py    Guard-ring layouts for the ring check, good and broken
 # ==============================================================================
 
-from glelayout import cells, tech
+from glelayout import guard_ring, tech
 from glelayout.draw import Shapes
 
 WIDTH = 4.0
 HEIGHT = 4.0
 
 
-def clean():
-    shapes, _ = cells.guard_ring_cell("ptap", WIDTH, HEIGHT)
+def lone(kind="ptap", width=WIDTH, height=HEIGHT):
+    """A ring around an empty box, its met1 labelled `ring`; no signed-off cell."""
+    shapes, outer = guard_ring.draw_ring(kind, (0.0, 0.0, width, height))
+    shapes.label("ring", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, height / 2)
     return shapes
+
+
+def clean():
+    return lone()
 
 
 def without(shapes, keep):

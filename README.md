@@ -27,16 +27,22 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on a row of
 ## Cells
 
 The signed-off cells are listed in the following table. `make` writes each one
-to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`.
+to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`. Every cell carries a
+closed guard ring with its port `b`, a p-tap ring around nfet devices and an
+n-tap ring in an n-well around pfet devices, so LVS checks the ring as the body
+terminal. A lone ring holds no device, so it is not a cell of its own.
 
-| Cell                      | Device    | Drawn as                                             | Ports            |
-|---------------------------|-----------|------------------------------------------------------|------------------|
-| `guard_ring`              | p-tap     | closed ring around a 4 um x 4 um box                 | ring             |
-| `diffpair_interdigitated` | nfet_01v8 | one row ABBA..., 4 fingers a side, W 2 um, L 0.5 um  | da db ga gb s b  |
-| `diffpair_centroid`       | nfet_01v8 | two rows ABBA... and BAAB..., 8 fingers a side, W 2 um, L 0.5 um | da db ga gb s b |
-| `diffpair_centroid_pfet`  | pfet_01v8 | as above, 4 fingers a side                           | da db ga gb s b  |
-| `mos_nfet`                | nfet_01v8 | 3 fingers, W 0.42 um, L 0.15 um                       | d g s b          |
-| `mos_pfet`                | pfet_01v8 | 4 fingers, W 1 um, L 0.35 um                          | d g s b          |
+| Cell                      | Device    | Ring  | Drawn as                                              | Ports           |
+|---------------------------|-----------|-------|-------------------------------------------------------|-----------------|
+| `diffpair_interdigitated` | nfet_01v8 | p-tap | one row ABBA..., 4 fingers a side, W 2 um, L 0.5 um   | da db ga gb s b |
+| `diffpair_centroid`       | nfet_01v8 | p-tap | two rows ABBA... and BAAB..., 8 fingers a side, W 2 um, L 0.5 um | da db ga gb s b |
+| `diffpair_centroid_pfet`  | pfet_01v8 | n-tap | as above, 4 fingers a side                            | da db ga gb s b |
+| `mos_nfet`                | nfet_01v8 | p-tap | 3 fingers, W 0.42 um, L 0.15 um                        | d g s b         |
+| `mos_pfet`                | pfet_01v8 | n-tap | 4 fingers, W 1 um, L 0.35 um                           | d g s b         |
+
+`python -m glelayout.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
+the named cells, with any parameter replaced. A refused value prints one line
+naming the value and its limit and exits with status 2, and nothing is written.
 
 ## Layout
 
