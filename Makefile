@@ -7,7 +7,11 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/integrator_1v8.toml
 
-.PHONY: all cells test signoff clean
+# the sources of this folder, never those of another copy that installed the
+# package, so a planted fault in a copy of the project is what runs
+export PYTHONPATH := $(CURDIR)
+
+.PHONY: all cells check-geometry test signoff clean
 
 all: cells
 
@@ -22,8 +26,13 @@ $(VENV)/.done: pyproject.toml
 cells: $(VENV)/.done
 	$(PYTHON) -m glelayout.cells --out build
 
+# centroid, dummies and rings on the built GDS
+check-geometry: cells
+	$(PYTHON) -m glelayout.geometry
+
 test: all
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m glelayout.geometry
 	signoff run $(CONFIG)
 
 signoff: all
