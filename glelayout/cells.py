@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import diffpair, guard_ring, mos, spice, tech
+from . import diffpair, guard_ring, mirror, mos, spice, tech
 from .draw import to_cell, write_gds
 
 
@@ -29,6 +29,10 @@ CELLS = {
         "pfet_01v8", w=2.0, l=0.5, fingers=4, name="diffpair_centroid_pfet"),
     "mos_nfet": lambda: mos.transistor("nfet_01v8", w=0.42, l=0.15, fingers=3, name="mos_nfet"),
     "mos_pfet": lambda: mos.transistor("pfet_01v8", w=1.0, l=0.35, fingers=4, name="mos_pfet"),
+    "mirror_cascode": lambda: mirror.mirror_cascode(
+        "nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4), l_casc=0.5),
+    "mirror_cascode_pfet": lambda: mirror.mirror_cascode(
+        "pfet_01v8", w=2.0, l=1.0, ratios=(1, 2), l_casc=0.5, name="mirror_cascode_pfet"),
 }
 
 

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+from collections import Counter
 
 import klayout.db as kdb
 import pytest
@@ -55,12 +56,16 @@ def test_gates_match_schematic(built, name):
     gates = geometry.region(layout, cell, "poly") & geometry.region(layout, cell, "diff")
     _, _, devices = subckt(built / "spice" / f"{name}.spice")
     assert gates.count() == sum(int(d[6]) for d in devices)
-    sizes = {(float(d[4]), float(d[5])) for d in devices}
-    assert len(sizes) == 1
-    w, l = sizes.pop()
+
+    # every gate drawn at a schematic W and L, as many of each as the m sum
+    wanted = Counter()
+    for d in devices:
+        wanted[(round(float(d[4]), 3), round(float(d[5]), 3))] += int(d[6])
+    drawn = Counter()
     for gate in gates.each():
         box = gate.bbox()
-        assert (box.height() * layout.dbu, box.width() * layout.dbu) == (pytest.approx(w), pytest.approx(l))
+        drawn[(round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))] += 1
+    assert drawn == wanted
 
 
 def test_centroid_gate_count_by_hand(built):

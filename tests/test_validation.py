@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from glelayout import cells, diffpair, guard_ring, mos, tech
+from glelayout import cells, diffpair, guard_ring, mirror, mos, tech
 
 MAKERS = [mos.transistor, diffpair.diffpair_interdigitated, diffpair.diffpair_centroid]
 
@@ -97,6 +97,81 @@ def test_ring_off_grid():
 def test_ring_kind():
     with pytest.raises(ValueError, match="ring kind 'ptub' is unknown"):
         guard_ring.draw_ring("ptub", (0.0, 0.0, 4.0, 4.0))
+
+
+# ------------------------------------------------------------------------------
+#  Current mirror
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("kind", ["nfet_5v0", "nokit_nfet", ""])
+def test_mirror_unknown_device(kind):
+    with pytest.raises(ValueError, match=f"device type {kind!r} is unknown"):
+        mirror.mirror_cascode(kind)
+
+
+@pytest.mark.parametrize("keys, message", [
+    ({"w": 0.415}, r"^finger width 0\.415 um is below 0\.42 um \(rule difftap\.2\)"),
+    ({"l": 0.145}, r"^gate length 0\.145 um is below 0\.15 um \(rule poly\.1a\)"),
+    ({"w_casc": 0.415}, r"^cascode finger width 0\.415 um is below 0\.42 um \(rule difftap\.2\)"),
+    ({"l_casc": 0.145}, r"^cascode gate length 0\.145 um is below 0\.15 um \(rule poly\.1a\)"),
+    ({"l_casc": 0.502}, r"^cascode gate length = 0\.502 um is off the 5 nm grid"),
+    ({"w": 2.001}, r"^finger width = 2\.001 um is off the 5 nm grid"),
+])
+@pytest.mark.parametrize("kind", ["nfet_01v8", "pfet_01v8"])
+def test_mirror_device_limits(kind, keys, message):
+    with pytest.raises(ValueError, match=message):
+        mirror.mirror_cascode(kind, **keys)
+
+
+def test_mirror_at_limits():
+    mirror.mirror_cascode("pfet_01v8", w=0.42, l=0.15, ratios=(1, 1), w_casc=0.42, l_casc=0.15)
+
+
+@pytest.mark.parametrize("ratios, message", [
+    ((1, 0), r"ratio 0 of out0 is below the limit of 1"),
+    ((-1, 2), r"ratio -1 of ref is below the limit of 1"),
+    ((1, 1, 1.5), r"ratio 1\.5 of out1 is not an integer"),
+    ((1, True), r"ratio True of out0 is not an integer"),
+    ((2,), r"ratios \(2,\) give 0 outputs; the limit is at least 1 output"),
+    ((), r"ratios \(\) give 0 outputs; the limit is at least 1 output"),
+    ("14", r"ratios '14' are not a list of integers"),
+    (None, r"ratios None are not a list of integers"),
+])
+def test_mirror_ratios(ratios, message):
+    with pytest.raises(ValueError, match=message):
+        mirror.mirror_cascode("nfet_01v8", ratios=ratios)
+
+
+def test_mirror_one_output():
+    mirror.mirror_cascode("nfet_01v8", ratios=[1, 1])
+
+
+@pytest.mark.parametrize("unit, message", [
+    (3, r"unit finger count 3 is odd"),
+    (1, r"unit finger count 1 is below the limit of 2"),
+    (0, r"unit finger count 0 is below the limit of 2"),
+    (2.0, r"unit finger count 2\.0 is not an integer"),
+])
+def test_mirror_unit_fingers(unit, message):
+    with pytest.raises(ValueError, match=message):
+        mirror.mirror_cascode("nfet_01v8", unit_fingers=unit)
+
+
+@pytest.mark.parametrize("keys, message", [
+    ({"cascode": False, "l_casc": 0.5}, r"l_casc = 0\.5 um is given without cascodes"),
+    ({"cascode": False, "w_casc": 1.0}, r"w_casc = 1\.0 um is given without cascodes"),
+    ({"cascode": "no"}, r"cascode 'no' is not True or False"),
+])
+def test_mirror_cascode_options(keys, message):
+    with pytest.raises(ValueError, match=message):
+        mirror.mirror_cascode("nfet_01v8", **keys)
+
+
+def test_refused_mirror_writes_nothing(tmp_path):
+    with pytest.raises(ValueError, match="ratio 0 of out1"):
+        cells.write(tmp_path, "mirror_cascode",
+                    lambda: mirror.mirror_cascode("nfet_01v8", ratios=(1, 1, 0)))
+    assert os.listdir(tmp_path) == []
 
 
 # ------------------------------------------------------------------------------
