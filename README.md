@@ -37,12 +37,14 @@ to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`.
 | `diffpair_centroid_pfet`  | pfet_01v8 | as above, 4 fingers a side                           | da db ga gb s b  |
 | `mos_nfet`                | nfet_01v8 | 3 fingers, W 0.42 um, L 0.15 um                       | d g s b          |
 | `mos_pfet`                | pfet_01v8 | 4 fingers, W 1 um, L 0.35 um                          | d g s b          |
+| `mirror_cascode`          | nfet_01v8 | reference and two outputs 1:1:4 with cascodes, 2 fingers a unit, W 2 um, L 1 um, cascode L 0.5 um, p-tap ring | ref out0 out1 casc s b |
+| `mirror_cascode_pfet`     | pfet_01v8 | reference and one output 1:2, otherwise as above, n-tap ring in an n-well | ref out0 casc s b |
 
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, mos, guard_ring, diffpair, geometry, cells |
+| glelayout/    | the library: tech, mos, guard_ring, diffpair, mirror, geometry, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs           |
 | doc/          | design review table                                        |
