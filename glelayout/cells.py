@@ -8,7 +8,7 @@ import inspect
 import os
 import sys
 
-from . import diffpair, mos, tech
+from . import diffpair, mirror, mos, tech
 from .draw import to_cell, write_gds
 
 # name -> (primitive, its parameters)
@@ -23,6 +23,11 @@ CELLS = {
                                 dict(kind="nfet_01v8", w=0.42, l=0.15, fingers=3)),
     "mos_pfet":                (mos.transistor,
                                 dict(kind="pfet_01v8", w=1.0, l=0.35, fingers=4)),
+    "mirror_cascode":          (mirror.mirror_cascode,
+                                dict(kind="nfet_01v8", w=1.0, l=1.0, ratios=(1, 1, 4),
+                                     unit_fingers=4, l_casc=0.5)),
+    "mirror_cascode_pfet":     (mirror.mirror_cascode,
+                                dict(kind="pfet_01v8", w=2.0, l=1.0, ratios=(1, 2), l_casc=0.5)),
 }
 
 

@@ -39,6 +39,8 @@ terminal. A lone ring holds no device, so it is not a cell of its own.
 | `diffpair_centroid_pfet`  | pfet_01v8 | n-tap | as above, 4 fingers a side                            | da db ga gb s b |
 | `mos_nfet`                | nfet_01v8 | p-tap | 3 fingers, W 0.42 um, L 0.15 um                        | d g s b         |
 | `mos_pfet`                | pfet_01v8 | n-tap | 4 fingers, W 1 um, L 0.35 um                           | d g s b         |
+| `mirror_cascode`          | nfet_01v8 | p-tap | reference and two outputs 1:1:4 with cascodes, 4 fingers a unit, W 1 um, L 1 um, cascode L 0.5 um | ref out0 out1 casc s b |
+| `mirror_cascode_pfet`     | pfet_01v8 | n-tap | reference and one output 1:2 with cascodes, 2 fingers a unit, W 2 um, L 1 um, cascode L 0.5 um | ref out0 casc s b |
 
 `python -m glelayout.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
 the named cells, with any parameter replaced. A refused value prints one line
@@ -48,7 +50,7 @@ naming the value and its limit and exits with status 2, and nothing is written.
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, mos, guard_ring, diffpair, geometry, cells |
+| glelayout/    | the library: tech, mos, guard_ring, diffpair, mirror, geometry, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs           |
 | doc/          | design review table                                        |
