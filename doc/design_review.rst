@@ -51,7 +51,10 @@ table gives the state of each part once the current work has landed.
      - project rows open under ``integrator_1v8:spec:startup*``,
        ``tail_headroom*``, ``dc_gain*``, ``ugf*``, ``phase_margin*`` and
        ``hd3*``
-   * - ``mirror_cascode``, ``resistor_array``, ``mim_array``
+   * - ``mirror_cascode``, ``mirror_cascode_pfet``
+     - built
+     - drc, lvs and pex pass in the same run
+   * - ``resistor_array``, ``mim_array``
      - not built yet
      -
    * - gm/ID tables, FLF record, OTA sizing
@@ -60,10 +63,14 @@ table gives the state of each part once the current work has landed.
    * - ``ota_miller``, ``flf_stage1``
      - not built yet
      -
-   * - geometry checker, loop probe
+   * - geometry checker (``make check-geometry``)
+     - built
+     - runs on every built cell in ``make test``; its three faults are caught
+       in the faults item of the same signoff run
+   * - loop probe
      - not built yet
      -
-   * - every bench and every planted fault
+   * - every bench, and the faults other than the three geometry faults
      - not built yet
      -
    * - xschem symbols, LEF, Verilog-A model, datasheet
@@ -209,14 +216,15 @@ that part, and the test comes with it.
        ``guard_ring`` draws.
      - a case in tests/cases with an open inner ring inside a closed outer
        ring, which must fail, and the ``ring_opened`` fault
-     - the geometry checker, not built yet
+     - in place
    * - R7
      - ``centroid_finger_moved`` exchanges the gate and drain straps of the
        end A finger of row one and the end B finger of row two.
        ``dummy_removed`` drops the dummy with its diffusion and contacts.
        Each fault's ``says`` is the check's own message.
      - ``centroid_finger_moved``, ``dummy_removed`` and ``ring_opened``
-     - the geometry checker and its three faults, not built yet
+     - in place. Each fault is drawn clean in drc and lvs, which a run of
+       ``signoff run --only drc,lvs`` on a patched copy showed.
    * - R8
      - The cells are drawn from the committed ``design/ota_miller.toml``. A
        ``[[rebuilt]]`` entry holds it equal to a fresh sizing, and the
@@ -266,7 +274,7 @@ that part, and the test comes with it.
 1.4 Notes on the findings
 -------------------------
 
-R5 and R10 are the only findings of this section whose coverage runs today.
+R5, R6, R7 and R10 are the findings of this section whose coverage runs today.
 Every other test above comes with a part that is not built yet, so those
 findings are closed in the plan and still open in the repository.
 
@@ -538,7 +546,7 @@ following table.
        accepts either and fails when neither holds.
      - the geometry checker's clean cases at 4 and 6 fingers a row, and the
        ``centroid_finger_moved`` fault
-     - the geometry checker, not built yet
+     - in place
    * - R16
      - The ring is signed off inside the cells that carry it, a p-tap ring in
        every nfet cell and an n-tap ring in every pfet cell, where lvs checks
@@ -576,8 +584,7 @@ following table.
        from the input pair as a case that must fail.
      - that case, and the ring check on every built cell. Every built cell
        labels its ring ``b``, which tests/test_cells.py checks.
-     - the ports are in place. The check of every ring and its case come
-       with the geometry checker.
+     - in place
    * - R22
      - The locked list gains ``unbuilt:bench:startup_ota``.
      - the lock check of every ``signoff run``

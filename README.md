@@ -13,7 +13,7 @@ Two commands set up a fresh machine from a clone:
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
 | `make`      | creates the Python environment under build/ and writes every layout and netlist |
-| `make test` | the same, then the tests and `signoff run signoff/integrator_1v8.toml`     |
+| `make test` | the same, then the tests, the geometry check and `signoff run signoff/integrator_1v8.toml` |
 
 The project needs these tools on the machine: the `signoff` command, Magic,
 Netgen, KLayout and ngspice, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
@@ -46,11 +46,25 @@ terminal. A lone ring holds no device, so it is not a cell of its own.
 the named cells, with any parameter replaced. A refused value prints one line
 naming the value and its limit and exits with status 2, and nothing is written.
 
+## Geometry check
+
+`make check-geometry` reads every built GDS with KLayout and traces the gate,
+source and drain nets from the drawn layers. In every cell that holds an input
+pair (gates on `ga` and `gb`) it checks that the gate centroids of A and B
+agree within one 5 nm step and that each device is kept on itself by the
+reflection in the vertical axis or the 180 degree rotation about that
+centroid, that every row of the pair ends in a dummy at both ends, and that
+the innermost tap ring around the pair is closed, holds no other device and
+lies no farther out than `guard_ring` draws it. In every cell it checks that
+each tap ring is closed, contacted on li and met1 on all four sides and
+labelled. The planted faults `centroid_finger_moved`, `dummy_removed` and
+`ring_opened` under tests/faults must each fail it.
+
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
 | glelayout/    | the library: tech, mos, guard_ring, diffpair, mirror, geometry, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
-| tests/        | pytest, tests/cases for the project's own inputs           |
+| tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
