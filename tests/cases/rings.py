@@ -66,6 +66,30 @@ def two_taps():
     return shapes
 
 
+def corners_cut():
+    """Each corner square of the ring cut out of tap, li and met1, leaving
+    four straight pieces."""
+    shapes = clean()
+    t = guard_ring.TAP_WIDTH
+    for x, y in ((-t, -t), (WIDTH, -t), (-t, HEIGHT), (WIDTH, HEIGHT)):
+        window = (x, y, x + t, y + t)
+        kept = []
+        for rect in shapes.rects:
+            name, x0, y0, x1, y1 = rect
+            inside = name in ("tap", "li", "met1") and x0 < x + t and x1 > x and y0 < y + t and y1 > y
+            kept += split(rect, window) if inside else [rect]
+        shapes.rects = kept
+    return shapes
+
+
+def split(rect, window):
+    name, x0, y0, x1, y1 = rect
+    wx0, wy0, wx1, wy1 = window
+    low, high = max(y0, wy0), min(y1, wy1)
+    pieces = [(x0, y0, x1, wy0), (x0, wy1, x1, y1), (x0, low, wx0, high), (wx1, low, x1, high)]
+    return [(name, *p) for p in pieces if p[2] > p[0] + 1e-9 and p[3] > p[1] + 1e-9]
+
+
 CASES = {
     "clean":           (clean, True),
     "tap_gap_5nm":     (lambda: gap("tap", 0.005), False),
@@ -76,4 +100,5 @@ CASES = {
     "no_label":        (no_label, False),
     "label_off_ring":  (label_off_ring, False),
     "second_tap":      (two_taps, False),
+    "corners_cut":     (corners_cut, False),
 }
