@@ -120,10 +120,12 @@ def cut(shapes, window, layers=("tap", "li", "met1")):
     return shapes
 
 
-def open_right_side(shapes, outer, width=0.5):
-    """A gap `width` um tall through the right side of the ring `outer`."""
+def open_side(shapes, outer, side="right", width=0.5):
+    """A gap `width` um tall through the left or right side of the ring `outer`."""
     y = tech.snap((outer[1] + outer[3]) / 2)
-    return cut(shapes, (outer[2] - guard_ring.TAP_WIDTH - 0.01, y, outer[2] + 0.01, tech.snap(y + width)))
+    t = guard_ring.TAP_WIDTH
+    x0 = outer[2] - t if side == "right" else outer[0]
+    return cut(shapes, (x0 - 0.01, y, x0 + t + 0.01, tech.snap(y + width)))
 
 
 # ------------------------------------------------------------------------------
@@ -144,7 +146,18 @@ def open_inner_in_closed_outer():
     shapes = pair(FOUR)
     inner = ring(shapes)
     ring(shapes, margin=1.0)
-    return open_right_side(shapes, inner)
+    return open_side(shapes, inner)
+
+
+def split_inner_in_closed_outer():
+    """The pair's ring cut on both sides into two halves, a closed ring
+    0.3 um outside it."""
+    shapes = pair(FOUR)
+    inner = ring(shapes)
+    drawn, _ = guard_ring.draw_ring("ptap", (inner[0] - 0.3, inner[1] - 0.3, inner[2] + 0.3, inner[3] + 0.3))
+    shapes.extend(drawn)
+    open_side(shapes, inner, "left")
+    return open_side(shapes, inner, "right")
 
 
 def open_ring_away():
@@ -153,7 +166,7 @@ def open_ring_away():
     drawn, outer = guard_ring.draw_ring("ptap", (40.0, 0.0, 44.0, 4.0))
     far.extend(drawn)
     far.label("sub", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, 2.0)
-    open_right_side(far, outer)
+    open_side(far, outer)
     shapes.extend(far)
     return shapes
 
@@ -187,6 +200,7 @@ CASES = {
     "no_right_dummy":          (lambda: clean(["DABBA", "DBAABD"]), "dummies"),
     "open_inner_closed_outer": (open_inner_in_closed_outer, "guard ring"),
     "open_ring_away":          (open_ring_away, "tap ring"),
+    "split_inner_closed_outer": (split_inner_in_closed_outer, "guard ring"),
     "no_ring":                 (no_ring, "guard ring"),
     "ring_one_step_out":       (lambda: far_ring(0.005), None),
     "ring_two_steps_out":      (lambda: far_ring(0.010), "guard ring"),
