@@ -93,6 +93,10 @@ def around(kind, contents, margin=0.0):
             tech.snap_up(max(e[2] for e in edges)), tech.snap_up(max(e[3] for e in edges)))
 
 
+# dummy ties run this far into the ring's met1
+TIE_REACH = 0.05
+
+
 def enclose(device, shapes, ties, body="b"):
     """Ring a device's contents, run each dummy's met1 into it, label the body."""
     kind = ring_kind(device)
@@ -102,8 +106,8 @@ def enclose(device, shapes, ties, body="b"):
     centre = (box[0] + box[2]) / 2
     for x0, y0, x1, y1 in ties:
         if (x0 + x1) / 2 < centre:
-            shapes.rect("met1", box[0] - 0.05, y0, x1, y1)
+            shapes.rect("met1", box[0] - TIE_REACH, y0, x1, y1)
         else:
-            shapes.rect("met1", x0, y0, box[2] + 0.05, y1)
+            shapes.rect("met1", x0, y0, box[2] + TIE_REACH, y1)
     shapes.label(body, "met1", outer[0] + TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
     return outer

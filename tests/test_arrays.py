@@ -12,8 +12,17 @@ from glelayout import cells, geometry, mim, resistor, units
 
 
 def build(tmp_path, name, maker):
-    cells.write(str(tmp_path), name, maker)
+    cells.write(str(tmp_path), name, *maker())
     return geometry.load(str(tmp_path / "gds" / f"{name}.gds"), name)
+
+
+def refused(tmp_path, capsys, name, kwargs):
+    """The cell drawn from the command line with kwargs replaced: status 2,
+    the message on stderr and no file written."""
+    params = [f"--param={key}={value!r}" for key, value in kwargs.items()]
+    assert cells.main(["--out", str(tmp_path)] + params + [name]) == 2
+    assert os.listdir(tmp_path) == []
+    return capsys.readouterr().err
 
 
 def boxes(layout, cell, layer):
@@ -107,10 +116,10 @@ def test_resistor_schematic_names_the_width():
     ({"groups": ("A", "b")}, "group name 'A' is not lower-case letters and digits"),
     ({"groups": ("1", "1")}, "group names ['1', '1'] repeat"),
 ])
-def test_resistor_refused(tmp_path, kwargs, message):
+def test_resistor_refused(tmp_path, capsys, kwargs, message):
     with pytest.raises(ValueError, match=re.escape(message)):
-        cells.write(str(tmp_path), "resistor_array", lambda: resistor.resistor_array(**kwargs))
-    assert os.listdir(tmp_path) == []
+        resistor.resistor_array(**kwargs)
+    assert message in refused(tmp_path, capsys, "resistor_array", kwargs)
 
 
 def test_single_group_odd_count_is_drawn():
@@ -185,7 +194,7 @@ def test_mim_centroid_and_pitch(tmp_path, width, height, columns, rows):
     ({"columns": 2.0}, "column count 2.0 is not an integer"),
     ({"width": 5.002}, "MIM unit width = 5.002 um is off the 5 nm grid"),
 ])
-def test_mim_refused(tmp_path, kwargs, message):
+def test_mim_refused(tmp_path, capsys, kwargs, message):
     with pytest.raises(ValueError, match=re.escape(message)):
-        cells.write(str(tmp_path), "mim_array", lambda: mim.mim_array(**kwargs))
-    assert os.listdir(tmp_path) == []
+        mim.mim_array(**kwargs)
+    assert message in refused(tmp_path, capsys, "mim_array", kwargs)

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+from collections import Counter
 
 import klayout.db as kdb
 import pytest
@@ -11,7 +12,6 @@ from glelayout import cells, diffpair, geometry, tech
 
 
 PASSIVES = {"resistor_array", "mim_array"}
-RING_PORTS = {"guard_ring": "ring", "resistor_array": "sub", "mim_array": "sub"}
 
 
 @pytest.fixture(scope="module")
@@ -53,18 +53,22 @@ def test_on_grid(built, name):
             assert all(v % step == 0 for v in (box.left, box.bottom, box.right, box.top)), shape
 
 
-@pytest.mark.parametrize("name", [n for n in sorted(cells.CELLS) if n != "guard_ring" and n not in PASSIVES])
+@pytest.mark.parametrize("name", sorted(set(cells.CELLS) - PASSIVES))
 def test_gates_match_schematic(built, name):
     layout, cell = geometry.load(str(built / "gds" / f"{name}.gds"), name)
     gates = geometry.region(layout, cell, "poly") & geometry.region(layout, cell, "diff")
     _, _, devices = subckt(built / "spice" / f"{name}.spice")
     assert gates.count() == sum(int(d[6]) for d in devices)
-    sizes = {(float(d[4]), float(d[5])) for d in devices}
-    assert len(sizes) == 1
-    w, l = sizes.pop()
+
+    # every gate drawn at a schematic W and L, as many of each as the m sum
+    wanted = Counter()
+    for d in devices:
+        wanted[(round(float(d[4]), 3), round(float(d[5]), 3))] += int(d[6])
+    drawn = Counter()
     for gate in gates.each():
         box = gate.bbox()
-        assert (box.height() * layout.dbu, box.width() * layout.dbu) == (pytest.approx(w), pytest.approx(l))
+        drawn[(round(box.height() * layout.dbu, 3), round(box.width() * layout.dbu, 3))] += 1
+    assert drawn == wanted
 
 
 def test_centroid_gate_count_by_hand(built):
@@ -116,5 +120,5 @@ def test_centroid_pattern_balanced(fingers):
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))
 def test_built_rings_closed(built, name):
-    port = RING_PORTS.get(name, "b")
+    port = "sub" if name in PASSIVES else "b"
     assert geometry.check_ring(str(built / "gds" / f"{name}.gds"), name, port) == []

@@ -13,7 +13,7 @@ Two commands set up a fresh machine from a clone:
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
 | `make`      | creates the Python environment under build/ and writes every layout and netlist |
-| `make test` | the same, then the tests and `signoff run signoff/integrator_1v8.toml`     |
+| `make test` | the same, then the tests, the geometry check and `signoff run signoff/integrator_1v8.toml` |
 
 The project needs these tools on the machine: the `signoff` command, Magic,
 Netgen, KLayout and ngspice, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
@@ -27,18 +27,28 @@ is signed off. A run that ends SIGNOFF OPEN has every failing item on a row of
 ## Cells
 
 The signed-off cells are listed in the following table. `make` writes each one
-to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`.
+to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`. Every cell carries a
+closed guard ring with its port `b`, a p-tap ring around nfet devices and an
+n-tap ring in an n-well around pfet devices, so LVS checks the ring as the body
+terminal. The two passive arrays carry a p-tap ring with the port `sub`
+instead, and their dummy units are tied to it. A lone ring holds no device,
+so it is not a cell of its own.
 
-| Cell                      | Device    | Drawn as                                             | Ports            |
-|---------------------------|-----------|------------------------------------------------------|------------------|
-| `guard_ring`              | p-tap     | closed ring around a 4 um x 4 um box                 | ring             |
-| `diffpair_interdigitated` | nfet_01v8 | one row ABBA..., 4 fingers a side, W 2 um, L 0.5 um  | da db ga gb s b  |
-| `diffpair_centroid`       | nfet_01v8 | two rows ABBA... and BAAB..., 8 fingers a side, W 2 um, L 0.5 um | da db ga gb s b |
-| `diffpair_centroid_pfet`  | pfet_01v8 | as above, 4 fingers a side                           | da db ga gb s b  |
-| `mos_nfet`                | nfet_01v8 | 3 fingers, W 0.42 um, L 0.15 um                       | d g s b          |
-| `mos_pfet`                | pfet_01v8 | 4 fingers, W 1 um, L 0.35 um                          | d g s b          |
-| `resistor_array`          | res_high_po_0p69 | one row of 16 units 0.69 um x 51.9 um in ABBA order, two groups of eight in series, a dummy at each end, p-tap ring | a1 b1 a2 b2 sub |
-| `mim_array`               | cap_mim_m3_1 | four rows ABBA of four 9.53 um square units, two capacitors of eight, a ring of 20 dummy units, p-tap ring | ta ba tb bb sub |
+| Cell                      | Device    | Ring  | Drawn as                                              | Ports           |
+|---------------------------|-----------|-------|-------------------------------------------------------|-----------------|
+| `diffpair_interdigitated` | nfet_01v8 | p-tap | one row ABBA..., 4 fingers a side, W 2 um, L 0.5 um   | da db ga gb s b |
+| `diffpair_centroid`       | nfet_01v8 | p-tap | two rows ABBA... and BAAB..., 8 fingers a side, W 2 um, L 0.5 um | da db ga gb s b |
+| `diffpair_centroid_pfet`  | pfet_01v8 | n-tap | as above, 4 fingers a side                            | da db ga gb s b |
+| `mos_nfet`                | nfet_01v8 | p-tap | 3 fingers, W 0.42 um, L 0.15 um                        | d g s b         |
+| `mos_pfet`                | pfet_01v8 | n-tap | 4 fingers, W 1 um, L 0.35 um                           | d g s b         |
+| `mirror_cascode`          | nfet_01v8 | p-tap | reference and two outputs 1:1:4 with cascodes, 4 fingers a unit, W 1 um, L 1 um, cascode L 0.5 um | ref out0 out1 casc s b |
+| `mirror_cascode_pfet`     | pfet_01v8 | n-tap | reference and one output 1:2 with cascodes, 2 fingers a unit, W 2 um, L 1 um, cascode L 0.5 um | ref out0 casc s b |
+| `resistor_array`          | res_high_po_0p69 | p-tap | one row of 16 units 0.69 um x 51.9 um in ABBA order, two groups of eight in series, a dummy at each end | a1 b1 a2 b2 sub |
+| `mim_array`               | cap_mim_m3_1 | p-tap | four rows ABBA of four 9.53 um square units, two capacitors of eight, a ring of 20 dummy units | ta ba tb bb sub |
+
+`python -m glelayout.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
+the named cells, with any parameter replaced. A refused value prints one line
+naming the value and its limit and exits with status 2, and nothing is written.
 
 The two arrays state their values from the kit's models, without wiring. The
 following table gives them at tt and 27 C, from `glelayout.resistor.group_ohms`
@@ -51,14 +61,27 @@ and `glelayout.mim.capacitor_farads`.
 
 `make values` compares them with the devices in the netlists that the last
 `signoff run` extracted, and prints the wiring capacitance between the plates
-of each capacitor beside them. `make test` runs it after the sign-off. A p-tap
-ring around either array is labelled `sub`, and the dummy units are tied to it.
+of each capacitor beside them. `make test` runs it after the sign-off.
+
+## Geometry check
+
+`make check-geometry` reads every built GDS with KLayout and traces the gate,
+source and drain nets from the drawn layers. In every cell that holds an input
+pair (gates on `ga` and `gb`) it checks that the gate centroids of A and B
+agree within one 5 nm step and that each device is kept on itself by the
+reflection in the vertical axis or the 180 degree rotation about that
+centroid, that every row of the pair ends in a dummy at both ends, and that
+the innermost tap ring around the pair is closed, holds no other device and
+lies no farther out than `guard_ring` draws it. In every cell it checks that
+each tap ring is closed, contacted on li and met1 on all four sides and
+labelled. The planted faults `centroid_finger_moved`, `dummy_removed` and
+`ring_opened` under tests/faults must each fail it.
 
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, mos, guard_ring, diffpair, resistor, mim, geometry, values, cells |
+| glelayout/    | the library: tech, units, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
-| tests/        | pytest, tests/cases for the project's own inputs           |
+| tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
