@@ -15,6 +15,7 @@ CENTROID = "centroid: A and B are not symmetric about a common centroid"
 DUMMIES = "dummies: a row of fingers does not end in a dummy at both ends"
 PAIR_RING = "guard ring: the innermost tap ring around the pair is open, holds another device or lies too far out"
 TAP_RING = "tap ring: a tap ring of the cell is open or not contacted"
+CAP_DUMMIES = "dummies: a unit on the edge of the capacitor grid is not a dummy"
 
 
 class GeometryError(Exception):
@@ -388,20 +389,101 @@ def check_pair(layout, cell):
     return failures
 
 
+# ------------------------------------------------------------------------------
+#  Capacitor pair
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Plate:
+    top: str
+    bottom: str
+    box: kdb.Box          # capm unit, database units
+    area: float
+
+    @property
+    def dummy(self):
+        return self.top == self.bottom
+
+
+def trace_plates(layout, cell):
+    """Every capm unit with the nets of its met4 top and met3 bottom plate,
+    probed at the unit's centre."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+              for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
+
+    # A via3 on capm lands on the top plate; only one off capm reaches met3.
+    layers["via3_top"] = layers["via3"] & layers["capm"]
+    layers["via3_met3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_top"], "via3_top")
+    l2n.register(layers["via3_met3"], "via3_met3")
+    for lower, upper in (("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+                         ("met3", "via3_met3"), ("via3_met3", "met4"),
+                         ("capm", "via3_top"), ("via3_top", "met4")):
+        l2n.connect(layers[lower], layers[upper])
+    for name in ("met1", "met2", "met3", "met4"):
+        l2n.connect(layers[name])
+        label = l2n.make_text_layer(layout.layer(*tech.LABELS[name]), f"{name}_label")
+        l2n.connect(layers[name], label)
+    l2n.extract_netlist()
+
+    plates = []
+    for polygon in region(layout, cell, "capm").each():
+        box = polygon.bbox()
+        centre = kdb.DPoint(box.center().x * layout.dbu, box.center().y * layout.dbu)
+        nets = []
+        for name in ("met4", "met3"):
+            net = l2n.probe_net(layers[name], centre)
+            nets.append(net.expanded_name() if net else "")
+        plates.append(Plate(nets[0], nets[1], box, polygon.area()))
+    return plates
+
+
+def check_capacitors(layout, cell):
+    plates = trace_plates(layout, cell)
+    pair = {"A": [p for p in plates if (p.top, p.bottom) == ("ta", "ba")],
+            "B": [p for p in plates if (p.top, p.bottom) == ("tb", "bb")]}
+    if not pair["A"] or not pair["B"]:
+        return [f"capacitors: no unit between ta and ba or tb and bb "
+                f"({len(pair['A'])} and {len(pair['B'])} found)"]
+    failures = []
+    for plate in plates:
+        if not plate.dummy and plate not in pair["A"] + pair["B"]:
+            failures.append(f"capacitors: a unit joins {plate.top} and {plate.bottom}")
+    failures += check_centroid(pair, layout.dbu)
+
+    xs = [p.box.center().x for p in plates]
+    ys = [p.box.center().y for p in plates]
+    for plate in plates:
+        x, y = plate.box.center().x, plate.box.center().y
+        if not plate.dummy and (x in (min(xs), max(xs)) or y in (min(ys), max(ys))):
+            failures.append(f"{CAP_DUMMIES} (the unit at {x * layout.dbu:.3f}, "
+                            f"{y * layout.dbu:.3f} um joins {plate.top} and {plate.bottom})")
+    return failures
+
+
 def holds_pair(layout, cell):
-    names = {text for name in tech.LABELS for text, _ in texts(layout, cell, name)}
-    return {"ga", "gb"} <= names
+    return {"ga", "gb"} <= labelled(layout, cell)
+
+
+def labelled(layout, cell):
+    return {text for name in tech.LABELS for text, _ in texts(layout, cell, name)}
 
 
 def check_cell(path, cell_name):
-    """Every tap ring of the cell, and the input pair where it holds one.
-    Returns the failures and whether a pair was judged."""
+    """Every tap ring of the cell, the input pair where it holds one and the
+    capacitor pair where it holds one. Returns the failures and the names of
+    the rule groups that were run."""
     layout, cell = load(path, cell_name)
     failures = check_rings(layout, cell)
-    pair = holds_pair(layout, cell)
-    if pair:
+    judged = ["tap rings"]
+    if holds_pair(layout, cell):
         failures += check_pair(layout, cell)
-    return failures, pair
+        judged.append("input pair")
+    if {"ta", "tb"} <= labelled(layout, cell):
+        failures += check_capacitors(layout, cell)
+        judged.append("capacitor pair")
+    return failures, judged
 
 
 # ------------------------------------------------------------------------------
@@ -418,19 +500,18 @@ def main(argv=None):
     for path in parser_args:
         name = os.path.splitext(os.path.basename(path))[0]
         try:
-            failures, pair = check_cell(path, name)
+            failures, judged = check_cell(path, name)
         except GeometryError as error:
             print(f"FAIL {name}: {error}")
             status = 1
             continue
-        pairs += pair
+        pairs += "input pair" in judged
         for failure in failures:
             print(f"FAIL {name}: {failure}")
         if failures:
             status = 1
         else:
-            judged = "centroid, dummies, pair ring and tap rings" if pair else "tap rings"
-            print(f"PASS {name}: {judged}")
+            print(f"PASS {name}: {', '.join(judged)}")
     if not pairs:
         print("FAIL no cell holds an input pair, so the pair rules were not run")
         status = 1

@@ -4,6 +4,7 @@
 
 import pytest
 
+import capacitors
 import pairs
 from glelayout import geometry
 from glelayout.draw import to_cell, write_gds
@@ -23,8 +24,8 @@ def written(tmp_path, shapes, name="pair"):
 
 
 def judged(tmp_path, shapes):
-    failures, pair = geometry.check_cell(written(tmp_path, shapes), "pair")
-    assert pair
+    failures, judged = geometry.check_cell(written(tmp_path, shapes), "pair")
+    assert "input pair" in judged
     return failures
 
 
@@ -85,8 +86,7 @@ def test_two_closed_rings_judge_the_inner(tmp_path):
 def test_no_pair_is_not_judged(tmp_path):
     shapes = pairs.pair(["DDD"])
     pairs.ring(shapes)
-    failures, pair = geometry.check_cell(written(tmp_path, shapes), "pair")
-    assert (failures, pair) == ([], False)
+    assert geometry.check_cell(written(tmp_path, shapes), "pair") == ([], ["tap rings"])
 
 
 def test_one_device_only(tmp_path):
@@ -106,7 +106,7 @@ def test_command_line(tmp_path, capsys):
     assert geometry.main([good]) == 0
     assert geometry.main([good, bad]) == 1
     out = capsys.readouterr().out
-    assert "PASS good: centroid, dummies, pair ring and tap rings" in out
+    assert "PASS good: tap rings, input pair" in out
     assert f"FAIL bad: {geometry.DUMMIES}" in out
 
 
@@ -133,3 +133,31 @@ def test_command_line_cell_not_in_file(tmp_path, capsys):
     renamed.write_bytes(open(path, "rb").read())
     assert geometry.main([str(renamed)]) == 1
     assert "no cell named 'nokit_pair'" in capsys.readouterr().out
+
+
+# ------------------------------------------------------------------------------
+#  Capacitor pair
+# ------------------------------------------------------------------------------
+
+CAP_RULES = {"centroid": geometry.CENTROID, "dummies": geometry.CAP_DUMMIES}
+
+
+@pytest.mark.parametrize("case", sorted(capacitors.CASES))
+def test_capacitor_cases(tmp_path, case):
+    make, rule = capacitors.CASES[case]
+    failures, judged = geometry.check_cell(written(tmp_path, make(), "mim_array"), "mim_array")
+    assert "capacitor pair" in judged
+    if rule is None:
+        assert failures == []
+    else:
+        assert any(f.startswith(CAP_RULES[rule]) for f in failures), failures
+
+
+def test_capacitor_units_traced(tmp_path):
+    # four columns, two rows a capacitor: 8 units each and a ring of
+    # 6 x 6 - 4 x 4 = 20 dummies
+    layout, cell = geometry.load(written(tmp_path, capacitors.array(), "mim_array"), "mim_array")
+    plates = geometry.trace_plates(layout, cell)
+    kinds = sorted((p.top, p.bottom) for p in plates if not p.dummy)
+    assert kinds == [("ta", "ba")] * 8 + [("tb", "bb")] * 8
+    assert sum(p.dummy for p in plates) == 20

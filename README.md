@@ -74,7 +74,10 @@ centroid, that every row of the pair ends in a dummy at both ends, and that
 the innermost tap ring around the pair is closed, holds no other device and
 lies no farther out than `guard_ring` draws it. In every cell it checks that
 each tap ring is closed, contacted on li and met1 on all four sides and
-labelled. The planted faults `centroid_finger_moved`, `dummy_removed` and
+labelled. In a cell that holds a capacitor pair (top plates `ta` and `tb`) it
+traces each MIM unit's plates and checks that the units of A and B share a
+common centroid with the same symmetry and that every unit on the edge of the
+grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 `ring_opened` under tests/faults must each fail it.
 
 ## Layout
