@@ -101,6 +101,38 @@ RULES = {
     "m3.1":       0.30,    # met3 width
     "m3.2":       0.30,    # met3 spacing
     "m3.4":       0.065,   # met3 enclosure of via2
+    "m3.3ab":     0.40,    # met3 spacing next to met3 over 3 um wide
+    "via3.1a":    0.20,    # via3 size
+    "via3.2":     0.20,    # via3 spacing
+    "via3.4":     0.06,    # met3 enclosure of via3
+    "via3.5":     0.09,    # met3 enclosure of via3, two opposite sides
+    "m4.1":       0.30,    # met4 width
+    "m4.2":       0.30,    # met4 spacing
+    "m4.3":       0.065,   # met4 enclosure of via3
+    "m4.5ab":     0.40,    # met4 spacing next to met4 over 3 um wide
+
+    # poly resistor
+    "poly.3":     0.33,    # poly resistor width
+    "poly.9":     0.48,    # poly resistor to poly, diff or tap
+    "licon.1b":   0.19,    # licon width on a poly resistor head
+    "licon.1c":   2.00,    # licon length on a poly resistor head
+    "licon.2b":   0.35,    # resistor licon spacing, 0.19 um edges
+    "licon.2c":   0.51,    # resistor licon spacing, 2.0 um edges
+    "rpm.1a":     1.27,    # rpm width
+    "rpm.2":      0.84,    # rpm spacing
+    "rpm.3":      0.20,    # rpm enclosure of the resistor body
+    "rpm.4":      0.11,    # psdm enclosure of the resistor body
+    "rpm.5":      0.095,   # npc enclosure of the resistor body
+    "rpm.7":      0.20,    # rpm to unrelated poly
+
+    # MIM capacitor
+    "capm.1":     1.00,    # capm width
+    "capm.2a":    0.84,    # capm spacing
+    "capm.2b":    1.20,    # spacing of separate bottom plates
+    "capm.3":     0.14,    # met3 enclosure of capm
+    "capm.4":     0.14,    # capm enclosure of via3
+    "capm.5":     0.14,    # capm to a via3 off the cap
+    "capm.8":     0.14,    # capm to via and via2
 }
 
 # ------------------------------------------------------------------------------
