@@ -7,9 +7,9 @@ VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/integrator_1v8.toml
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells flf test signoff clean
 
-all: cells
+all: cells flf
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -21,6 +21,10 @@ $(VENV)/.done: pyproject.toml
 # layouts and schematics
 cells: $(VENV)/.done
 	$(PYTHON) -m glelayout.cells --out build
+
+# filter record
+flf: $(VENV)/.done
+	$(PYTHON) -m glelayout.flf --out build
 
 test: all
 	$(PYTHON) -m pytest -q

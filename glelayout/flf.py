@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import numbers
 import os
 import sys
 from collections import namedtuple
@@ -44,7 +45,7 @@ Peak = namedtuple("Peak", "value hz")
 # ------------------------------------------------------------------------------
 
 def finite(name, value, unit=""):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
         raise ValueError(f"{name} {value!r}{unit} is not a finite number")
 
 
@@ -55,7 +56,7 @@ def above(name, value, limit, unit="", what=None):
 
 
 def check_filter(order, ripple_db, stopband_db, band_hz, shift):
-    if isinstance(order, bool) or not isinstance(order, int):
+    if isinstance(order, bool) or not isinstance(order, numbers.Integral):
         raise ValueError(f"filter order {order!r} is not an integer")
     if order < 1:
         raise ValueError(f"filter order {order} is below the limit of 1")
@@ -85,7 +86,7 @@ def loop_filter(order=ORDER, ripple_db=RIPPLE_DB, stopband_db=STOPBAND_DB,
     zeros, poles, _ = signal.ellip(order, ripple_db, stopband_db, 2 * math.pi * band_hz,
                                    analog=True, output="zpk")
     zeros = zeros - shift
-    num = np.poly(zeros).real
+    num = np.atleast_1d(np.poly(zeros)).real
     den = np.poly(poles).real
     num = num * den[-1] / num[-1]
     return Filter(num, den, sort_roots(zeros), sort_roots(poles))
@@ -263,6 +264,8 @@ def grid_solve(function, target, low):
     hi = lo + 1
     while function(hi * tech.GRID) < target:
         hi *= 2
+        if hi * tech.GRID > 1e4:
+            raise ValueError(f"no size up to 10 mm reaches {target:.4g}")
     while hi - lo > 1:
         middle = (lo + hi) // 2
         if function(middle * tech.GRID) < target:
@@ -275,8 +278,10 @@ def grid_solve(function, target, low):
 
 def unit_length(ohms=UNIT_OHMS, width=UNIT_WIDTH):
     shortest = units.res_high_po_ohms(width, units.MIN_LENGTH)
-    above("resistor unit value", ohms, shortest, " ohm",
-          f"the {shortest:.0f} ohm of the shortest unit ({units.MIN_LENGTH} um)")
+    finite("resistor unit value", ohms, " ohm")
+    if ohms < shortest:
+        raise ValueError(f"resistor unit value {ohms:g} ohm is below the {shortest:.0f} ohm "
+                         f"of the shortest unit ({units.MIN_LENGTH} um)")
     return grid_solve(lambda length: units.res_high_po_ohms(width, length), ohms,
                       units.MIN_LENGTH)
 
@@ -284,8 +289,10 @@ def unit_length(ohms=UNIT_OHMS, width=UNIT_WIDTH):
 def mim_side(farads):
     side = tech.rule("capm.1")
     smallest = units.mim_farads(side, side)
-    above("MIM unit value", farads, smallest, " F",
-          f"the {smallest:.4g} F of the smallest unit (rule capm.1)")
+    finite("MIM unit value", farads, " F")
+    if farads < smallest:
+        raise ValueError(f"MIM unit value {farads:.4g} F is below the {smallest:.4g} F "
+                         f"of the smallest unit (rule capm.1)")
     return grid_solve(lambda x: units.mim_farads(x, x), farads, side)
 
 
@@ -448,7 +455,7 @@ def stage1(c_farads=C_PER_SIDE, coefficients="thesis", unit_ohms=UNIT_OHMS,
         "scaling": {"set": coefficients, "k1": co.k1, "k2": co.k2, "k3": co.k3,
                     "output_gain": co.gain, "f2": co.f2, "f3": co.f3,
                     "b1": co.b1, "b2": co.b2, "b3": co.b3},
-        "stage": {"c_f": c, "c_asked_f": c_farads, "r_ohm": r_fb, "r_ideal_ohm": r,
+        "stage": {"c_f": c, "c_target_f": c_farads, "r_ohm": r_fb, "r_ideal_ohm": r,
                   "time_constant_s": r_fb * c,
                   "time_constant_error_pct": percent(r_fb * c * flf.k - 1),
                   "c_reason": C_REASON},
@@ -532,7 +539,9 @@ def table(name, values):
 
 
 def record_text(record):
-    lines = [GENERATOR, "# flf_stage1: R, C, units, feedback factor, noise and area", ""]
+    lines = [GENERATOR,
+             "# flf_stage1: R, C, units, feedback factor, noise and area. Values are per",
+             "# side of the differential stage; noise, dynamic range and area cover both.", ""]
     for section, values in record.items():
         if all(isinstance(v, dict) for v in values.values()):
             for name, inner in values.items():

@@ -46,3 +46,6 @@ to `build/gds/{cell}.gds` and `build/spice/{cell}.spice`.
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs           |
 | doc/          | design review table                                        |
+| design/       | committed records; flf_stage1.toml is written by `python -m glelayout.flf` |
+| doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
+| tests/fixtures/ | figures quoted from the thesis, with their citation      |
