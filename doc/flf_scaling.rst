@@ -36,7 +36,7 @@ The filter is a third-order elliptic low-pass with 2 dB pass-band ripple,
 8e6 rad/s and the gain is set to one at DC (Chapter IV section C.5 and
 Table IV). The following table compares the coefficients with equation (5.9)
 of Chapter V section B.3, from ``python -m glelayout.flf --study``. The
-difference column is the ratio of the two value columns.
+difference is this run's value over the thesis's, less one.
 
 .. list-table::
    :header-rows: 1
