@@ -11,9 +11,9 @@ CONFIG      := signoff/integrator_1v8.toml
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells check-geometry test signoff values clean
+.PHONY: all cells flf check-geometry test signoff values clean
 
-all: cells
+all: cells flf
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -29,6 +29,10 @@ cells: $(VENV)/.done
 # centroid, dummies and rings on the built GDS
 check-geometry: cells
 	$(PYTHON) -m glelayout.geometry
+
+# filter record
+flf: $(VENV)/.done
+	$(PYTHON) -m glelayout.flf --out build
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -88,3 +88,6 @@ grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
+| design/       | committed records; flf_stage1.toml is written by `python -m glelayout.flf` |
+| doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
+| tests/fixtures/ | figures quoted from the thesis, with their citation      |
