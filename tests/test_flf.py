@@ -521,12 +521,13 @@ def test_whole_unit_c_values():
 
 
 def test_unit_value_limits():
-    # the shortest unit, 0.69 x 0.5 um, is 761.2 ohm; the smallest MIM unit,
-    # 1 um square, is 2 fF * 1.15^2 = 2.645 fF
-    assert flf.unit_length(761.19) == 0.5
-    with pytest.raises(ValueError, match=r"resistor unit value 761 ohm is below the 761 ohm "
-                                         r"of the shortest unit \(0\.5 um\)"):
-        flf.unit_length(761.0)
+    # the shortest unit, 0.69 x 0.51 um, is 765.9 ohm (0.01 um more body
+    # than the 761.2 ohm of 0.5 um, at 325 ohm/sq over 0.689 um); the
+    # smallest MIM unit, 1 um square, is 2 fF * 1.15^2 = 2.645 fF
+    assert flf.unit_length(765.9) == 0.51
+    with pytest.raises(ValueError, match=r"resistor unit value 765\.4 ohm is below the 766 ohm "
+                                         r"of the shortest unit \(0\.51 um\)"):
+        flf.unit_length(765.4)
     assert flf.mim_side(2.645e-15) == 1.0
     with pytest.raises(ValueError, match=r"MIM unit value 2\.64e-15 F is below the 2\.645e-15 F "
                                          r"of the smallest unit \(rule capm\.1\)"):
