@@ -55,9 +55,13 @@ table gives the state of each part once the current work has landed.
      - built
      - drc, lvs and pex pass in the same run
    * - ``resistor_array``, ``mim_array``
-     - not built yet
-     -
-   * - gm/ID tables, FLF record, OTA sizing
+     - built
+     - drc, lvs and pex pass in the same run, and ``make values`` holds
+       their stated values to the extracted devices
+   * - FLF record ``design/flf_stage1.toml``
+     - built
+     - the rebuilt item of the same run holds it equal to a fresh build
+   * - gm/ID tables, OTA sizing
      - not built yet
      -
    * - ``ota_miller``, ``flf_stage1``
@@ -237,7 +241,9 @@ that part, and the test comes with it.
        array may sit over the resistor array. Otherwise the area row is
        reported unmet with its figure.
      - the area row in every signoff run
-     - ``mim_array``, ``resistor_array`` and ``flf_stage1``, not built yet
+     - the arrays are built, and the FLF record predicts 29956 um2 side by
+       side and 24514 um2 with the capacitors over the resistors. The row
+       waits for ``flf_stage1``.
    * - R10
      - The project's copy holds only rows under which something fails now. A
        locked row comes back in the landing that adds its part.
@@ -246,12 +252,13 @@ that part, and the test comes with it.
      - in place
    * - R11a
      - The substrate port is ``sub``.
-     - the cell's own test, which comes with it
-     - ``resistor_array``, not built yet
+     - the ports test of every built cell in tests/test_cells.py
+     - in place
    * - R11b
      - The filter record is derived before the sizing.
      - the order of work
-     - the FLF record and the sizing, not built yet
+     - the FLF record is built, and holds the feedback factor and load that
+       the sizing reads. The sizing is not built yet.
    * - R11c
      - The capture is cut to at least 4 coherent periods. Its tolerances are
        set so that the ngspice ``fourier`` cross-check agrees within 1 dB.
@@ -261,7 +268,8 @@ that part, and the test comes with it.
      - The output noise per side is (1 + K1 + F2' + 10 F3') kT/C.
      - the noise bench, with its cross-check against the formula within
        0.5 dB
-     - the noise bench and the FLF record, not built yet
+     - the FLF record states the noise from this formula, and a test holds
+       it to a hand calculation. The noise bench is not built yet.
    * - R12
      - The design must remove the second state, for example with a small
        pull-down on the stage-one outputs or a start-up branch, and the

@@ -84,7 +84,7 @@ grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, cells |
+| glelayout/    | the library: tech, units, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
