@@ -241,7 +241,8 @@ that part, and the test comes with it.
        array may sit over the resistor array. Otherwise the area row is
        reported unmet with its figure.
      - the area row in every signoff run
-     - the arrays are built, and the FLF record predicts 29956 um2 side by
+     - the arrays are built, and the FLF record (written by ``python -m
+       glelayout.flf``) predicts 29956 um2 side by
        side and 24514 um2 with the capacitors over the resistors. The row
        waits for ``flf_stage1``.
    * - R10
