@@ -6,12 +6,16 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/integrator_1v8.toml
+BENCHES     := $(basename $(notdir $(wildcard benches/*.sp)))
+CORNERS     := tt,ss,ff,sf,fs
+TEMPS       := -40,27,125
+CORES       ?= $(shell nproc)
 
 # the sources of this folder, never those of another copy that installed the
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells flf check-geometry test signoff values clean
+.PHONY: all cells flf check-geometry test signoff values corners-schematic clean
 
 all: cells flf
 
@@ -46,6 +50,12 @@ values:
 
 signoff: all
 	signoff run $(CONFIG)
+
+# every bench on the schematics at five corners and three temperatures
+corners-schematic: all
+	signoff sim $(CONFIG) $(BENCHES) --schematic --corner $(CORNERS) \
+	    --at temp=$(TEMPS) --samples 0 -j $(CORES) \
+	    --out build/signoff/corners-schematic
 
 clean:
 	rm -rf build

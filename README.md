@@ -80,6 +80,35 @@ common centroid with the same symmetry and that every unit on the edge of the
 grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 `ring_opened` under tests/faults must each fail it.
 
+## Testbenches
+
+The testbenches are plain ngspice decks under `benches/`. signoff runs them
+over the corners on the extracted netlists, or on the schematic of a cell that
+has no layout yet. Each deck instantiates `ota_miller`, feeds it from `{vdd}`
+and prints its figures as `name = number`. The common-mode reference `vcm_v`
+and the reference current `ibias_a` are parameters in
+`design/ota_miller.param`, which the configuration's `[spice] include` adds to
+every simulation.
+
+The benches are listed in the following table.
+
+| Bench         | Circuit                                                                 | Figures                               |
+|---------------|-------------------------------------------------------------------------|---------------------------------------|
+| `op`          | unity-gain differential feedback, .op, input common mode `vicm_mv` above the output common mode | idd_ma, vos_mv, vcm_out_v, tail_vds_v |
+| `startup_ota` | the same loop, with vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient | vcm_err_mv, tail_vds_v |
+
+In both benches each input follows the opposite output, so the false low
+state of the OTA (outputs and inputs near ground, tail off) is a solution of
+the bench too and shows as a miss of `tail_headroom`, `startup_ota_vcm_out` or
+`startup_ota_tail_vds`. vcm_err_mv is the magnitude of the final output common
+mode less vcm, averaged over the last microsecond.
+
+`make corners-schematic` runs every deck under `benches/` through
+`signoff sim --schematic` at the five corners and at -40, 27 and 125 C, spread
+over all cores, without mismatch samples. It writes to
+`build/signoff/corners-schematic` and fails when a run gives no figure or a
+row is missed.
+
 ## Layout
 
 | Path          | Contents                                                   |
@@ -88,6 +117,7 @@ grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
+| benches/      | ngspice testbenches, one deck a bench, named as in the configuration |
 | design/       | committed records; flf_stage1.toml is written by `python -m glelayout.flf` |
 | doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
 | tests/fixtures/ | figures quoted from the thesis, with their citation      |
