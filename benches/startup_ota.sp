@@ -23,12 +23,13 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * The run is 20 us long, so a slow escape from the low state still ends well
-* inside it, and the figures are averages over the last microsecond. uic
+* inside it. The figures are the worst values over the last microsecond, so a
+* common-mode loop that still rings or oscillates reads as an error. uic
 * starts every node and capacitor at 0 V.
 .control
 set num_threads=1
 tran 2n 20u 0 10n uic
-let vout_cm = (v(outp)+v(outn))/2
+let vcm_dev = (v(outp)+v(outn))/2-v(vcm)
 let vtail   = v(xdut.tail)-v(vss)
 
 * A measure over a window past the end of a cut-short run reads 0 V, so the
@@ -37,13 +38,16 @@ let time_end = time[length(time)-1]
 if time_end < 19.999u
   echo startup_ota: the transient stopped before 20 us
 else
-  meas tran vcm_out_v  avg vout_cm from=19u to=20u
-  meas tran vcm_ref_v  avg v(vcm)  from=19u to=20u
-  meas tran tail_end_v avg vtail   from=19u to=20u
+  meas tran vcm_dev_max_v max vcm_dev from=19u to=20u
+  meas tran vcm_dev_min_v min vcm_dev from=19u to=20u
+  meas tran tail_min_v    min vtail   from=19u to=20u
 
   * error as a magnitude, so an output stuck low or high reads large
-  let vcm_err_mv = abs(vcm_out_v-vcm_ref_v)*1000
-  let tail_vds_v = tail_end_v
+  let vcm_err_mv = abs(vcm_dev_max_v)*1000
+  if abs(vcm_dev_min_v) > abs(vcm_dev_max_v)
+    let vcm_err_mv = abs(vcm_dev_min_v)*1000
+  end
+  let tail_vds_v = tail_min_v
   print vcm_err_mv tail_vds_v
 end
 .endc

@@ -95,13 +95,16 @@ The benches are listed in the following table.
 | Bench         | Circuit                                                                 | Figures                               |
 |---------------|-------------------------------------------------------------------------|---------------------------------------|
 | `op`          | unity-gain differential feedback, .op, input common mode `vicm_mv` above the output common mode | idd_ma, vos_mv, vcm_out_v, tail_vds_v |
-| `startup_ota` | the same loop, with vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient | vcm_err_mv, tail_vds_v |
+| `startup_ota` | the same loop with no shift, and vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient | vcm_err_mv, tail_vds_v |
 
 In both benches each input follows the opposite output, so the false low
 state of the OTA (outputs and inputs near ground, tail off) is a solution of
 the bench too and shows as a miss of `tail_headroom`, `startup_ota_vcm_out` or
-`startup_ota_tail_vds`. vcm_err_mv is the magnitude of the final output common
-mode less vcm, averaged over the last microsecond.
+`startup_ota_tail_vds`. In startup_ota, vcm_err_mv is the largest magnitude of
+the output common mode less vcm over the last microsecond, and tail_vds_v the
+lowest tail voltage there, so a common-mode loop that still rings reads as an
+error. `tests/test_benches.py` runs both decks on stand-in OTAs made of ideal
+sources (`tests/cases/benches`) and compares their figures with hand values.
 
 `make corners-schematic` runs every deck under `benches/` through
 `signoff sim --schematic` at the five corners and at -40, 27 and 125 C, spread
