@@ -6,20 +6,31 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV        := build/venv
 PYTHON      := $(VENV)/bin/python
 CONFIG      := signoff/integrator_1v8.toml
+PDK_ROOT    ?= /opt/pdk
+KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 
 # the sources of this folder, never those of another copy that installed the
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all cells flf check-geometry test signoff values clean
+.PHONY: all gmid cells flf check-geometry test signoff values clean
 
-all: cells flf
+all: gmid cells flf
 
 # python environment
 $(VENV)/.done: pyproject.toml
 	$(PYTHON_BASE) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
 	$(PYTHON) -m pip install --quiet --no-cache-dir -e .
+	touch $@
+
+# gm/ID tables, swept again only when the sweep or the kit's FET models change
+gmid: build/gmid/.done
+
+build/gmid/.done: glelayout/gmid.py $(KIT_MODELS)/sky130.lib.spice \
+                  $(KIT_MODELS)/continuous/models_fet.spice \
+                  $(wildcard $(KIT_MODELS)/continuous/parameters_fet_*.spice) | $(VENV)/.done
+	$(PYTHON) -m glelayout.gmid --out build/gmid
 	touch $@
 
 # layouts and schematics
