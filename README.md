@@ -12,7 +12,7 @@ Two commands set up a fresh machine from a clone:
 
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | creates the Python environment under build/ and writes every layout and netlist |
+| `make`      | creates the Python environment under build/, sweeps the gm/ID tables and writes every layout and netlist |
 | `make test` | the same, then the tests, the geometry check and `signoff run signoff/integrator_1v8.toml` |
 
 The project needs these tools on the machine: the `signoff` command, Magic,
@@ -80,11 +80,102 @@ common centroid with the same symmetry and that every unit on the edge of the
 grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 `ring_opened` under tests/faults must each fail it.
 
+## gm/ID tables
+
+`make` sweeps sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 in ngspice
+with the kit's combined model library
+(`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`) and writes one table
+per device, corner and temperature to `build/gmid/{device}_{corner}_{temp}.npz`,
+for example `nfet_01v8_ss_-40.npz`. Each table is a compressed NumPy archive
+whose header holds the resolved library path, the device, corner and
+temperature, the axes, the quantity names and the SHA-256 of every input. The
+tables are swept again only when `glelayout/gmid.py` or one of the kit's FET
+model files changes, and they are never committed.
+
+Each point holds the values of one 2 um wide finger divided by its width. The
+grid is given in the following table.
+
+| Axis        | Values                                       |
+|-------------|----------------------------------------------|
+| L           | 0.15, 0.25, 0.35, 0.5, 0.75, 1, 1.5, 2, 4 um |
+| VGS         | 0 to 1.8 V in 10 mV steps                    |
+| VDS         | 0.1, 0.2, 0.4, 0.9, 1.8 V                    |
+| VSB         | 0, 0.15, 0.3, 0.45, 0.6 V                    |
+| corner      | tt, ff, ss, fs, sf                           |
+| temperature | -40, 27, 125 C                               |
+
+The pfet tables take |VGS|, |VDS| and |VSB| as axes and hold magnitudes, so
+both devices are read with positive numbers. The stored and derived quantities
+are listed in the following table, with the ngspice instance parameters of the
+BSIM4 device they come from.
+
+| Quantity | Unit | From                           |
+|----------|------|--------------------------------|
+| `id`     | A/um | `id`                           |
+| `gm`     | S/um | `gm`                           |
+| `gds`    | S/um | `gds`                          |
+| `gmb`    | S/um | `gmbs`                         |
+| `cgg`    | F/um | `cgg + cgso + cgdo + cgbo`     |
+| `cgs`    | F/um | `-cgs + cgso`                  |
+| `cgd`    | F/um | `-cgd + cgdo`                  |
+| `cdd`    | F/um | `cdd + cgdo + capbd`           |
+| `vth`    | V    | `vth`                          |
+| `gm_id`  | 1/V  | gm / id                        |
+| `gm_gds` | V/V  | gm / gds                       |
+| `ft`     | Hz   | gm / (2 pi cgg)                |
+
+The capacitances are therefore the intrinsic BSIM4 values plus overlap, in the
+sense cgg = dQg/dVg, cgs = -dQg/dVs, cgd = -dQg/dVd and cdd = dQd/dVd. `cdd`
+also holds `capbd`, which at the kit's default AD = PD = 0 is only the
+gate-edge junction sidewall, so the drawn drain area adds to it. The
+conductances and capacitances are those between the model's internal source
+and drain nodes and leave out its series resistance (about 34 ohm at each end
+of a 2 um finger).
+
+The lookup functions of `glelayout.gmid` are listed in the following table.
+Every one takes `corner="tt"` and `temp=27` as well, L in um and voltages in V.
+
+| Function                                         | Returns                                               |
+|--------------------------------------------------|-------------------------------------------------------|
+| `lookup(device, quantity, l, vgs, vds, vsb=0.0)` | the quantity at L, VDS and VSB, at one VGS, at an array of them, or over the whole VGS axis when `vgs` is left out |
+| `lookup(device, quantity, l, vds=.., vsb=.., gm_id=..)` | the quantity at the VGS where gm/ID has the given value |
+| `vgs_for_id(device, l, id_w, vds, vsb=0.0)`      | VGS for a current density `id_w` in A/um              |
+| `vgs_for_gm_id(device, l, gm_id, vds, vsb=0.0)`  | VGS for a gm/ID in 1/V, the highest VGS where several give it |
+| `table(device, corner, temp)`                    | the loaded table, with the same lookups as methods    |
+
+For example `lookup("nfet_01v8", "id", 0.5, vds=0.9, vsb=0.3, gm_id=15)` gives
+the current density of an L = 0.5 um nfet at gm/ID = 15 1/V. The pfet's gm/ID
+rises a second time in moderate inversion, which is why `vgs_for_gm_id` can
+meet a value more than once.
+
+The lookup interpolates with monotone piecewise-cubic (PCHIP) curves along VDS,
+then VSB, then VGS, on the logarithm of `id`, `gm`, `gds` and `gmb` and on the
+value of the others, so a node of the table returns its stored value. L, the
+corner and the temperature are not interpolated. A query off any axis raises
+`ValueError` naming the axis, the value and its span, an L that is not in the
+table raises `ValueError` naming the list, and a table that is missing,
+truncated or unreadable raises `gmid.TableError` naming the file. The VDS axis
+is coarse. Near the edge of saturation a value between two VDS nodes can be
+well off, `gds` most of all, and `gds` is best read at a tabulated VDS where it
+matters.
+
+`tests/test_gmid.py` sweeps a tt, 27 C table of both devices in the test
+session and compares it with direct ngspice runs of `tests/cases/gmid_op.sp`:
+ID, gm and vth at one point off the grid in VGS, VDS and VSB within 2 %, every
+L at one node within 0.1 %, and the four capacitances against AC terminal
+currents within 1 %. `test_built_tables` reads the 30 tables under
+`build/gmid`, so `make` must run before pytest, as it does in `make test`.
+
+A full build (`rm -rf build/gmid && time make gmid`, 15 ngspice runs of both
+devices in a pool of 8 workers, one per core) took 30 s on this machine's
+8 cores. The load average was 1.9 when it started, and no other flow showed in
+the process list. The 30 tables take 77 MB.
+
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells |
+| glelayout/    | the library: tech, units, gmid, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
