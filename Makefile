@@ -17,9 +17,9 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf check-geometry test signoff values corners-schematic clean
+.PHONY: all gmid cells flf sizing ota check-geometry test signoff values corners-schematic clean
 
-all: gmid cells flf
+all: gmid cells flf sizing ota
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -48,6 +48,19 @@ check-geometry: cells
 # filter record
 flf: $(VENV)/.done
 	$(PYTHON) -m glelayout.flf --out build
+
+# OTA sizing from the tables, the limits and the filter record; the cells are
+# drawn from the committed copy under design/
+sizing: build/sizing/ota_miller.toml
+
+build/sizing/ota_miller.toml: glelayout/sizing.py build/gmid/.done build/flf/flf_stage1.toml \
+                              signoff/integrator_1v8.limits.toml design/flf_stage1.toml
+	$(PYTHON) -m glelayout.sizing --out build/sizing
+
+build/flf/flf_stage1.toml: flf
+
+ota: $(VENV)/.done
+	$(PYTHON) -m glelayout.ota --out build
 
 test: all
 	$(PYTHON) -m pytest -q

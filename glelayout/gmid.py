@@ -422,6 +422,9 @@ def build(out=TABLES, devices=DEVICES, corners=CORNERS, temps=TEMPS, lengths=LEN
 # as logarithms, so they must be positive throughout.
 LOGARITHMIC = ("id", "gm", "gds", "gmb")
 
+# interpolants kept per table before the cache starts again
+CURVE_CACHE = 20000
+
 HEADER_KEYS = ("format", "kit", "device", "corner", "temp", "width", "axes", "quantities")
 
 
@@ -485,6 +488,7 @@ class Table:
         self.vsb = axes["vsb"]
         self.vgs = axes["vgs"]
         self.data = data
+        self.curves = {}
         self.domain = {key: np.log(data[index]) if key in LOGARITHMIC else data[index]
                        for key, index in QUANTITIES_INDEX.items()}
 
@@ -509,12 +513,23 @@ class Table:
 
     def curve(self, quantity, l, vds, vsb):
         """Interpolation domain of a stored quantity at every VGS node."""
-        block = self.domain[quantity][check_length(l, self.lengths)]
-        along_vds = interpolate.PchipInterpolator(self.vds, block, axis=0)(vds)
-        return interpolate.PchipInterpolator(self.vsb, along_vds, axis=0)(vsb)
+        return self.along_vgs(quantity, l, vds, vsb).y
+
+    def along_vgs(self, quantity, l, vds, vsb):
+        """The interpolant in VGS at one L, VDS and VSB. A sizing asks for the
+        same bias many times, so each one is kept once built."""
+        key = (quantity, float(l), float(vds), float(vsb))
+        if key not in self.curves:
+            block = self.domain[quantity][check_length(l, self.lengths)]
+            along_vds = interpolate.PchipInterpolator(self.vds, block, axis=0)(vds)
+            nodes = interpolate.PchipInterpolator(self.vsb, along_vds, axis=0)(vsb)
+            if len(self.curves) > CURVE_CACHE:
+                self.curves.clear()
+            self.curves[key] = interpolate.PchipInterpolator(self.vgs, nodes)
+        return self.curves[key]
 
     def stored(self, quantity, l, vgs, vds, vsb):
-        values = interpolate.PchipInterpolator(self.vgs, self.curve(quantity, l, vds, vsb))(vgs)
+        values = self.along_vgs(quantity, l, vds, vsb)(vgs)
         return np.exp(values) if quantity in LOGARITHMIC else values
 
     def value(self, quantity, l, vgs, vds, vsb=0.0):
@@ -572,7 +587,7 @@ class Table:
             raise ValueError(f"ID/W {id_w:g} A/um is not above 0 A/um")
         check_length(l, self.lengths)
         self.check_bias(vds, vsb)
-        current = interpolate.PchipInterpolator(self.vgs, self.curve("id", l, vds, vsb))
+        current = self.along_vgs("id", l, vds, vsb)
 
         def density(v):
             return math.exp(current(v))
@@ -589,8 +604,8 @@ class Table:
             raise ValueError(f"gm/ID {gm_id:g} 1/V is not above 0 1/V")
         check_length(l, self.lengths)
         self.check_bias(vds, vsb)
-        gm = interpolate.PchipInterpolator(self.vgs, self.curve("gm", l, vds, vsb))
-        current = interpolate.PchipInterpolator(self.vgs, self.curve("id", l, vds, vsb))
+        gm = self.along_vgs("gm", l, vds, vsb)
+        current = self.along_vgs("id", l, vds, vsb)
 
         def ratio(v):
             return math.exp(gm(v) - current(v))

@@ -2,7 +2,9 @@
 #  ota.py    ota_miller schematic from the sizing record
 # ==============================================================================
 
+import argparse
 import os
+import sys
 import tomllib
 
 from . import diffpair, mim, mirror, resistor, spice
@@ -74,3 +76,25 @@ def schematic(record, name="ota_miller"):
         blocks.append(text)
         lines.append(f"X{instance} {' '.join(nets[p] for p in ports)} {name}_{instance}")
     return "".join(blocks) + spice.subckt(name, PORTS, lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m glelayout.ota")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--record", default=RECORD)
+    args = parser.parse_args(argv)
+    try:
+        text = schematic(read(args.record))
+    except ValueError as error:
+        print(f"glelayout.ota: {error}", file=sys.stderr)
+        return 2
+    path = os.path.join(args.out, "spice", "ota_miller.spice")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"* ota_miller: schematic written by glelayout.ota from {args.record}\n")
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
