@@ -39,13 +39,13 @@ def test_resistor_cell_by_hand():
     # eight 0.69 um x 51.9 um units in series at tt and 27 C, each
     # 325 * 52.147 / 0.689 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5) + 345.8312 / 0.8448
     unit = 24559.98 + 409.364
-    assert resistor.group_ohms(0.69, 51.9, 8) == pytest.approx(8 * unit, rel=1e-6)
-    assert 8 * unit == pytest.approx(200e3, rel=0.005)
+    assert resistor.group_ohms(0.69, 51.9, 8) == pytest.approx(8 * unit, rel=1e-6, abs=0)
+    assert 8 * unit == pytest.approx(200e3, rel=0.005, abs=0)
 
 
 def test_resistor_parallel_by_hand():
     unit = units.res_high_po_ohms(1.41, 10.0)
-    assert resistor.group_ohms(1.41, 10.0, 4, "parallel") == pytest.approx(unit / 4)
+    assert resistor.group_ohms(1.41, 10.0, 4, "parallel") == pytest.approx(unit / 4, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("width, length, count, groups", [
@@ -57,11 +57,11 @@ def test_resistor_drawn_at_its_pitch(tmp_path, width, length, count, groups):
     bodies = boxes(layout, cell, "polyres")
     assert len(bodies) == count * len(groups) + 2
     for left, right in zip(bodies, bodies[1:]):
-        assert right[0] - left[0] == pytest.approx(pitch_x)
+        assert right[0] - left[0] == pytest.approx(pitch_x, rel=1e-9, abs=0)
     for body in bodies:
-        assert (body[2] - body[0], body[3] - body[1]) == (pytest.approx(width), pytest.approx(length))
+        assert (body[2] - body[0], body[3] - body[1]) == (pytest.approx(width, rel=1e-9, abs=0), pytest.approx(length, rel=1e-9, abs=0))
     for poly in boxes(layout, cell, "poly"):
-        assert poly[3] - poly[1] == pytest.approx(pitch_y)
+        assert poly[3] - poly[1] == pytest.approx(pitch_y, rel=1e-9, abs=0)
 
 
 def test_pattern():
@@ -132,8 +132,8 @@ def test_single_group_odd_count_is_drawn():
 
 def test_mim_cell_by_hand():
     # eight 9.53 um square units: 2 fF/um2 over 9.68 um a side
-    assert mim.capacitor_farads(9.53, 9.53, 4, 2) == pytest.approx(8 * 2e-15 * 9.68 ** 2, rel=1e-9)
-    assert 8 * 2e-15 * 9.68 ** 2 == pytest.approx(1.5e-12, rel=0.001)
+    assert mim.capacitor_farads(9.53, 9.53, 4, 2) == pytest.approx(8 * 2e-15 * 9.68 ** 2, rel=1e-9, abs=0)
+    assert 8 * 2e-15 * 9.68 ** 2 == pytest.approx(1.5e-12, rel=0.001, abs=0)
 
 
 def test_row_pattern():
@@ -177,12 +177,12 @@ def test_mim_centroid_and_pitch(tmp_path, width, height, columns, rows):
     active = sorted(found["ba"] + found["bb"], key=lambda b: (b.bottom, b.left))
     rows_y = sorted({b.bottom for b in active})
     for low, high in zip(rows_y, rows_y[1:]):
-        assert (high - low) * layout.dbu == pytest.approx(pitch_y)
+        assert (high - low) * layout.dbu == pytest.approx(pitch_y, rel=1e-9, abs=0)
     first_row = [b.left for b in active if b.bottom == rows_y[0]]
     for left, right in zip(first_row, first_row[1:]):
-        assert (right - left) * layout.dbu == pytest.approx(pitch_x)
+        assert (right - left) * layout.dbu == pytest.approx(pitch_x, rel=1e-9, abs=0)
     for b in active:
-        assert (b.width() * layout.dbu, b.height() * layout.dbu) == (pytest.approx(width), pytest.approx(height))
+        assert (b.width() * layout.dbu, b.height() * layout.dbu) == (pytest.approx(width, rel=1e-9, abs=0), pytest.approx(height, rel=1e-9, abs=0))
 
 
 @pytest.mark.parametrize("kwargs, message", [

@@ -58,7 +58,7 @@ def test_equation_5_9(thesis, filt, part):
     got = getattr(filt, part)
     assert len(got) == len(want)
     for index, value in enumerate(want):
-        assert got[index] == pytest.approx(value, rel=0.005), (part, index)
+        assert got[index] == pytest.approx(value, rel=0.005, abs=0), (part, index)
 
 
 @pytest.mark.parametrize("part", ["zeros", "poles"])
@@ -67,12 +67,12 @@ def test_listed_roots(thesis, filt, part):
     got = getattr(filt, part)
     assert len(got) == len(want)
     for mine, theirs in zip(got, want):
-        assert mine.real == pytest.approx(theirs.real, rel=0.005)
+        assert mine.real == pytest.approx(theirs.real, rel=0.005, abs=0)
         assert mine.imag == pytest.approx(theirs.imag, rel=0.005, abs=1.0)
 
 
 def test_unit_dc_gain(filt):
-    assert filt.num[-1] / filt.den[-1] == pytest.approx(1.0, rel=1e-12)
+    assert filt.num[-1] / filt.den[-1] == pytest.approx(1.0, rel=1e-12, abs=0)
 
 
 def test_thesis_roots_agree_with_its_equation(thesis):
@@ -101,13 +101,13 @@ def test_flf_by_hand(coefficients):
     b3 = 1.032e19 / k**3 - b1 - b2                    # 21.732
     got = coefficients
     for mine, hand in zip(got, (k, f2, f3, b1, b2, b3)):
-        assert mine == pytest.approx(hand, rel=0.005)
+        assert mine == pytest.approx(hand, rel=0.005, abs=0)
 
 
 def test_flf_against_plan(coefficients):
-    assert coefficients.k == pytest.approx(7.709e5, rel=0.0005)
-    assert coefficients.f2 == pytest.approx(14.03, rel=0.0005)
-    assert coefficients.f3 == pytest.approx(7.505, rel=0.0005)
+    assert coefficients.k == pytest.approx(7.709e5, rel=0.0005, abs=0)
+    assert coefficients.f2 == pytest.approx(14.03, rel=0.0005, abs=0)
+    assert coefficients.f3 == pytest.approx(7.505, rel=0.0005, abs=0)
 
 
 def test_rebuild_unscaled(filt, coefficients):
@@ -155,7 +155,7 @@ def test_thesis_scaled_coefficients(thesis, coefficients, name):
     fixture = thesis["coefficients"]
     gains = (fixture["k1"], fixture["k2"], fixture["k3"])
     got = flf.scaled(coefficients, gains, fixture["output_gain"])
-    assert getattr(got, name) == pytest.approx(fixture[f"{name}_scaled"], rel=0.005)
+    assert getattr(got, name) == pytest.approx(fixture[f"{name}_scaled"], rel=0.005, abs=0)
 
 
 def test_thesis_coefficients_rebuild_equation_5_9(thesis):
@@ -187,9 +187,9 @@ def closed_form(coefficients, node, hz):
 @pytest.mark.parametrize("node", ["drive", "x1", "x2", "x3"])
 def test_peaks_by_closed_form(coefficients, node):
     peak = flf.state_peaks(coefficients)[node]
-    assert closed_form(coefficients, node, peak.hz) == pytest.approx(peak.value, rel=1e-9)
+    assert closed_form(coefficients, node, peak.hz) == pytest.approx(peak.value, rel=1e-9, abs=0)
     dense = max(closed_form(coefficients, node, f) for f in np.linspace(0, 500e3, 20001))
-    assert peak.value == pytest.approx(dense, rel=1e-5)
+    assert peak.value == pytest.approx(dense, rel=1e-5, abs=0)
     assert 400e3 < peak.hz < 500e3
 
 
@@ -200,29 +200,29 @@ def test_equal_peak_gains_by_hand(coefficients):
     v2 = closed_form(coefficients, "x2", 455.434e3)             # 0.17206
     v3 = closed_form(coefficients, "x3", 435.807e3)             # 0.045623
     gains = flf.equal_peak_gains(coefficients)
-    assert gains == pytest.approx((v0 / v1, v1 / v2, v2 / v3), rel=1e-5)
+    assert gains == pytest.approx((v0 / v1, v1 / v2, v2 / v3), rel=1e-5, abs=0)
     assert gains == pytest.approx((4.04, 3.91, 3.77), abs=0.01)
 
 
 def test_equal_peak_set_equalises_states(coefficients):
     gains = flf.equal_peak_gains(coefficients)
     peaks = flf.state_peaks(coefficients, gains=gains)
-    assert peaks["x1"].value == pytest.approx(peaks["drive"].value / gains[0], rel=1e-6)
+    assert peaks["x1"].value == pytest.approx(peaks["drive"].value / gains[0], rel=1e-6, abs=0)
     for node in ("x2", "x3"):
-        assert peaks[node].value == pytest.approx(peaks["x1"].value, rel=1e-6)
+        assert peaks[node].value == pytest.approx(peaks["x1"].value, rel=1e-6, abs=0)
 
 
 def test_equal_peak_band_to_half_sample_rate(coefficients):
     wide = flf.equal_peak_gains(coefficients, 0.0, 16e6)
-    assert wide == pytest.approx(flf.equal_peak_gains(coefficients), rel=1e-6)
+    assert wide == pytest.approx(flf.equal_peak_gains(coefficients), rel=1e-6, abs=0)
 
 
 def test_thesis_set_state_peaks(coefficients):
     # per volt of input: x1 = 20 V1, x2 = 400 V2, x3 = 1600 V3
     peaks = flf.state_peaks(coefficients, gains=flf.THESIS_GAINS)
-    assert peaks["x1"].value == pytest.approx(20 * 0.672665, rel=1e-4)
-    assert peaks["x2"].value == pytest.approx(400 * 0.172055, rel=1e-4)
-    assert peaks["x3"].value == pytest.approx(1600 * 0.0456227, rel=1e-4)
+    assert peaks["x1"].value == pytest.approx(20 * 0.672665, rel=1e-4, abs=0)
+    assert peaks["x2"].value == pytest.approx(400 * 0.172055, rel=1e-4, abs=0)
+    assert peaks["x3"].value == pytest.approx(1600 * 0.0456227, rel=1e-4, abs=0)
 
 
 def test_coefficient_sets(coefficients):
@@ -236,17 +236,17 @@ def test_coefficient_sets(coefficients):
 
 def test_peak_at_band_end():
     peak = flf.band_peak(lambda f: f / 1e3, 0.0, 1e3)
-    assert peak == (pytest.approx(1.0), pytest.approx(1e3))
+    assert peak == (pytest.approx(1.0, rel=1e-9, abs=0), pytest.approx(1e3, rel=1e-9, abs=0))
 
 
 def test_peak_at_band_start():
     peak = flf.band_peak(lambda f: 1.0 - f / 1e3, 0.0, 1e3)
-    assert peak == (pytest.approx(1.0), pytest.approx(0.0))
+    assert peak == (pytest.approx(1.0, rel=1e-9, abs=0), pytest.approx(0.0, rel=1e-9, abs=0))
 
 
 def test_peak_inside_band():
     peak = flf.band_peak(lambda f: 1.0 / (1.0 + ((f - 123.4) / 10) ** 2), 0.0, 1e3, points=11)
-    assert peak.value == pytest.approx(1.0, rel=1e-6)
+    assert peak.value == pytest.approx(1.0, rel=1e-6, abs=0)
     assert peak.hz == pytest.approx(123.4, abs=0.01)
 
 
@@ -298,17 +298,17 @@ def test_resistor_unit_by_hand(record):
     body = 325.0 * (7.375 + 0.247) / 0.689 * (1 - 3 * 0.514e-3 + 9 * 0.122e-5)
     head = 345.8312 / 0.8448
     assert record["resistor_unit"]["length_um"] == 7.375
-    assert record["resistor_unit"]["ohm"] == pytest.approx(body + head, rel=1e-9)
+    assert record["resistor_unit"]["ohm"] == pytest.approx(body + head, rel=1e-9, abs=0)
     assert body + head == pytest.approx(3999.1, abs=0.1)
 
 
 def test_r_and_c_by_hand(record):
     # R = 1/(k C) = 1/(7.7086e5 * 8.1e-12) = 160.15 kohm, drawn as 40 units of 3999.1
-    assert record["stage"]["r_ideal_ohm"] == pytest.approx(1 / (7.7086e5 * 8.1e-12), rel=1e-4)
-    assert record["stage"]["r_ohm"] == pytest.approx(40 * 3999.14, rel=1e-5)
+    assert record["stage"]["r_ideal_ohm"] == pytest.approx(1 / (7.7086e5 * 8.1e-12), rel=1e-4, abs=0)
+    assert record["stage"]["r_ohm"] == pytest.approx(40 * 3999.14, rel=1e-5, abs=0)
     # C = 50 units of 2 fF/um2 over (8.855 + 0.15) um a side = 8.109 pF
-    assert record["stage"]["c_f"] == pytest.approx(50 * 2e-15 * 9.005**2, rel=1e-9)
-    assert record["stage"]["time_constant_s"] == pytest.approx(1 / 7.7086e5, rel=0.001)
+    assert record["stage"]["c_f"] == pytest.approx(50 * 2e-15 * 9.005**2, rel=1e-9, abs=0)
+    assert record["stage"]["time_constant_s"] == pytest.approx(1 / 7.7086e5, rel=0.001, abs=0)
 
 
 def test_unit_counts_by_hand(record):
@@ -317,9 +317,9 @@ def test_unit_counts_by_hand(record):
     units = {name: value["units"] for name, value in record["resistors"].items()}
     assert units == {"feedback": 40, "input": 2, "x2": 57, "tee_top": 18,
                      "tee_bottom": 2, "tee_series": 41}
-    assert record["tee"]["thevenin_ohm"] == pytest.approx(1.8 * 3999.14, rel=1e-5)
-    assert record["drawn"]["f3"] == pytest.approx(40 / (10 * 42.8), rel=1e-6)
-    assert record["drawn"]["f2"] == pytest.approx(40 / 57, rel=1e-6)
+    assert record["tee"]["thevenin_ohm"] == pytest.approx(1.8 * 3999.14, rel=1e-5, abs=0)
+    assert record["drawn"]["f3"] == pytest.approx(40 / (10 * 42.8), rel=1e-6, abs=0)
+    assert record["drawn"]["f2"] == pytest.approx(40 / 57, rel=1e-6, abs=0)
     assert record["drawn"]["k1"] == 20.0
 
 
@@ -337,7 +337,7 @@ def test_feedback_factor_by_hand(record):
     # 1 + 20 + 0.70175 + 10 * 0.093458 = 22.636
     wrc = 2 * math.pi * 500e3 * 1.29716e-6
     beta = abs(complex(1, wrc)) / abs(complex(22.636, wrc))   # 0.1824
-    assert record["feedback"]["beta_500khz"] == pytest.approx(beta, rel=1e-4)
+    assert record["feedback"]["beta_500khz"] == pytest.approx(beta, rel=1e-4, abs=0)
     assert record["feedback"]["beta_500khz"] == pytest.approx(0.18, abs=0.01)
 
 
@@ -346,12 +346,12 @@ def test_noise_against_closed_form(record):
     # 0.85 of it in band, both sides
     kt = 1.380649e-23 * 300.15
     side = (1 + 20 + 0.70122 + 10 * 0.093662) * kt / 8.109e-12
-    assert record["noise"]["side_total_v2"] == pytest.approx(side, rel=0.002)
+    assert record["noise"]["side_total_v2"] == pytest.approx(side, rel=0.002, abs=0)
     in_band = 2 / math.pi * math.atan(2 * math.pi * 500e3 * 1.29716e-6)   # 0.8468
-    assert record["noise"]["in_band_fraction"] == pytest.approx(in_band, rel=1e-4)
+    assert record["noise"]["in_band_fraction"] == pytest.approx(in_band, rel=1e-4, abs=0)
     assert in_band == pytest.approx(0.85, abs=0.005)
     vn = math.sqrt(2 * 0.8468 * side)                                      # 140 uV
-    assert record["noise"]["vn_uv"] == pytest.approx(vn * 1e6, rel=0.002)
+    assert record["noise"]["vn_uv"] == pytest.approx(vn * 1e6, rel=0.002, abs=0)
     assert record["noise"]["vn_uv"] == pytest.approx(140, abs=1)
 
 
@@ -359,7 +359,7 @@ def test_dynamic_range_by_hand(record):
     # 600 mV peak is 424.3 mV rms, against 139.97 uV: 69.63 dB
     assert record["noise"]["dr_db"] == pytest.approx(20 * math.log10(0.6 / math.sqrt(2) / 139.97e-6), abs=0.01)
     # 80 dB wants 10^(10.37/10) = 10.9 times the capacitance
-    assert record["noise"]["c_for_80db_f"] == pytest.approx(8.109e-12 * 10 ** ((80 - 69.632) / 10), rel=1e-3)
+    assert record["noise"]["c_for_80db_f"] == pytest.approx(8.109e-12 * 10 ** ((80 - 69.632) / 10), rel=1e-3, abs=0)
 
 
 def test_area_by_hand(record):
@@ -368,10 +368,10 @@ def test_area_by_hand(record):
     # resistors: 2 x 160 units in 6 rows of 54, plus 2 dummies a row, at 1.17 x 11.535 um
     res = 6 * 56 * 1.17 * 11.535                        # 4534.6
     area = (6000 + mim + res) * 1.2                     # 29955.8
-    assert record["area"]["mim_array_um2"] == pytest.approx(mim, rel=1e-6)
-    assert record["area"]["resistor_array_um2"] == pytest.approx(res, rel=1e-6)
-    assert record["area"]["area_um2"] == pytest.approx(area, rel=1e-6)
-    assert record["area"]["area_stacked_um2"] == pytest.approx((6000 + mim) * 1.2, rel=1e-6)
+    assert record["area"]["mim_array_um2"] == pytest.approx(mim, rel=1e-6, abs=0)
+    assert record["area"]["resistor_array_um2"] == pytest.approx(res, rel=1e-6, abs=0)
+    assert record["area"]["area_um2"] == pytest.approx(area, rel=1e-6, abs=0)
+    assert record["area"]["area_stacked_um2"] == pytest.approx((6000 + mim) * 1.2, rel=1e-6, abs=0)
 
 
 def test_time_constant_spread_by_hand(record):
@@ -389,11 +389,11 @@ def test_thesis_components_by_formula(thesis, coefficients):
     parts = thesis["components"]
     co = flf.scaled(coefficients, flf.THESIS_GAINS, flf.OUTPUT_GAIN)
     r = 1 / (coefficients.k * parts["c"])
-    assert r == pytest.approx(parts["r"], rel=0.005)
-    assert r / co.k1 == pytest.approx(parts["r1"], rel=0.005)
-    assert r / co.f2 == pytest.approx(parts["rf2"], rel=0.005)
-    assert r / (10 * co.f3) == pytest.approx(parts["rf3"], rel=0.005)
-    assert parts["r8"] / (parts["r8"] + parts["r9"]) == pytest.approx(0.1)
+    assert r == pytest.approx(parts["r"], rel=0.005, abs=0)
+    assert r / co.k1 == pytest.approx(parts["r1"], rel=0.005, abs=0)
+    assert r / co.f2 == pytest.approx(parts["rf2"], rel=0.005, abs=0)
+    assert r / (10 * co.f3) == pytest.approx(parts["rf3"], rel=0.005, abs=0)
+    assert parts["r8"] / (parts["r8"] + parts["r9"]) == pytest.approx(0.1, rel=1e-9, abs=0)
 
 
 # ------------------------------------------------------------------------------
@@ -409,7 +409,7 @@ def test_record_written_and_stable(tmp_path):
     assert first.startswith(b"# written by python -m glelayout.flf; do not edit\n")
     parsed = tomllib.loads(first.decode())
     assert parsed["resistors"]["x2"]["units"] == 57
-    assert parsed["stage"]["c_f"] == pytest.approx(8.109e-12, rel=1e-4)
+    assert parsed["stage"]["c_f"] == pytest.approx(8.109e-12, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("value, text", [
@@ -417,7 +417,7 @@ def test_record_written_and_stable(tmp_path):
 ])
 def test_number_format(value, text):
     assert flf.number(value) == text
-    assert tomllib.loads(f"x = {text}")["x"] == pytest.approx(value, rel=1e-5)
+    assert tomllib.loads(f"x = {text}")["x"] == pytest.approx(value, rel=1e-5, abs=0)
 
 
 def test_record_refuses_non_finite():
@@ -516,7 +516,7 @@ def test_bad_mim_count():
 
 def test_whole_unit_c_values():
     # R/K1 of 3 units: C = 1/(7.7086e5 * 20 * 3 * 3999.14) = 5.406 pF
-    assert flf.whole_unit_c(3) == pytest.approx(1 / (7.70863e5 * 20 * 3 * 3999.14), rel=1e-5)
+    assert flf.whole_unit_c(3) == pytest.approx(1 / (7.70863e5 * 20 * 3 * 3999.14), rel=1e-5, abs=0)
     flf.stage1(flf.whole_unit_c(3))
 
 

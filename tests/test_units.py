@@ -26,7 +26,7 @@ def test_resistor_by_hand():
     head = 345.8312 / 0.8448
     assert body == pytest.approx(24559.98, abs=0.05)
     assert head == pytest.approx(409.364, abs=0.001)
-    assert units.res_high_po_ohms(0.69, 51.9) == pytest.approx(body + head, rel=1e-9)
+    assert units.res_high_po_ohms(0.69, 51.9) == pytest.approx(body + head, rel=1e-9, abs=0)
     assert units.res_high_po_ohms(0.69, 51.9) == pytest.approx(24969.3, abs=0.1)
 
 
@@ -34,7 +34,7 @@ def test_resistor_slow_corner_by_hand():
     # ss: sw_polycd 5.5 nm widens weff by 0.011 um, rsh 370, head factor 1.125
     weff = 0.69 - 0.001 + 0.011 + 2 * 5.5e-9
     expected = 370.0 * 10.247 / weff + 345.8312 * 1.125 / (weff + 0.1558)
-    assert units.res_high_po_ohms(0.69, 10.0, "ss", temp=30.0) == pytest.approx(expected, rel=1e-9)
+    assert units.res_high_po_ohms(0.69, 10.0, "ss", temp=30.0) == pytest.approx(expected, rel=1e-9, abs=0)
     assert expected == pytest.approx(5870.9, abs=0.1)
 
 
@@ -42,18 +42,18 @@ def test_resistor_narrow_width_term():
     # below 0.69 um the kit narrows weff by 0.0672 per um of shortfall
     weff = 0.35 - 0.001 - 0.0672 * 0.34
     expected = 325.0 * 2.247 / weff + 345.8312 / (weff + 0.1558)
-    assert units.res_high_po_ohms(0.35, 2.0, temp=30.0) == pytest.approx(expected, rel=1e-9)
+    assert units.res_high_po_ohms(0.35, 2.0, temp=30.0) == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_mim_by_hand():
     # 9.53 um square at tt: 2 fF/um2 over (9.53 + 0.15) um a side
-    assert units.mim_farads(9.53, 9.53) == pytest.approx(2e-15 * 9.68 * 9.68, rel=1e-9)
+    assert units.mim_farads(9.53, 9.53) == pytest.approx(2e-15 * 9.68 * 9.68, rel=1e-9, abs=0)
     assert units.mim_farads(9.53, 9.53) == pytest.approx(187.40e-15, abs=0.01e-15)
 
 
 def test_mim_fast_corner_by_hand():
     # ff takes the low capacitor set: 1.78 fF/um2 and 0.055 um of grow
-    assert units.mim_farads(4.0, 10.0, "ff") == pytest.approx(1.78e-15 * 4.055 * 10.055, rel=1e-9)
+    assert units.mim_farads(4.0, 10.0, "ff") == pytest.approx(1.78e-15 * 4.055 * 10.055, rel=1e-9, abs=0)
 
 
 def test_corners_order():
@@ -65,8 +65,8 @@ def test_corners_order():
 
 
 def test_pitches():
-    assert units.resistor_unit_pitch(0.69, 51.9) == (pytest.approx(1.17), pytest.approx(56.06))
-    assert units.mim_unit_pitch(9.53, 9.53) == (pytest.approx(10.37), pytest.approx(11.01))
+    assert units.resistor_unit_pitch(0.69, 51.9) == (pytest.approx(1.17, rel=1e-9, abs=0), pytest.approx(56.06, rel=1e-9, abs=0))
+    assert units.mim_unit_pitch(9.53, 9.53) == (pytest.approx(10.37, rel=1e-9, abs=0), pytest.approx(11.01, rel=1e-9, abs=0))
 
 
 def test_model_names():
@@ -111,7 +111,7 @@ def test_mim_under_capm_1(width, height, name, value):
 
 
 def test_mim_at_capm_1():
-    assert units.mim_farads(1.0, 1.0) == pytest.approx(2e-15 * 1.15 * 1.15)
+    assert units.mim_farads(1.0, 1.0) == pytest.approx(2e-15 * 1.15 * 1.15, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("corner", ["nokit", "TT", "", "hh"])
@@ -140,15 +140,15 @@ def kit_param(filename, name):
 @pytest.mark.parametrize("passive", ["nom", "high", "low"])
 def test_resistor_table_matches_kit(passive):
     name = f"parameters_res_{passive}.spice"
-    assert kit_param(name, "sw_sky130_fd_pr__res_high_po_rs") == pytest.approx(units.RES_SHEET[passive])
-    assert kit_param(name, "sw_poly_head_res") == pytest.approx(units.HEAD_FACTOR[passive])
+    assert kit_param(name, "sw_sky130_fd_pr__res_high_po_rs") == pytest.approx(units.RES_SHEET[passive], rel=1e-9, abs=0)
+    assert kit_param(name, "sw_poly_head_res") == pytest.approx(units.HEAD_FACTOR[passive], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("passive", ["nom", "high", "low"])
 def test_mim_table_matches_kit(passive):
     name = f"parameters_cap_{passive}.spice"
-    assert kit_param(name, "sw_cap_mim_ca") == pytest.approx(units.MIM_AREA[passive])
-    assert kit_param(name, "sw_cap_mim_dw") * 1e6 == pytest.approx(units.MIM_GROW[passive])
+    assert kit_param(name, "sw_cap_mim_ca") == pytest.approx(units.MIM_AREA[passive], rel=1e-9, abs=0)
+    assert kit_param(name, "sw_cap_mim_dw") * 1e6 == pytest.approx(units.MIM_GROW[passive], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("corner", sorted(units.POLY_CD))
@@ -171,7 +171,7 @@ def test_model_constants_match_kit():
     assert f"tnom = {units.BODY_TNOM:g}" in body
     for name, value in (("tc1", units.BODY_TC1), ("tc2", units.BODY_TC2)):
         found = re.search(rf"{name}sky130_fd_pr__res_generic_pobody= ?([-.0-9e]+)", text)
-        assert found and float(found.group(1)) == pytest.approx(value)
+        assert found and float(found.group(1)) == pytest.approx(value, rel=1e-9, abs=0)
     with open(os.path.join(KIT_MODELS, "models_capacitors.spice")) as handle:
         text = handle.read()
     cap = re.search(r"^\.subckt\s+sky130_fd_pr__cap_mim_m3_1 .*?^\.ends", text, re.M | re.S)
@@ -225,5 +225,5 @@ def test_values_match_ngspice(tmp_path):
     run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
     found = dict(re.findall(r"^(ohms|farads) = ([-+.0-9e]+)$", run.stdout, re.M))
     assert set(found) == {"ohms", "farads"}, run.stdout[-2000:] + run.stderr[-2000:]
-    assert float(found["ohms"]) == pytest.approx(units.res_high_po_ohms(0.69, 51.9), rel=1e-5)
-    assert float(found["farads"]) == pytest.approx(units.mim_farads(9.53, 9.53), rel=1e-5)
+    assert float(found["ohms"]) == pytest.approx(units.res_high_po_ohms(0.69, 51.9), rel=1e-5, abs=0)
+    assert float(found["farads"]) == pytest.approx(units.mim_farads(9.53, 9.53), rel=1e-5, abs=0)

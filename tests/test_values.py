@@ -29,14 +29,14 @@ def test_chain_by_hand():
 def test_parallel_by_hand():
     netlist = values.read(case("parallel.spice"), "resistor_array")
     unit = units.res_high_po_ohms(1.41, 10.0)
-    assert values.group_ohms(netlist, "a1", "b1") == pytest.approx(unit / 3)
+    assert values.group_ohms(netlist, "a1", "b1") == pytest.approx(unit / 3, rel=1e-9, abs=0)
 
 
 def test_capacitor_and_wiring():
     netlist = values.read(case("good/mim_array.spice"), "mim_array")
     devices, wiring = values.capacitor_farads(netlist, "ta", "ba")
-    assert devices == pytest.approx(8 * 2e-15 * 9.68 ** 2)
-    assert wiring == pytest.approx(3.66106e-14 + 1e-16)
+    assert devices == pytest.approx(8 * 2e-15 * 9.68 ** 2, rel=1e-9, abs=0)
+    assert wiring == pytest.approx(3.66106e-14 + 1e-16, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("name, cell, message", [
