@@ -456,8 +456,13 @@ def size(spec, node, log=print):
                     break
     if not found:
         raise ValueError("no design in the search meets every target")
-    _, design, vcm, length, rz, figures = min(found, key=lambda item: item[0])
+    _, design, vcm, length, rz, figures = pick(found)
     return design, vcm, length, rz, figures
+
+
+def pick(found):
+    """The least supply current, then the highest worst-case gain."""
+    return min(found, key=lambda item: item[0])
 
 
 # ------------------------------------------------------------------------------

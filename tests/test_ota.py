@@ -1,0 +1,86 @@
+# ==============================================================================
+#  test_ota.py    ota_miller schematic from the sizing record
+# ==============================================================================
+
+import re
+
+import pytest
+
+from glelayout import ota
+
+
+@pytest.fixture(scope="module")
+def text():
+    return ota.schematic(ota.read())
+
+
+def subckts(text):
+    return dict(re.findall(r"^\.subckt (\S+) (.*)$", text, re.M))
+
+
+def test_ports_in_order(text):
+    assert subckts(text)["ota_miller"].split() == [
+        "inp", "inn", "outp", "outn", "vcm", "cms", "cmi", "ibias", "vdd", "vss"]
+
+
+def test_only_primitives_and_kit_devices(text):
+    # every element is a subcircuit call; inside ota_miller each calls a
+    # primitive's subcircuit, inside those each calls a kit device
+    names = subckts(text)
+    body = None
+    for line in text.splitlines():
+        if line.startswith(".subckt"):
+            body = line.split()[1]
+            continue
+        if line.startswith(".ends") or not line.strip():
+            continue
+        assert line[0] == "X", line
+        model = [word for word in line.split() if "=" not in word][-1]
+        if body == "ota_miller":
+            assert model in names and model.startswith("ota_miller_"), line
+        else:
+            assert model.startswith("sky130_fd_pr__"), line
+
+
+def test_signal_path(text):
+    # inp drives o1n, which drives outp: the path from inp to outp is
+    # non-inverting, so the bench's feedback from outn to inp is negative
+    top = text[text.index(".subckt ota_miller inp"):]
+    pair = re.search(r"^Xpair (.*) ota_miller_pair$", top, re.M).group(1).split()
+    stage2 = re.search(r"^Xstage2 (.*) ota_miller_stage2$", top, re.M).group(1).split()
+    assert dict(zip(["da", "db", "ga", "gb", "s", "b"], pair))["da"] == "o1n"
+    assert dict(zip(["da", "db", "ga", "gb", "s", "b"], stage2))["ga"] == "o1n"
+    assert dict(zip(["da", "db", "ga", "gb", "s", "b"], stage2))["da"] == "outp"
+
+
+def test_record_without_a_cell():
+    record = ota.read()
+    del record["cells"]["nulling"]
+    with pytest.raises(ValueError, match="no cell 'nulling'"):
+        ota.schematic(record)
+
+
+def test_record_missing(tmp_path):
+    with pytest.raises(ValueError, match="no sizing record"):
+        ota.read(str(tmp_path / "none.toml"))
+
+
+def test_record_garbled(tmp_path):
+    path = tmp_path / "ota.toml"
+    path.write_text("[cells.pair\nw = 2")
+    with pytest.raises(ValueError, match="cannot be read"):
+        ota.read(str(path))
+
+
+def test_bad_size_in_the_record_is_refused():
+    record = ota.read()
+    record["cells"]["pair"]["fingers"] = 7
+    with pytest.raises(ValueError, match="finger count 7 per side is odd"):
+        ota.schematic(record)
+
+
+def test_command_line(tmp_path, capsys):
+    assert ota.main(["--out", str(tmp_path)]) == 0
+    assert (tmp_path / "spice" / "ota_miller.spice").read_text().startswith("* ota_miller")
+    assert ota.main(["--out", str(tmp_path), "--record", str(tmp_path / "none.toml")]) == 2
+    assert "no sizing record" in capsys.readouterr().err
