@@ -203,6 +203,69 @@ devices in a pool of 8 workers, one per core) took 30 s on this machine's
 8 cores. The load average was 1.9 when it started, and no other flow showed in
 the process list. The 30 tables take 77 MB.
 
+## OTA
+
+`ota_miller` is a fully differential two-stage Miller OTA with continuous-time
+CMFB, built only from the primitives' own subcircuits. `python -m
+glelayout.sizing` sizes it from the gm/ID tables, the specification's limits
+and the filter record, and writes `build/sizing/ota_miller.toml` and
+`ota_miller.param`. The committed copies under `design/` are what the cells
+are drawn from, and two `[[rebuilt]]` entries hold them equal to a fresh
+sizing. `python -m glelayout.ota` writes the schematic
+`build/spice/ota_miller.spice`. The OTA has no layout yet, so signoff judges
+its rows on this schematic.
+
+The instances are listed in the following table, as the record of the last
+sizing gives them.
+
+| Instance  | Primitive                 | Devices                                                    | Nets                          |
+|-----------|---------------------------|------------------------------------------------------------|-------------------------------|
+| `pair`    | diffpair_centroid         | nfet_01v8, 10 fingers of 2 um x 0.5 um a side              | inp, inn to o1n, o1p; tail    |
+| `tail`    | mirror_cascode, no cascode | nfet_01v8, 1 um x 1 um, 2 fingers a unit, 2:26:14:4:1:1   | ibias to tail, ctail, pb, o1p, o1n |
+| `load1`   | mirror_cascode, no cascode | pfet_01v8, 4 um x 0.35 um, 2 fingers a unit, 1:2:2        | cmg to o1p, o1n               |
+| `cmfb`    | diffpair_interdigitated   | nfet_01v8, 4 fingers of 2 um x 0.5 um a side               | cmi, vcm to cmg, vdd; ctail   |
+| `stage2`  | diffpair_interdigitated   | nfet_01v8, 8 fingers of 2.5 um x 0.5 um a side             | o1n, o1p to outp, outn        |
+| `load2`   | mirror_cascode, no cascode | pfet_01v8, 4 um x 1 um, 2 fingers a unit, 1:14:14         | pb to outp, outn              |
+| `miller`  | mim_array                 | two 1.5 pF capacitors of eight 9.53 um units               | zp to outp, zn to outn        |
+| `nulling` | resistor_array            | two 0.69 um units in parallel a side, 627 ohm              | o1n to zp, o1p to zn          |
+| `sense`   | resistor_array            | two strings of eight 0.69 um units, 200 kohm each          | outp, outn to cms             |
+| `bypass`  | mim_array                 | two 106 fF capacitors of two 5 um units                    | outp, outn to cms             |
+
+The sizing works in a designer's order. The input pair and Cc are chosen so
+that gm1 / (2 pi Cc) is at least 70 MHz at the slowest of the 15 corner and
+temperature points, cap corner included. `vcm` is the lowest value, on a
+10 mV grid, that keeps 160 mV across the tail at the low end of the input
+common-mode range at every point, with the DAC current through the summing
+node's resistance at the resistor's own corner. Then the least stage-two
+current is taken whose second pole lies 2.2 times above gm1 / (2 pi Cc) at
+the fastest point and whose predicted DC gain stays at 63 dB or more at every
+point and both ends of the input range. The record states each device, every
+bias current, Cc, Rz, `vcm` and, at every point and three input levels, the
+predicted tail voltage, input-pair drain-gate margin, gm1, DC gain, UGF and
+phase margin. Its figures come from the tables and a three-node half-circuit,
+so they are predictions, not simulations.
+
+A pull-down of one tail-mirror unit (5 uA) on each stage-one output removes
+the false low state of unity-gain feedback. With the input pair off, the
+stage-one loads carry no current, the pull-downs hold the stage-one outputs
+low, stage two lets its outputs rise and the pair turns on. With the two
+pull-downs taken out of the schematic, .op of the op bench's circuit at -40 C
+settles with both outputs between 0.05 and 0.24 V and the tail at 0 V at all
+five corners (a scratch run with ngspice, not kept).
+
+The following table gives the rows that the OTA's schematic meets, from
+`make corners-schematic` at the five corners and three temperatures.
+
+| Row                    | Limit           | Worst on the schematic              |
+|------------------------|-----------------|-------------------------------------|
+| supply_current         | at most 1.5 mA  | 0.785 mA at ff, 125 C               |
+| tail_headroom          | at least 0.15 V | 0.180 V at fs, -40 C, vcm - 160 mV  |
+| startup_ota_vcm_out    | at most 50 mV   | 21.9 mV at sf, -40 C                |
+| startup_ota_tail_vds   | at least 0.15 V | 0.316 V at fs, -40 C                |
+
+The stretch row offset_3sigma reads 22.7 mV over 30 mismatch samples at tt
+against 5 mV, from `signoff run signoff/integrator_1v8.toml`.
+
 ## Layout
 
 | Path          | Contents                                                   |
