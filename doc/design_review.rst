@@ -61,9 +61,10 @@ table gives the state of each part once the current work has landed.
    * - FLF record ``design/flf_stage1.toml``
      - built
      - the rebuilt item of the same run holds it equal to a fresh build
-   * - gm/ID tables, OTA sizing
-     - not built yet
-     -
+   * - gm/ID tables, OTA sizing, ``ota_miller`` schematic
+     - built
+     - the rebuilt item holds the sizing record; the op and startup_ota
+       benches run on the schematic
    * - ``ota_miller``, ``flf_stage1``
      - not built yet
      -
@@ -207,8 +208,10 @@ that part, and the test comes with it.
        sizing record predicts UGF and phase margin at every corner.
      - the ugf and phase_margin rows at all 15 points, and a sizing test of
        predicted against simulated UGF at ss, 125 C
-     - the gm/ID tables, the sizing, the OTA and the loopgain bench, not
-       built yet
+     - the sizing keeps gm1/(2 pi Cc) at 72.8 MHz or more at every point,
+       cap corner included, and the record predicts UGF and phase margin at
+       every point. The loopgain bench and the sizing test against it are not
+       built yet.
    * - R5
      - The locked pending list gains ``integrator_1v8:spec:startup*``.
      - the lock check (``signoff lock``, and the lock item of every
@@ -234,8 +237,9 @@ that part, and the test comes with it.
        ``[[rebuilt]]`` entry holds it equal to a fresh sizing, and the
        fault's build step is ``make all``.
      - ``input_pair_quarter`` must fail ``spec:ugf``
-     - the sizing, the OTA and the ``input_pair_quarter`` fault, not built
-       yet
+     - the schematic is drawn from ``design/ota_miller.toml`` and the
+       rebuilt item holds it equal to a fresh sizing. The fault is not
+       planted yet.
    * - R9
      - The units of one capacitor share one bottom plate, and the integrating
        array may sit over the resistor array. Otherwise the area row is
@@ -278,7 +282,12 @@ that part, and the test comes with it.
        ``tail_vds_v``.
      - the rows ``startup_ota_vcm_out`` and ``startup_ota_tail_vds`` of
        section 2.1, and the start-up row of ``flf_stage1``
-     - the OTA, the op bench and the start-up bench, not built yet
+     - a pull-down of 5 uA on each stage-one output, stated in the sizing
+       record. Both OTA start-up rows and ``tail_headroom`` (now also at the
+       nominal input) are met on the schematic at every point. Without the
+       pull-downs the op circuit lands in the false state at -40 C at every
+       corner (README, section OTA). The flf_stage1 start-up bench is not
+       built yet.
 
 1.4 Notes on the findings
 -------------------------
@@ -539,15 +548,18 @@ following table.
        from an all-zero state at every corner and temperature.
      - binding rows ``startup_ota_vcm_out`` (within 50 mV of ``vcm``) and
        ``startup_ota_tail_vds`` (at least 150 mV)
-     - rows in the configuration, pending under
-       ``integrator_1v8:spec:startup*``. The bench is not written yet.
+     - the bench is written, and both rows are met on the schematic at
+       every point (21.9 mV and 0.316 V at worst). They stay pending under
+       ``integrator_1v8:spec:startup*`` until the OTA's layout exists.
    * - R14
      - The port table of ``flf_stage1`` allows an input common mode within
        100 mV of ``vcm`` and 10 uA of DAC current a side. The tail is sized
        for the low end of the resulting range.
      - rows ``ugf_input_cm``, ``phase_margin_input_cm`` and ``hd3_input_cm``
-     - rows in the configuration, pending under ``integrator_1v8:spec:ugf*``,
-       ``phase_margin*`` and ``hd3*``
+     - the sizing takes the input range from the filter record and sizes the
+       tail for its low end. The rows wait for the loopgain and hd3 benches,
+       pending under ``integrator_1v8:spec:ugf*``, ``phase_margin*`` and
+       ``hd3*``.
    * - R15
      - The centroids of A and B coincide, and each device is symmetric about
        that centroid under the reflection in the vertical axis (rows of 4k
@@ -570,13 +582,16 @@ following table.
        drain-gate margin at both ends of the range.
      - row ``tail_headroom`` at ``vcm`` - 160 mV and ``vcm`` + 90 mV, and
        rows ``ugf_input_cm`` and ``phase_margin_input_cm``
-     - rows in the configuration, pending under
-       ``integrator_1v8:spec:tail_headroom*``. The sizing is not built yet.
+     - the sizing chose ``vcm`` = 1.16 V and records the tail voltage and the
+       drain-gate margin at both ends. ``tail_headroom`` is met on the
+       schematic at every point (0.180 V at fs, -40 C, ``vcm`` - 160 mV) and
+       stays pending until the layout exists.
    * - R18
      - The worst corner of every quantity is found over all 15 points, never
        by name, and ``vcm`` is at least about 1.16 V.
      - ``tail_headroom`` at all 15 points
-     - the sizing and the op bench, not built yet
+     - in place. The least tail voltage falls at fs, -40 C, both in the
+       sizing record and on the schematic, as the finding says.
    * - R19
      - The project's row ``dc_gain_input_cm`` holds the DC gain at both ends
        of the input common-mode range.
@@ -586,7 +601,7 @@ following table.
    * - R20
      - VSB is swept at 0, 0.15, 0.3, 0.45 and 0.6 V and interpolated.
      - the lookup's test against a direct .op at an off-grid VSB
-     - the gm/ID tables, not built yet
+     - in place
    * - R21
      - The geometry check holds every tap ring of a cell closed, and a cell
        that draws a ring gives it a port. tests/cases holds an open ring away
@@ -597,4 +612,5 @@ following table.
    * - R22
      - The locked list gains ``unbuilt:bench:startup_ota``.
      - the lock check of every ``signoff run``
-     - in place
+     - in place. The bench is written and the row has left the pending
+       list.
