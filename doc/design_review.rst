@@ -75,7 +75,8 @@ table gives the state of each part once the current work has landed.
    * - loop probe
      - not built yet
      -
-   * - every bench, and the faults other than the three geometry faults
+   * - the benches other than op and startup_ota, and the faults other
+       than the three geometry faults
      - not built yet
      -
    * - xschem symbols, LEF, Verilog-A model, datasheet
