@@ -173,7 +173,7 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
             s.rect("met1", x - STRAP_REACH, y - STRAP / 2, box[2] + middle, y + STRAP / 2)
     s.label("sub", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
 
-    lines.append(spice.device("XDUMMY", ["sub", "sub", "sub"], model, l=length, m=2))
+    lines += [spice.device(f"XDUMMY_{k}", ["sub", "sub", "sub"], model, l=length) for k in range(2)]
     return s, spice.subckt(name, ports + ["sub"], lines)
 
 
@@ -185,8 +185,11 @@ def contact(s, x, y, layer):
 
 
 def schematic_group(group, count, connect, model, length):
+    # One line a unit, never m: ngspice ignores m on the kit's res_high_po
+    # subcircuits, so a parallel pair written with m=2 simulates as one unit.
     if connect == "parallel":
-        return [spice.device(f"XR{group}", [f"a{group}", f"b{group}", "sub"], model, l=length, m=count)]
+        return [spice.device(f"XR{group}_{k}", [f"a{group}", f"b{group}", "sub"], model, l=length)
+                for k in range(count)]
     nets = [f"a{group}"] + [f"n{group}_{k}" for k in range(1, count)] + [f"b{group}"]
     return [spice.device(f"XR{group}_{k}", [nets[k], nets[k + 1], "sub"], model, l=length)
             for k in range(count)]

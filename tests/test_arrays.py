@@ -4,6 +4,7 @@
 
 import os
 import re
+import subprocess
 
 import klayout.db as kdb
 import pytest
@@ -100,8 +101,35 @@ def test_links_parallel():
 
 def test_resistor_schematic_names_the_width():
     _, netlist = resistor.resistor_array(1.41, 3.0, 2, ("1",), "parallel")
-    assert "XR1 a1 b1 sub sky130_fd_pr__res_high_po_1p41 l=3 m=2" in netlist
-    assert "XDUMMY sub sub sub sky130_fd_pr__res_high_po_1p41 l=3 m=2" in netlist
+    assert "XR1_0 a1 b1 sub sky130_fd_pr__res_high_po_1p41 l=3" in netlist
+    assert "XR1_1 a1 b1 sub sky130_fd_pr__res_high_po_1p41 l=3" in netlist
+    assert "XDUMMY_1 sub sub sub sky130_fd_pr__res_high_po_1p41 l=3" in netlist
+    assert "m=" not in netlist
+
+
+def test_parallel_group_simulates_as_stated(tmp_path):
+    # ngspice ignores m on the kit's res_high_po subcircuits, so the
+    # schematic must give each unit its own line; a DC run of the group must
+    # draw the current of the stated resistance
+    _, netlist = resistor.resistor_array(0.69, 2.075, 2, ("1",), "parallel", name="pair")
+    deck = tmp_path / "pair.sp"
+    deck.write_text(f"""* parallel group
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+{netlist}
+X1 a 0 0 pair
+Va a 0 1
+.control
+set num_threads=1
+op
+print i(Va)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    found = re.search(r"^i\(va\) = (\S+)", run.stdout, re.M)
+    assert found, run.stdout[-1500:]
+    stated = resistor.group_ohms(0.69, 2.075, 2, "parallel")
+    assert -1 / float(found.group(1)) == pytest.approx(stated, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("kwargs, message", [
