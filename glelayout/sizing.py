@@ -12,7 +12,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import cells, gmid, mim, units
+from . import cells, gmid, units
 
 LIMITS = os.path.join("signoff", "integrator_1v8.limits.toml")
 FILTER = os.path.join("design", "flf_stage1.toml")
@@ -57,7 +57,7 @@ MILLER_COLUMNS = (3, 4, 5)
 # margins the sizing keeps over the specification
 UGF_TARGET = 70e6           # gm1 / (2 pi Cc) at the slowest point
 POLE_RATIO = 2.2            # second pole over the UGF at the fastest point
-GAIN_TARGET_DB = 63.0      # at the worst point and both ends of the input range
+GAIN_TARGET_DB = 63.0       # at the worst point and both ends of the input range
 TAIL_MIN = 0.15
 TAIL_MARGIN = 0.01
 

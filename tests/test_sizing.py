@@ -180,3 +180,23 @@ def test_predicted_bias_at_the_slowest_nfet(tmp_path):
 def test_pick_least_current_then_most_gain(order):
     found = [((800e-6, -63.5), "lean"), ((800e-6, -65.0), "best"), ((840e-6, -70.0), "rich")]
     assert sizing.pick(found[::order])[1] == "best"
+
+
+class FixedPool:
+    def __init__(self, values):
+        self.values = values
+
+    def map(self, function, jobs):
+        return list(self.values)
+
+
+@pytest.mark.parametrize("values", [[1.12, 1.16, 1.14], [1.16, 1.14, 1.12]])
+def test_vcm_is_the_greatest_of_the_points(monkeypatch, values):
+    monkeypatch.setattr(sizing, "pool", lambda: FixedPool(values))
+    assert sizing.choose_vcm(sizing.Design(10, 8, 14, 4), None) == 1.16
+
+
+def test_vcm_out_of_reach_at_one_point(monkeypatch):
+    monkeypatch.setattr(sizing, "pool", lambda: FixedPool([1.16, None, 1.12]))
+    with pytest.raises(ValueError, match="no vcm up to 1.49 V keeps the tail at 0.16 V"):
+        sizing.choose_vcm(sizing.Design(10, 8, 14, 4), None)
