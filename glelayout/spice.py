@@ -7,9 +7,16 @@ def number(value):
 
 
 def device(name, nodes, model, **params):
+    """One line, or one line a copy where m > 1. The kit's models draw one
+    mismatch sample for a whole m-fold instance and ngspice ignores m on
+    res_high_po, so every finger or unit is written as a device of its own."""
+    count = params.pop("m", 1)
     args = " ".join(f"{key}={number(val) if isinstance(val, float) else val}"
                     for key, val in params.items())
-    return f"{name} {' '.join(nodes)} {model} {args}".rstrip()
+    line = lambda label: f"{label} {' '.join(nodes)} {model} {args}".rstrip()
+    if count == 1:
+        return line(name)
+    return "\n".join(line(f"{name}_{k}") for k in range(count))
 
 
 def subckt(name, ports, lines):

@@ -24,7 +24,9 @@ def built(tmp_path_factory):
 def subckt(path):
     text = open(path).read()
     header = re.search(r"^\.subckt (\S+) (.*)$", text, re.M)
-    devices = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) \S+ w=(\S+) l=(\S+) m=(\d+)", text, re.M)
+    # one line a finger: the count of a device is its number of lines
+    lines = re.findall(r"^X\S+ (\S+) (\S+) (\S+) (\S+) \S+ w=(\S+) l=(\S+)$", text, re.M)
+    devices = [found + ("1",) for found in lines]
     return header.group(1), header.group(2).split(), devices
 
 

@@ -153,7 +153,7 @@ Vloop cms cmi 0
 set num_threads=1
 op
 print v(xdut.tail)
-print @m.xdut.xpair.xa.msky130_fd_pr__nfet_01v8[gm]
+print @m.xdut.xpair.xa_0.msky130_fd_pr__nfet_01v8[gm]
 .endc
 .end
 """
@@ -161,7 +161,8 @@ print @m.xdut.xpair.xa.msky130_fd_pr__nfet_01v8[gm]
 
 def test_predicted_bias_at_the_slowest_nfet(tmp_path):
     # The op bench's circuit at fs and -40 C, with the inputs at the output
-    # common mode; the record predicts the tail and gm1 there at vcm
+    # common mode; the record predicts the tail and gm1 there at vcm. Each
+    # finger is a device of its own, so gm1 is one finger's times their count.
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the path")
     record = ota.read()
@@ -173,7 +174,8 @@ def test_predicted_bias_at_the_slowest_nfet(tmp_path):
     gm1 = re.search(r"\[gm\] = (\S+)", run.stdout)
     assert tail and gm1, run.stdout[-2000:]
     assert float(tail.group(1)) == pytest.approx(predicted["tail_v"], rel=0.10, abs=0)
-    assert float(gm1.group(1)) == pytest.approx(predicted["gm1_s"], rel=0.10, abs=0)
+    fingers = record["cells"]["pair"]["fingers"]
+    assert fingers * float(gm1.group(1)) == pytest.approx(predicted["gm1_s"], rel=0.10, abs=0)
 
 
 @pytest.mark.parametrize("order", [1, -1])

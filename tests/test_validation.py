@@ -237,4 +237,4 @@ def test_command_line_one_cell(tmp_path):
     assert cells.main(["--out", str(tmp_path), "mos_nfet", "--param", "fingers=2"]) == 0
     assert sorted(os.listdir(tmp_path / "gds")) == ["mos_nfet.gds"]
     text = open(tmp_path / "spice" / "mos_nfet.spice").read()
-    assert "m=2" in text
+    assert text.count("XM_") == 2 and "XM_2" not in text
