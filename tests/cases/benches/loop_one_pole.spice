@@ -1,0 +1,9 @@
+* differential gain of 1000 behind 1.6 Mohm a side, one pole with the bench's 1 pF loads
+.subckt ota_miller inp inn outp outn vcm cms cmi ibias vdd vss
+Ep    np vcm inp inn 500
+En    nn vcm inn inp 500
+Rp    np outp 1.6meg
+Rn    nn outn 1.6meg
+Rbias ibias vss 1k
+Rcm   cms vss 1meg
+.ends ota_miller
