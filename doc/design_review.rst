@@ -72,11 +72,13 @@ table gives the state of each part once the current work has landed.
      - built
      - runs on every built cell in ``make test``; its three faults are caught
        in the faults item of the same signoff run
-   * - loop probe
-     - not built yet
-     -
-   * - the benches other than op and startup_ota, and the faults other
-       than the three geometry faults
+   * - loop probe (``glelayout/probe.py``), loopgain and cmloop benches
+     - built
+     - The benches run on the OTA's schematic. ``tests/test_probe.py`` and
+       ``tests/test_loops.py`` hold the probe's rules, the decks on stand-ins,
+       and loopgain on the schematic at tt against an open loop.
+   * - the benches other than op, startup_ota, loopgain and cmloop, and the
+       faults other than the three geometry faults
      - not built yet
      -
    * - xschem symbols, LEF, Verilog-A model, datasheet
@@ -188,8 +190,8 @@ that part, and the test comes with it.
        ``cmi``. ``flf_stage1`` joins them in metal, every other bench with a
        0 V source, and cmloop places its probe between them.
      - the cmloop bench at every corner, and the ``cmfb_swapped`` fault
-     - the OTA, the cmloop bench and the ``cmfb_swapped`` fault, not built
-       yet
+     - The cmloop bench runs on the OTA's schematic. The OTA's layout and
+       the ``cmfb_swapped`` fault are not built yet.
    * - R2
      - ``cmfb_swapped`` exchanges ``cmi`` and ``vcm`` at the CMFB pair's
        gates, in layout and schematic alike.
@@ -201,8 +203,9 @@ that part, and the test comes with it.
        modulo.
      - a probe test on a three-pole loop with a known margin of -13 deg,
        which must print -13, and the ``miller_open_pm`` fault
-     - the loop probe, the loopgain bench and ``miller_open_pm``, not built
-       yet
+     - The probe prints -13 on the three-pole loop of
+       ``tests/test_probe.py`` and on a stand-in through the loopgain deck in
+       ``tests/test_loops.py``. ``miller_open_pm`` is not built yet.
    * - R4
      - The UGF is sized to gm1/(2 pi Cc) of at least 70 MHz at ss, 125 C and
        cap high. The second pole is checked at ff, -40 C and cap low. The
@@ -211,8 +214,8 @@ that part, and the test comes with it.
        predicted against simulated UGF at ss, 125 C
      - the sizing keeps gm1/(2 pi Cc) at 72.8 MHz or more at every point,
        cap corner included, and the record predicts UGF and phase margin at
-       every point. The loopgain bench and the sizing test against it are not
-       built yet.
+       every point. The loopgain bench is built, and the sizing test against
+       it is not.
    * - R5
      - The locked pending list gains ``integrator_1v8:spec:startup*``.
      - the lock check (``signoff lock``, and the lock item of every

@@ -96,8 +96,10 @@ The benches are listed in the following table.
 |---------------|-------------------------------------------------------------------------|---------------------------------------|
 | `op`          | unity-gain differential feedback, .op, input common mode `vicm_mv` above the output common mode | idd_ma, vos_mv, vcm_out_v, tail_vds_v |
 | `startup_ota` | the same loop with no shift, and vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient | vcm_err_mv, tail_vds_v |
+| `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 100 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
+| `cmloop`      | unity-gain differential feedback with the input common mode held at vcm + `vicm_mv`, the CMFB loop broken between `cms` and `cmi` by a Middlebrook probe, the same sweep | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 
-In both benches each input follows the opposite output, so the false low
+In op and startup_ota each input follows the opposite output, so the false low
 state of the OTA (outputs and inputs near ground, tail off) is a solution of
 the bench too and shows as a miss of `tail_headroom`, `startup_ota_vcm_out` or
 `startup_ota_tail_vds`. In startup_ota, vcm_err_mv is the largest magnitude of
@@ -105,6 +107,55 @@ the output common mode less vcm over the last microsecond, and tail_vds_v the
 lowest tail voltage there, so a common-mode loop that still rings reads as an
 error. `tests/test_benches.py` runs both decks on stand-in OTAs made of ideal
 sources (`tests/cases/benches`) and compares their figures with hand values.
+
+### Loop probe
+
+Each loop bench runs two AC analyses. The first injects a voltage in series
+at the break and the second a current into its load side, and the deck writes
+the ratios tv = -v_y/v_x and ti = -i_y/i_x to `loop.dat` in `$SIGNOFF_DIR`,
+with y on the driving side of the break and x on the load side. In loopgain
+the two halves take +v/2 and -v/2 (and +i/2 and -i/2), so only the
+differential loop is excited and the DC operating point is that of op. The
+post script `python3 -m glelayout.probe` combines the ratios into the return
+ratio T = (tv ti - 1)/(tv + ti + 2), which is positive at DC for negative
+feedback, and prints its figures by the rules in the following table.
+
+| Figure     | Rule |
+|------------|------|
+| dc_gain_db | 20 log10 \|T\| at 1 Hz |
+| ugf_mhz    | the last 0 dB crossing of the sweep, interpolated linearly in log frequency, if it is downward, and otherwise 0 |
+| pm_deg     | 180 deg plus the phase at that crossing, with the phase unwrapped continuously from 1 Hz and no modulo. It is -180 with no UGF, and -180 when Re T < 0 at 1 Hz (positive feedback). |
+| gm_db      | the gain below 0 dB at the -180 deg phase crossing nearest the UGF, which is the first above it when pm_deg is 0 or more, the last below it when pm_deg is negative, and the first of the sweep with no UGF. Positive feedback gives -dc_gain_db. With no such phase crossing it is the gain below 0 dB at 10 GHz, a bound only while the gain keeps falling. |
+
+The last crossing is judged because above it the gain stays below 0 dB to the
+end of the sweep. An earlier crossing is not judged, so a margin lost at a
+lower crossing of a conditionally stable loop is not seen. A missing or
+garbled `loop.dat`, or one that does not run from 1 Hz to 10 GHz, makes the
+post script exit non-zero without a figure, which voids the run.
+
+cmloop holds the input common mode because with the inputs following the
+outputs, as in op, the input common mode feeds the output common mode back
+with a positive gain. The probe at `cms` then reads that path in series with
+the CMFB. `signoff sim signoff/integrator_1v8.toml cmloop
+--schematic --corner tt --at temp=27 --at cm_tracking=0,1 --samples 0` gives
+T = +2797 at DC with the input common mode held (68.9 dB, 35.7 MHz, 92.0 deg)
+and T = -44 with it tracking (32.9 dB and pm_deg -180 by the rule above), so
+the input path has a gain of about +64 with the CMFB open. The same loop with
+tracking inputs settles in startup_ota at all 15 points (`signoff sim
+signoff/integrator_1v8.toml startup_ota --schematic --corner tt,ss,ff,sf,fs
+--at temp=-40,27,125 --samples 0`), so the sign rule misjudges that form of
+the loop as positive feedback. `cm_tracking = 1` selects it.
+
+`tests/test_probe.py` checks the rules on return ratios built by hand
+(`tests/cases/loops.py`) and the post script on good, garbled and missing
+files. `tests/test_loops.py` runs both decks on stand-in OTAs of ideal sources
+(`tests/cases/benches/loop_*.spice`, `cmloop_*.spice`) against hand values,
+among them a three-pole loop with a margin of -13.0 deg. At tt and 27 C it
+holds loopgain on `ota_miller` within 3 % in DC gain and UGF and 2 deg in
+phase margin of an open loop whose DC loop is closed through 1 GH and 1 F.
+The same comparison for cmloop is a listed miss. Driving `cmi` from an ideal
+source leaves `cms` without the CMFB gate's load (cgg 21 fF), so that open
+loop reads 38.5 MHz against the probe's 35.7 MHz.
 
 `make corners-schematic` runs every deck under `benches/` through
 `signoff sim --schematic` at the five corners and at -40, 27 and 125 C, spread
@@ -270,7 +321,7 @@ against 5 mV, from `signoff run signoff/integrator_1v8.toml`.
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells |
+| glelayout/    | the library: tech, units, gmid, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells, probe |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
