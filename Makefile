@@ -49,15 +49,11 @@ check-geometry: cells
 flf: $(VENV)/.done
 	$(PYTHON) -m glelayout.flf --out build
 
-# OTA sizing from the tables, the limits and the filter record; the cells are
-# drawn from the committed copy under design/
-sizing: build/sizing/ota_miller.toml
-
-build/sizing/ota_miller.toml: glelayout/sizing.py build/gmid/.done build/flf/flf_stage1.toml \
-                              signoff/integrator_1v8.limits.toml design/flf_stage1.toml
+# OTA sizing from the tables, the limits and the filter record, run every time
+# and skipped inside when the digest of everything it reads is unchanged; the
+# cells are drawn from the committed copy under design/
+sizing: gmid flf
 	$(PYTHON) -m glelayout.sizing --out build/sizing
-
-build/flf/flf_stage1.toml: flf
 
 ota: $(VENV)/.done
 	$(PYTHON) -m glelayout.ota --out build

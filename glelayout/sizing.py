@@ -4,6 +4,7 @@
 
 import argparse
 import concurrent.futures
+import hashlib
 import math
 import os
 import sys
@@ -544,6 +545,23 @@ def param_text(vcm):
             f".param vcm_v = {vcm:.6g}\n.param ibias_a = {IREF:.6g}\n")
 
 
+def digest(paths):
+    """SHA-256 over the contents of the files a sizing reads."""
+    total = hashlib.sha256()
+    for path in paths:
+        with open(path, "rb") as handle:
+            total.update(path.encode() + b"\0" + handle.read() + b"\0")
+    return total.hexdigest()
+
+
+def inputs(limits_path, filter_path):
+    here = os.path.dirname(os.path.abspath(__file__))
+    sources = [os.path.join(here, f"{name}.py") for name in ("sizing", "gmid", "units", "cells")]
+    tables = sorted(os.path.join(gmid.TABLES, name) for name in os.listdir(gmid.TABLES)
+                    if name.endswith(".npz")) if os.path.isdir(gmid.TABLES) else []
+    return sources + [limits_path, filter_path] + tables
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glelayout.sizing")
     parser.add_argument("--out", default=OUT)
@@ -551,6 +569,20 @@ def main(argv=None):
     parser.add_argument("--filter", default=FILTER)
     parser.add_argument("--quiet", action="store_true")
     args = parser.parse_args(argv)
+
+    # A copy of the project has new file times but the same contents, so the
+    # record is kept when nothing it is made from has changed.
+    stamp = os.path.join(args.out, "inputs.sha256")
+    outputs = [os.path.join(args.out, name) for name in ("ota_miller.toml", "ota_miller.param")]
+    try:
+        current = digest(inputs(args.limits, args.filter))
+    except OSError as error:
+        print(f"sizing: {error}", file=sys.stderr)
+        return 2
+    if all(os.path.isfile(path) for path in outputs) and os.path.isfile(stamp) \
+            and open(stamp).read().strip() == current:
+        print("sizing: inputs unchanged, record kept")
+        return 0
     try:
         spec = limits(args.limits)
         node = summing_node(args.filter)
@@ -563,6 +595,8 @@ def main(argv=None):
         handle.write(record_text(design, vcm, length, rz, figures, node))
     with open(os.path.join(args.out, "ota_miller.param"), "w") as handle:
         handle.write(param_text(vcm))
+    with open(stamp, "w") as handle:
+        handle.write(current + "\n")
     return 0
 
 

@@ -202,3 +202,29 @@ def test_vcm_out_of_reach_at_one_point(monkeypatch):
     monkeypatch.setattr(sizing, "pool", lambda: FixedPool([1.16, None, 1.12]))
     with pytest.raises(ValueError, match="no vcm up to 1.49 V keeps the tail at 0.16 V"):
         sizing.choose_vcm(sizing.Design(10, 8, 14, 4), None)
+
+
+def test_digest_follows_contents(tmp_path):
+    first, second = tmp_path / "a.txt", tmp_path / "b.txt"
+    first.write_text("one")
+    second.write_text("two")
+    before = sizing.digest([str(first), str(second)])
+    assert sizing.digest([str(second), str(first)]) != before
+    first.write_text("one ")
+    assert sizing.digest([str(first), str(second)]) != before
+
+
+def test_record_kept_when_inputs_are_unchanged(tmp_path, monkeypatch, capsys):
+    source = tmp_path / "input.txt"
+    source.write_text("limits")
+    monkeypatch.setattr(sizing, "inputs", lambda limits, filt: [str(source)])
+    for name in ("ota_miller.toml", "ota_miller.param"):
+        (tmp_path / name).write_text("kept")
+    (tmp_path / "inputs.sha256").write_text(sizing.digest([str(source)]) + "\n")
+    assert sizing.main(["--out", str(tmp_path)]) == 0
+    assert "record kept" in capsys.readouterr().out
+
+    # a changed input runs the sizing, which here fails on the missing limits
+    source.write_text("limits changed")
+    assert sizing.main(["--out", str(tmp_path), "--limits", str(tmp_path / "none.toml")]) == 2
+    assert "no limits file" in capsys.readouterr().err
