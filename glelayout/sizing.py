@@ -13,7 +13,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import cells, gmid, units
+from . import cells, gmid, probe, units
 
 LIMITS = os.path.join("signoff", "integrator_1v8.limits.toml")
 FILTER = os.path.join("design", "flf_stage1.toml")
@@ -289,20 +289,11 @@ class HalfCircuit:
         return np.linalg.solve(y, drive)[2]
 
     def loop(self):
-        """DC gain (dB), the first 0 dB crossing (Hz) and the phase margin
-        there (deg), the phase unwrapped from 1 Hz."""
-        hz = np.logspace(0, 10.5, 1051)
-        response = np.array([self.gain(f) for f in hz])
-        magnitude = 20 * np.log10(np.abs(response))
-        phase = np.degrees(np.unwrap(np.angle(response)))
-        below = np.nonzero(magnitude <= 0)[0]
-        if magnitude[0] <= 0 or below.size == 0:
-            return magnitude[0], 0.0, -180.0
-        k = below[0]
-        share = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
-        ugf = 10 ** (np.log10(hz[k - 1]) + share * (np.log10(hz[k]) - np.log10(hz[k - 1])))
-        at = phase[k - 1] + share * (phase[k] - phase[k - 1])
-        return float(magnitude[0]), float(ugf), float(180 + at - phase[0])
+        """DC gain (dB), UGF (Hz) and phase margin (deg) of the loop in unity
+        feedback, judged by the same rules as the loop probe."""
+        hz = np.logspace(0, 10, 1001)
+        found = probe.judge(hz, [self.gain(f) for f in hz])
+        return found.dc_gain_db, found.ugf_mhz * 1e6, found.pm_deg
 
 
 def mim_scale(corner):
