@@ -196,7 +196,9 @@ that part, and the test comes with it.
      - ``cmfb_swapped`` exchanges ``cmi`` and ``vcm`` at the CMFB pair's
        gates, in layout and schematic alike.
      - ``cmfb_swapped`` must fail ``spec:cmfb_phase_margin``
-     - the cmloop bench and the ``cmfb_swapped`` fault, not built yet
+     - in place on the schematic. With the gates exchanged the common-mode
+       loop latches the outputs low and cmloop prints -180 deg at all 15
+       points. The layout half of the fault comes with the OTA layout.
    * - R3
      - The probe unwraps the phase from the lowest frequency, sweeps to
        10 GHz and reports 180 deg plus the phase at the crossing, with no
@@ -214,8 +216,10 @@ that part, and the test comes with it.
        predicted against simulated UGF at ss, 125 C
      - the sizing keeps gm1/(2 pi Cc) at 72.8 MHz or more at every point,
        cap corner included, and the record predicts UGF and phase margin at
-       every point. The loopgain bench is built, and the sizing test against
-       it is not.
+       every point. On the schematic the ugf and phase_margin rows are met at
+       all 15 points (65.9 MHz and 70.9 deg at worst), and
+       tests/test_sizing.py holds the predicted UGF at ss, 125 C within 10 %
+       of the loopgain bench's (67.5 against 65.9 MHz).
    * - R5
      - The locked pending list gains ``integrator_1v8:spec:startup*``.
      - the lock check (``signoff lock``, and the lock item of every
@@ -241,9 +245,9 @@ that part, and the test comes with it.
        ``[[rebuilt]]`` entry holds it equal to a fresh sizing, and the
        fault's build step is ``make all``.
      - ``input_pair_quarter`` must fail ``spec:ugf``
-     - the schematic is drawn from ``design/ota_miller.toml`` and the
-       rebuilt item holds it equal to a fresh sizing. The fault is not
-       planted yet.
+     - in place. The fault patches the committed record, is built with
+       ``make all`` and fails ``spec:ugf`` at 14 of 15 points (33.5 MHz at
+       ss, 125 C).
    * - R9
      - The units of one capacitor share one bottom plate, and the integrating
        array may sit over the resistor array. Otherwise the area row is
@@ -561,9 +565,9 @@ following table.
        for the low end of the resulting range.
      - rows ``ugf_input_cm``, ``phase_margin_input_cm`` and ``hd3_input_cm``
      - the sizing takes the input range from the filter record and sizes the
-       tail for its low end. The rows wait for the loopgain and hd3 benches,
-       pending under ``integrator_1v8:spec:ugf*``, ``phase_margin*`` and
-       ``hd3*``.
+       tail for its low end. ``ugf_input_cm`` and ``phase_margin_input_cm``
+       are met on the schematic at every point and both ends (64.4 MHz and
+       70.9 deg at worst). ``hd3_input_cm`` waits for the hd3 bench.
    * - R15
      - The centroids of A and B coincide, and each device is symmetric about
        that centroid under the reflection in the vertical axis (rows of 4k
@@ -600,8 +604,9 @@ following table.
      - The project's row ``dc_gain_input_cm`` holds the DC gain at both ends
        of the input common-mode range.
      - row ``dc_gain_input_cm``
-     - row in the configuration, pending under
-       ``integrator_1v8:spec:dc_gain*``
+     - met on the schematic at every point and both ends, 62.7 dB at worst
+       at sf, 125 C and ``vcm`` + 90 mV, against 64.7 dB at ``vcm``. It
+       stays pending until the OTA's layout exists.
    * - R20
      - VSB is swept at 0, 0.15, 0.3, 0.45 and 0.6 V and interpolated.
      - the lookup's test against a direct .op at an off-grid VSB

@@ -228,3 +228,17 @@ def test_record_kept_when_inputs_are_unchanged(tmp_path, monkeypatch, capsys):
     source.write_text("limits changed")
     assert sizing.main(["--out", str(tmp_path), "--limits", str(tmp_path / "none.toml")]) == 2
     assert "no limits file" in capsys.readouterr().err
+
+
+def test_predicted_ugf_at_the_slowest_point(tmp_path):
+    # the loopgain bench on the schematic at ss, 125 C and cap high, against
+    # the record's half-circuit prediction at vcm
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path")
+    run = subprocess.run(["signoff", "sim", "signoff/integrator_1v8.toml", "loopgain", "--schematic",
+                          "--corner", "ss", "--at", "temp=125", "--samples", "0",
+                          "--out", str(tmp_path / "sim")], capture_output=True, text=True)
+    found = re.search(r"^loopgain ss temp=125\.0: .*ugf_mhz=([-0-9.e+]+)", run.stdout, re.M)
+    assert found, run.stdout[-2000:] + run.stderr[-2000:]
+    predicted = ota.read()["predicted"]["ss_125c_mid"]["ugf_mhz"]
+    assert float(found.group(1)) == pytest.approx(predicted, rel=0.10, abs=0)

@@ -309,13 +309,23 @@ The following table gives the rows that the OTA's schematic meets, from
 
 | Row                    | Limit           | Worst on the schematic              |
 |------------------------|-----------------|-------------------------------------|
+| dc_gain                | at least 60 dB  | 64.7 dB at sf, 125 C                |
+| ugf                    | at least 60 MHz | 65.9 MHz at ss, 125 C               |
+| phase_margin           | at least 60 deg | 70.9 deg at ff, 125 C               |
+| cmfb_phase_margin      | at least 50 deg | 75.7 deg at ff, 125 C               |
+| dc_gain_input_cm       | at least 60 dB  | 62.7 dB at sf, 125 C, vcm + 90 mV   |
+| ugf_input_cm           | at least 60 MHz | 64.4 MHz at ss, 125 C, vcm - 160 mV |
+| phase_margin_input_cm  | at least 60 deg | 70.9 deg at ff, 125 C, vcm + 90 mV  |
 | supply_current         | at most 1.5 mA  | 0.785 mA at ff, 125 C               |
 | tail_headroom          | at least 0.15 V | 0.180 V at fs, -40 C, vcm - 160 mV  |
 | startup_ota_vcm_out    | at most 50 mV   | 21.9 mV at sf, -40 C                |
 | startup_ota_tail_vds   | at least 0.15 V | 0.316 V at fs, -40 C                |
 
-The stretch row offset_3sigma reads 22.7 mV over 30 mismatch samples at tt
-against 5 mV, from `signoff run signoff/integrator_1v8.toml`.
+The stretch row offset_3sigma is not met. It reads 8.4 mV over 30 mismatch
+samples at tt against 5 mV (`signoff sim signoff/integrator_1v8.toml op
+--schematic --corner tt --samples 30`). The schematic writes every finger as
+a device of its own, because the kit's models draw one mismatch sample for a
+whole m-fold instance, which read 22.7 mV for the same circuit.
 
 ## Layout
 
