@@ -5,9 +5,9 @@
 import argparse
 import os
 import sys
-import tomllib
 
 from . import diffpair, mim, mirror, resistor, spice
+from .records import read_toml
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cms", "cmi", "ibias", "vdd", "vss"]
 RECORD = os.path.join("design", "ota_miller.toml")
@@ -45,13 +45,7 @@ INSTANCES = {
 
 
 def read(path=RECORD):
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no sizing record")
-    with open(path, "rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: the sizing record cannot be read ({error})")
+    return read_toml(path, "sizing record")
 
 
 def ports_of(text):

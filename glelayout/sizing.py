@@ -8,12 +8,12 @@ import hashlib
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 
 import numpy as np
 
-from . import cells, gmid, probe, units
+from . import cells, gmid, probe, records, units
+from .records import read_toml
 
 LIMITS = os.path.join("signoff", "integrator_1v8.limits.toml")
 FILTER = os.path.join("design", "flf_stage1.toml")
@@ -82,16 +82,6 @@ POINTS = [(corner, temp) for corner in CORNERS for temp in TEMPS]
 # ------------------------------------------------------------------------------
 #  Inputs
 # ------------------------------------------------------------------------------
-
-def read_toml(path, what):
-    if not os.path.isfile(path):
-        raise ValueError(f"{path}: no {what}")
-    with open(path, "rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise ValueError(f"{path}: the {what} cannot be read ({error})")
-
 
 def limits(path=LIMITS):
     """The binding rows the sizing works to, each a number."""
@@ -488,21 +478,8 @@ def cells_of(design, length):
     }
 
 
-def number(value):
-    if isinstance(value, bool):
-        return "true" if value else "false"
-    if isinstance(value, int):
-        return str(value)
-    if isinstance(value, float):
-        return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
-    if isinstance(value, (list, tuple)):
-        return "[" + ", ".join(number(v) for v in value) + "]"
-    return '"' + str(value).replace('"', "'") + '"'
-
-
 def table(name, values):
-    width = max(len(k) for k in values)
-    return f"[{name}]\n" + "".join(f"{k.ljust(width)} = {number(v)}\n" for k, v in values.items()) + "\n"
+    return "\n".join(records.table(name, values)) + "\n\n"
 
 
 def record_text(design, vcm, length, rz, figures, node):
