@@ -104,7 +104,7 @@ The FLF form uses three equal lossy integrators k/(s + k). Its denominator is
 s^3 + 3k s^2 + (3 + F2) k^2 s + (1 + F2 + F3) k^3 and its numerator is
 B1 k s^2 + (2 B1 + B2) k^2 s + (B1 + B2 + B3) k^3, so the six coefficients
 follow from the six of H(s). The following table lists them from
-``python -m glelayout.flf --study``, next to the values worked by hand from
+``python -m glelayout.flf --study``, next to the values that the test works out from
 equation (5.9) in ``test_flf_by_hand``.
 
 .. list-table::

@@ -9,7 +9,7 @@ from .tech import rule
 #  Kit model values
 # ------------------------------------------------------------------------------
 
-# The numbers below are copied by hand from the kit's combined model library,
+# The numbers below are taken from the kit's combined model library,
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous, and are not parsed at run
 # time. tests/test_units.py reads the same files and fails when they differ.
 #

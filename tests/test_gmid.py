@@ -28,7 +28,7 @@ OFF_GRID = {
 
 @pytest.fixture(scope="session")
 def reference(tmp_path_factory):
-    """A tt, 27 C table of both devices at every L, swept in this session, and
+    """A tt, 27 C table of both devices at every L, swept once per test run, and
     the direct .op and AC results of tests/cases/gmid_op.sp, run beside it."""
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     folder = tmp_path_factory.mktemp("gmid")

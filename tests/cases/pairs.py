@@ -5,8 +5,8 @@
 from glelayout import guard_ring, tech
 from glelayout.draw import Shapes
 
-# finger islands, one gate each, on a coarse pitch that leaves the nets easy
-# to route by hand; DRC is not a concern of these cases
+# finger islands, one gate each, on a coarse pitch that leaves room for a
+# simple route of every net; DRC is not a concern of these cases
 PITCH = 1.2
 ISLAND = 0.8
 W = 1.0

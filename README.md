@@ -146,7 +146,7 @@ signoff/integrator_1v8.toml startup_ota --schematic --corner tt,ss,ff,sf,fs
 --at temp=-40,27,125 --samples 0`), so the sign rule misjudges that form of
 the loop as positive feedback. `cm_tracking = 1` selects it.
 
-`tests/test_probe.py` checks the rules on return ratios built by hand
+`tests/test_probe.py` checks the rules on return ratios of known loops
 (`tests/cases/loops.py`) and the post script on good, garbled and missing
 files. `tests/test_loops.py` runs both decks on stand-in OTAs of ideal sources
 (`tests/cases/benches/loop_*.spice`, `cmloop_*.spice`) against hand values,
@@ -242,8 +242,8 @@ is coarse. Near the edge of saturation a value between two VDS nodes can be
 well off, `gds` most of all, and `gds` is best read at a tabulated VDS where it
 matters.
 
-`tests/test_gmid.py` sweeps a tt, 27 C table of both devices in the test
-session and compares it with direct ngspice runs of `tests/cases/gmid_op.sp`:
+`tests/test_gmid.py` sweeps a tt, 27 C table of both devices once per test
+run and compares it with direct ngspice runs of `tests/cases/gmid_op.sp`:
 ID, gm and vth at one point off the grid in VGS, VDS and VSB within 2 %, every
 L at one node within 0.1 %, and the four capacitances against AC terminal
 currents within 1 %. `test_built_tables` reads the 30 tables under
