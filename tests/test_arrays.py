@@ -6,7 +6,6 @@ import os
 import re
 import subprocess
 
-import klayout.db as kdb
 import pytest
 
 from glelayout import cells, geometry, mim, resistor, units
@@ -170,19 +169,11 @@ def test_row_pattern():
 
 
 def plates(layout, cell):
-    """capm rectangles sorted by the met3 plate under them: A, B or dummy."""
-    met3 = geometry.region(layout, cell, "met3")
-    named = {}
-    for text, point in geometry.texts(layout, cell, "met3"):
-        spot = kdb.Region(kdb.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
-        for polygon in met3.each():
-            if not (kdb.Region(polygon) & spot).is_empty():
-                named[text] = kdb.Region(polygon)
-    units_by = {"ba": [], "bb": [], "dummy": []}
-    for capm in geometry.region(layout, cell, "capm").each():
-        owner = [n for n, plate in named.items() if not (plate & kdb.Region(capm)).is_empty()]
-        units_by[owner[0] if owner else "dummy"].append(capm.bbox())
-    return units_by
+    """capm boxes by capacitor, traced by the geometry check: A, B or dummy."""
+    found = {"ba": [], "bb": [], "dummy": []}
+    for plate in geometry.trace_plates(layout, cell):
+        found["dummy" if plate.dummy else plate.bottom].append(plate.box)
+    return found
 
 
 @pytest.mark.parametrize("width, height, columns, rows", [
@@ -192,14 +183,7 @@ def test_mim_centroid_and_pitch(tmp_path, width, height, columns, rows):
     found = plates(layout, cell)
     assert len(found["ba"]) == len(found["bb"]) == columns * rows
     assert len(found["dummy"]) == (columns + 2) * (2 * rows + 2) - 2 * columns * rows
-    centres = {}
-    for plate in ("ba", "bb"):
-        xs = [b.center().x for b in found[plate]]
-        ys = [b.center().y for b in found[plate]]
-        centres[plate] = (sum(xs) / len(xs), sum(ys) / len(ys))
-    step = units.tech.GRID / layout.dbu
-    assert abs(centres["ba"][0] - centres["bb"][0]) <= step
-    assert abs(centres["ba"][1] - centres["bb"][1]) <= step
+    assert geometry.check_capacitors(layout, cell) == []
 
     pitch_x, pitch_y = units.mim_unit_pitch(width, height)
     active = sorted(found["ba"] + found["bb"], key=lambda b: (b.bottom, b.left))
