@@ -3,34 +3,18 @@
 # ==============================================================================
 
 import os
-import re
-import shutil
-import subprocess
 
 import pytest
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "benches")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+.0-9e]+)", re.M)
+from decks import CASES, figures, run_bench
 
 
 def run(tmp_path, bench, case, params="", edit=None):
     """The bench deck on a fixture ota_miller of ideal sources, with the
     parameters that signoff would give it, and the figures it printed."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
-        body = handle.read()
-    if edit:
-        body = edit(body)
-    body = re.sub(r"^\.end\s*\Z", "", body, flags=re.M)
-    deck = tmp_path / "run.sp"
-    deck.write_text(f"* {bench} on {case}\n"
-                    ".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n"
-                    f".include {os.path.join(CASES, case)}\n"
-                    f"{body}\n{params}\n.end\n")
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=tmp_path, timeout=300)
-    return {name: float(value) for name, value in FIGURE.findall(result.stdout)}, result
+    header = f".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n.include {os.path.join(CASES, case)}\n"
+    result = run_bench(tmp_path, bench, header, params, edit)
+    return figures(result.stdout), result
 
 
 # ------------------------------------------------------------------------------

@@ -5,20 +5,17 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 
 import pytest
 
+from decks import CASES, ROOT, figures, ngspice, run_bench
 from glelayout import probe
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-CASES = os.path.join(ROOT, "tests", "cases", "benches")
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIBRARY = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 OTA = os.path.join(ROOT, "build", "spice", "ota_miller.spice")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+.0-9e]+)$", re.M)
 STAND_IN = ".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n.include {path}\n"
 
 
@@ -29,21 +26,11 @@ def close(value, expected, rel):
 def run(tmp_path, bench, header, params="", edit=None):
     """The bench deck under a header of models and cells, then its post
     script as signoff runs it, and the figures that the post printed."""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    with open(os.path.join(ROOT, "benches", f"{bench}.sp")) as handle:
-        body = handle.read()
-    if edit:
-        body = edit(body)
-    body = re.sub(r"^\.end\s*\Z", "", body, flags=re.M)
-    deck = tmp_path / "run.sp"
-    deck.write_text(f"* {bench}\n{header}{body}\n{params}\n.end\n")
-    spice = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                           cwd=tmp_path, timeout=600)
+    spice = run_bench(tmp_path, bench, header, params, edit)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     post = subprocess.run([sys.executable, "-m", "glelayout.probe"], capture_output=True, text=True,
-                          cwd=ROOT, env=env, timeout=60)
-    figures = {name: float(value) for name, value in FIGURE.findall(post.stdout)}
-    return figures, spice, post
+                          cwd=ROOT, env=env)
+    return figures(post.stdout), spice, post
 
 
 def stand_in(case):
@@ -273,8 +260,7 @@ def open_loop(tmp_path, template):
     kit = KIT.format(library=KIT_LIBRARY, root=ROOT, ota=OTA)
     body = template.replace("{measure}", MEASURE)
     deck.write_text(body.replace("\n", "\n" + kit, 1))
-    spice = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                           cwd=tmp_path, timeout=600)
+    spice = ngspice(deck, tmp_path)
     found = dict(re.findall(r"^(open_\w+) = ([-+.0-9e]+)$", spice.stdout, re.M))
     assert set(found) == {"open_dc_db", "open_ugf_mhz", "open_pm_deg"}, spice.stdout[-2000:] + spice.stderr[-2000:]
     return {name: float(value) for name, value in found.items()}

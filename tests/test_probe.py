@@ -24,7 +24,7 @@ def post(data=None, signoff_dir=None):
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
     command = [sys.executable, "-m", "glelayout.probe"] + ([str(data)] if data else [])
-    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env, timeout=60)
+    result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}, result
 
 

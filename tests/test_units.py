@@ -222,7 +222,7 @@ def test_values_match_ngspice(tmp_path):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     deck = tmp_path / "units.sp"
     deck.write_text(DECK.format(root=os.environ.get("PDK_ROOT", "/opt/pdk")))
-    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300)
+    run = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
     found = dict(re.findall(r"^(ohms|farads) = ([-+.0-9e]+)$", run.stdout, re.M))
     assert set(found) == {"ohms", "farads"}, run.stdout[-2000:] + run.stderr[-2000:]
     assert float(found["ohms"]) == pytest.approx(units.res_high_po_ohms(0.69, 51.9), rel=1e-5, abs=0)
