@@ -145,34 +145,27 @@ def test_bottom_fingers_in_pattern_order(built):
 #  Schematics
 # ------------------------------------------------------------------------------
 
+def devices(lines):
+    """Device lines by name less the finger suffix: (nodes and sizes, count)."""
+    found = {}
+    for line in lines[1:-1]:
+        name, rest = line.split(" ", 1)
+        base = name.rsplit("_", 1)[0]
+        text, count = found.get(base, (rest, 0))
+        assert text == rest, line
+        found[base] = (rest, count + 1)
+    return found
+
+
 def test_schematic_cascoded():
     _, netlist = mirror.mirror_cascode("nfet_01v8", 2.0, 1.0, (1, 1, 4), l_casc=0.5)
     lines = netlist.splitlines()
     assert lines[0] == ".subckt mirror_cascode ref out0 out1 casc s b"
-    assert "XMREF_0 ref_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMREF_1 ref_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMREF_2 ref_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" not in lines
-    assert "XCREF_0 ref casc ref_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCREF_1 ref casc ref_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCREF_2 ref casc ref_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" not in lines
-    assert "XMOUT1_0 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_1 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_2 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_3 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_4 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_5 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_6 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_7 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" in lines
-    assert "XMOUT1_8 out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1" not in lines
-    assert "XCOUT1_0 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_1 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_2 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_3 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_4 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_5 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_6 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_7 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" in lines
-    assert "XCOUT1_8 out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5" not in lines
+    found = devices(lines)
+    assert found["XMREF"] == ("ref_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1", 2)
+    assert found["XCREF"] == ("ref casc ref_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5", 2)
+    assert found["XMOUT1"] == ("out1_mid ref s b sky130_fd_pr__nfet_01v8 w=2 l=1", 8)
+    assert found["XCOUT1"] == ("out1 casc out1_mid b sky130_fd_pr__nfet_01v8 w=2 l=0.5", 8)
 
 
 def test_schematic_plain():
@@ -180,17 +173,8 @@ def test_schematic_plain():
                                             name="mirror_plain")
     lines = netlist.splitlines()
     assert lines[0] == ".subckt mirror_plain ref out0 s b"
-    assert "XMREF_0 ref ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMREF_1 ref ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMREF_2 ref ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" not in lines
-    assert "XMOUT0_0 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMOUT0_1 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMOUT0_2 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMOUT0_3 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMOUT0_4 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMOUT0_5 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XMOUT0_6 out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5" not in lines
-    assert "XDUMMY_0 b b b b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XDUMMY_1 b b b b sky130_fd_pr__pfet_01v8 w=1 l=0.5" in lines
-    assert "XDUMMY_2 b b b b sky130_fd_pr__pfet_01v8 w=1 l=0.5" not in lines
+    found = devices(lines)
+    assert found["XMREF"] == ("ref ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5", 2)
+    assert found["XMOUT0"] == ("out0 ref s b sky130_fd_pr__pfet_01v8 w=1 l=0.5", 6)
+    assert found["XDUMMY"] == ("b b b b sky130_fd_pr__pfet_01v8 w=1 l=0.5", 2)
     assert sorted(text for text, *_ in shapes.labels) == ["b", "out0", "ref", "s"]
