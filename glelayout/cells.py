@@ -9,7 +9,7 @@ import os
 import sys
 
 from . import diffpair, mim, mirror, mos, resistor, tech
-from .draw import to_cell, write_gds
+from .draw import write_gds
 
 # CMFB sense pair: two groups of eight 0.69 um units in series
 RESISTOR_ARRAY = dict(width=0.69, length=51.9, count=8, groups=("1", "2"), connect="series")
@@ -40,7 +40,7 @@ CELLS = {
 
 
 def draw(name, overrides=None):
-    """Shapes and subcircuit of a listed cell, with some parameters replaced."""
+    """A listed cell, with some parameters replaced."""
     if name not in CELLS:
         raise ValueError(f"cell {name!r} is unknown; use one of {sorted(CELLS)}")
     function, params = CELLS[name]
@@ -64,13 +64,13 @@ def parse_param(text):
         return key, value
 
 
-def write(out, name, shapes, netlist):
-    write_gds(os.path.join(out, "gds", f"{name}.gds"), to_cell(name, shapes))
-    path = os.path.join(out, "spice", f"{name}.spice")
+def write(out, cell):
+    write_gds(os.path.join(out, "gds", f"{cell.name}.gds"), cell.gds)
+    path = os.path.join(out, "spice", f"{cell.name}.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(f"* {name}: schematic written by glelayout.cells\n")
-        handle.write(netlist)
+        handle.write(f"* {cell.name}: schematic written by glelayout.cells\n")
+        handle.write(cell.netlist)
 
 
 def main(argv=None):
@@ -91,8 +91,8 @@ def main(argv=None):
         print(f"glelayout.cells: {error}", file=sys.stderr)
         return 2
 
-    for name, (shapes, netlist) in drawn.items():
-        write(args.out, name, shapes, netlist)
+    for cell in drawn.values():
+        write(args.out, cell)
     return 0
 
 

@@ -2,7 +2,8 @@
 #  diffpair.py    Interdigitated and common-centroid differential pairs
 # ==============================================================================
 
-from . import guard_ring, mos, spice, tech
+from . import cell, guard_ring, mos, spice, tech
+from .cell import Pin
 from .draw import Shapes, via2_pad
 from .mos import Island
 from .tech import rule
@@ -82,10 +83,11 @@ def diffpair_interdigitated(kind="nfet_01v8", w=2.0, l=0.5, fingers=4,
                        pad_at={"ga": "first", "gb": "last"})
     s = row.shapes
     mos.draw_buses(s, row, w, {"da": 0, "db": 1, "s": 2})
-    guard_ring.enclose(kind, s, row.ties)
+    outer = guard_ring.enclose(kind, s, row.ties)
     for net in ("ga", "gb"):
         s.label(net, "met2", *row.pads[net])
-    return s, schematic(name, kind, w, l, fingers, 2)
+    return cell.finish(name, s, schematic(name, kind, w, l, fingers, 2), PORTS,
+                       guard_ring.ring_kind(kind), outer, "b")
 
 
 # ------------------------------------------------------------------------------
@@ -164,13 +166,37 @@ def diffpair_centroid(kind="nfet_01v8", w=2.0, l=0.5, fingers=8,
     ties += [moved_box(b, shift, low[1], False) for b in dummy_row.ties]
     ties += [moved_box(b, shift, -high[1], True) for b in dummy_row.ties]
 
-    guard_ring.enclose(kind, s, ties)
+    outer = guard_ring.enclose(kind, s, ties)
     for net in ("da", "db", "s"):
         s.label(net, "met2", x_mid if net != "s" else x_first, bus_of[net + "1"])
     for net in ("ga", "gb"):
         s.label(net, "met2", *row1.pads[net])
+
+    # Pins at the ring's edge, so no block wire runs over the pair: the gate
+    # tracks leave at the bottom, the drain joiners at the top and the source
+    # bus at both sides.
+    x0, y0, x1, y1 = outer
+    reach_out = mos.TRACK_WIDTH
+    half_track = mos.TRACK_WIDTH / 2
+    edge = {}
+    for net in ("ga", "gb"):
+        x, y_low = row1.pads[net]
+        s.rect("met3", x - half_track, y0 - reach_out, x + half_track, y_low)
+        edge[net] = [Pin("met3", (x - half_track, y0 - reach_out, x + half_track, y0), "edge")]
+    for net in ("da", "db"):
+        x = joins[net]
+        y_top = max(bus_of[net + "1"], bus_of[net + "2"])
+        s.rect("met3", x - half_track, y_top, x + half_track, y1 + reach_out)
+        edge[net] = [Pin("met3", (x - half_track, y1, x + half_track, y1 + reach_out), "edge")]
+    y = bus_of["s1"]
+    s.rect("met2", x0 - reach_out, y - half, x_left - reach, y + half)
+    s.rect("met2", x_right + reach, y - half, x1 + reach_out, y + half)
+    edge["s"] = [Pin("met2", (x0 - reach_out, y - half, x0, y + half), "edge"),
+                 Pin("met2", (x1, y - half, x1 + reach_out, y + half), "edge")]
+
     dummies = 2 * 2 + 2 * count
-    return s, schematic(name, kind, w, l, fingers, dummies)
+    netlist = schematic(name, kind, w, l, fingers, dummies)
+    return cell.finish(name, s, netlist, PORTS, guard_ring.ring_kind(kind), outer, "b", edge)
 
 
 def moved_box(box, dx, dy, mirror_y):

@@ -90,12 +90,18 @@ def via1_pad(shapes, cx, cy):
     shapes.rect("met2", cx - ex, cy - ey, cx + ex, cy + ey)
 
 
+def via2_landing(shapes, cx, cy):
+    """The met2 that a via2 from above needs, long side along x."""
+    half = rule("via2.1a") / 2
+    ex, ey = half + rule("via2.5"), half + rule("via2.4")
+    shapes.rect("met2", cx - ex, cy - ey, cx + ex, cy + ey)
+
+
 def via2_pad(shapes, cx, cy):
     """met2 to met3 via with both pads."""
     half = rule("via2.1a") / 2
     shapes.rect("via2", cx - half, cy - half, cx + half, cy + half)
-    ex, ey = half + rule("via2.5"), half + rule("via2.4")
-    shapes.rect("met2", cx - ex, cy - ey, cx + ex, cy + ey)
+    via2_landing(shapes, cx, cy)
     e = max(half + rule("m3.4"), rule("m3.1") / 2)
     shapes.rect("met3", cx - e, cy - e, cx + e, cy + e)
 

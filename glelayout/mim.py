@@ -2,7 +2,7 @@
 #  mim.py    Common-centroid cap_mim_m3_1 array of two capacitors
 # ==============================================================================
 
-from . import guard_ring, spice, tech, units
+from . import cell, guard_ring, spice, tech, units
 from .draw import Shapes, cut_positions, via1_pad, via2_pad
 from .tech import rule
 
@@ -188,7 +188,7 @@ def mim_array(width=9.53, height=9.53, columns=4, rows=2, name="mim_array"):
         spice.device("XB", ["tb", "bb"], MODEL, w=width, l=height, m=count),
         spice.device("XDUMMY", ["sub", "sub"], MODEL, w=width, l=height, m=len(dummies)),
     ]
-    return s, spice.subckt(name, PORTS, lines)
+    return cell.finish(name, s, spice.subckt(name, PORTS, lines), PORTS, "ptap", ring_outer, "sub")
 
 
 def frame(s, layer, outside, inside):

@@ -4,7 +4,7 @@
 
 import numbers
 
-from . import guard_ring, mos, spice, tech
+from . import cell, guard_ring, mos, spice, tech
 from .diffpair import dummy_island, moved_box
 from .draw import Shapes, via2_pad
 from .mos import Island
@@ -272,7 +272,7 @@ def mirror_cascode(kind="nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4), cascode=Tru
     # bottom gates up to the reference drain
     track(s, gate_x, gate_y, bus_at["ref"], pad_low=False)
 
-    guard_ring.enclose(kind, s, ties)
+    outer = guard_ring.enclose(kind, s, ties)
     for net in branches + ["s"]:
         s.label(net, "met2", strips[0], bus_at[net])
     ports = list(branches)
@@ -282,4 +282,5 @@ def mirror_cascode(kind="nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4), cascode=Tru
     ports += ["s", "b"]
     fingers = [r * unit_fingers for r in ratios]
     casc_size = (w_casc, l_casc) if cascode else None
-    return s, schematic(name, kind, ports, branches, mids, fingers, (w, l), casc_size)
+    netlist = schematic(name, kind, ports, branches, mids, fingers, (w, l), casc_size)
+    return cell.finish(name, s, netlist, ports, guard_ring.ring_kind(kind), outer, "b")

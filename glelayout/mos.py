@@ -4,8 +4,8 @@
 
 from dataclasses import dataclass, field
 
-from . import guard_ring, spice, tech
-from .draw import Shapes, cut_positions, cuts, mcon_pad, via1_pad, via2_pad
+from . import cell, guard_ring, spice, tech
+from .draw import Shapes, cut_positions, cuts, mcon_pad, via1_pad, via2_landing, via2_pad
 from .tech import rule
 
 # ------------------------------------------------------------------------------
@@ -200,6 +200,7 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
         s.rect("li", x0, cy - half_licon, x1, cy + half_licon)
         mcon_pad(s, px, cy)
         via1_pad(s, px, cy)
+        via2_landing(s, px, cy)
         if met3_pads:
             via2_pad(s, px, cy)
         row.pads[net] = (px, cy)
@@ -253,11 +254,13 @@ def transistor(kind="nfet_01v8", w=1.0, l=0.15, fingers=2, name=None):
     draw_buses(s, row, w, {"s": 0, "d": 1})
     s.label("g", "met2", *row.pads["g"])
 
-    guard_ring.enclose(kind, s, row.ties)
+    outer = guard_ring.enclose(kind, s, row.ties)
 
     model = tech.MOS[kind]["model"]
     lines = [
         spice.device("XM", ["d", "g", "s", "b"], model, w=w, l=l, m=fingers),
         spice.device("XDUMMY", ["b", "b", "b", "b"], model, w=w, l=l, m=2),
     ]
-    return s, spice.subckt(name, ["d", "g", "s", "b"], lines)
+    ports = ["d", "g", "s", "b"]
+    return cell.finish(name, s, spice.subckt(name, ports, lines), ports,
+                       guard_ring.ring_kind(kind), outer, "b")

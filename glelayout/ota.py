@@ -62,7 +62,7 @@ def schematic(record, name="ota_miller"):
         params = dict(record["cells"][instance])
         if "ratios" in params:
             params["ratios"] = tuple(params["ratios"])
-        _, text = primitive(name=f"{name}_{instance}", **params)
+        text = primitive(name=f"{name}_{instance}", **params).netlist
         ports = ports_of(text)
         missing = [p for p in ports if p not in nets]
         if missing:

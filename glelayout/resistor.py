@@ -4,8 +4,9 @@
 
 import re
 
-from . import guard_ring, spice, tech, units
-from .draw import Shapes, cut_positions, mcon_pad, via1_pad
+from . import cell, guard_ring, mos, spice, tech, units
+from .cell import Pin
+from .draw import Shapes, cut_positions, mcon_pad, via1_pad, via2_pad
 from .tech import rule
 
 CONNECTIONS = ("series", "parallel")
@@ -127,7 +128,7 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
         s.rect(layer, poly[0] - grow, poly[1] - grow, poly[2] + grow, poly[3] + grow)
 
     # straps, port pads and each group's schematic
-    ports, lines = [], []
+    ports, lines, port_pads = [], [], []
     model = units.model_name(width)
     for track, group in enumerate(groups):
         chain = [k for k, g in enumerate(order) if g == group]
@@ -143,6 +144,7 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
             y = track_y(length, end, track)
             contact(s, centre[k], y, "met2")
             s.label(net, "met2", centre[k], y)
+            port_pads.append((net, end, centre[k], y))
         ports += [f"a{group}", f"b{group}"]
         lines += schematic_group(group, count, connect, model, length)
 
@@ -173,8 +175,24 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
             s.rect("met1", x - STRAP_REACH, y - STRAP / 2, box[2] + middle, y + STRAP / 2)
     s.label("sub", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
 
+    # Each port leaves on a met3 stub past the ring at its own end. A port
+    # sits at the end of its chain, where no strap of the other group runs
+    # on the next track.
+    half = mos.TRACK_WIDTH / 2
+    edge = {}
+    for net, end, x, y in port_pads:
+        via2_pad(s, x, y)
+        if end == "bottom":
+            s.rect("met3", x - half, outer[1] - mos.TRACK_WIDTH, x + half, y)
+            box = (x - half, outer[1] - mos.TRACK_WIDTH, x + half, outer[1])
+        else:
+            s.rect("met3", x - half, y, x + half, outer[3] + mos.TRACK_WIDTH)
+            box = (x - half, outer[3], x + half, outer[3] + mos.TRACK_WIDTH)
+        edge[net] = [Pin("met3", box, "edge")]
+
     lines += [spice.device(f"XDUMMY_{k}", ["sub", "sub", "sub"], model, l=length) for k in range(2)]
-    return s, spice.subckt(name, ports + ["sub"], lines)
+    ports.append("sub")
+    return cell.finish(name, s, spice.subckt(name, ports, lines), ports, "ptap", outer, "sub", edge)
 
 
 def contact(s, x, y, layer):

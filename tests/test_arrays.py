@@ -12,7 +12,9 @@ from glelayout import cells, geometry, mim, resistor, units
 
 
 def build(tmp_path, name, maker):
-    cells.write(str(tmp_path), name, *maker())
+    drawn = maker()
+    assert drawn.name == name
+    cells.write(str(tmp_path), drawn)
     return geometry.load(str(tmp_path / "gds" / f"{name}.gds"), name)
 
 
@@ -99,7 +101,7 @@ def test_links_parallel():
 
 
 def test_resistor_schematic_names_the_width():
-    _, netlist = resistor.resistor_array(1.41, 3.0, 2, ("1",), "parallel")
+    netlist = resistor.resistor_array(1.41, 3.0, 2, ("1",), "parallel").netlist
     assert "XR1_0 a1 b1 sub sky130_fd_pr__res_high_po_1p41 l=3" in netlist
     assert "XR1_1 a1 b1 sub sky130_fd_pr__res_high_po_1p41 l=3" in netlist
     assert "XDUMMY_1 sub sub sub sky130_fd_pr__res_high_po_1p41 l=3" in netlist
@@ -110,7 +112,7 @@ def test_parallel_group_simulates_as_stated(tmp_path):
     # ngspice ignores m on the kit's res_high_po subcircuits, so the
     # schematic must give each unit its own line; a DC run of the group must
     # draw the current of the stated resistance
-    _, netlist = resistor.resistor_array(0.69, 2.075, 2, ("1",), "parallel", name="pair")
+    netlist = resistor.resistor_array(0.69, 2.075, 2, ("1",), "parallel", name="pair").netlist
     deck = tmp_path / "pair.sp"
     deck.write_text(f"""* parallel group
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt

@@ -106,8 +106,8 @@ def test_one_one_four_by_hand(built):
 def test_two_fingers_a_unit_offsets(tmp_path):
     # Two fingers a unit: ref and out0 one finger pitch (1.29 um) either
     # side of the centre in the bottom row, 1.07 um in the cascode row.
-    shapes, _ = mirror.mirror_cascode("nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4),
-                                      unit_fingers=2, l_casc=0.5, name="two")
+    shapes = mirror.mirror_cascode("nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4),
+                                      unit_fingers=2, l_casc=0.5, name="two").shapes
     path = str(tmp_path / "two.gds")
     write_gds(path, to_cell("two", shapes))
     rows = branches(fingers(path, "two"), 1.0)
@@ -158,7 +158,7 @@ def devices(lines):
 
 
 def test_schematic_cascoded():
-    _, netlist = mirror.mirror_cascode("nfet_01v8", 2.0, 1.0, (1, 1, 4), l_casc=0.5)
+    netlist = mirror.mirror_cascode("nfet_01v8", 2.0, 1.0, (1, 1, 4), l_casc=0.5).netlist
     lines = netlist.splitlines()
     assert lines[0] == ".subckt mirror_cascode ref out0 out1 casc s b"
     found = devices(lines)
@@ -169,8 +169,9 @@ def test_schematic_cascoded():
 
 
 def test_schematic_plain():
-    shapes, netlist = mirror.mirror_cascode("pfet_01v8", 1.0, 0.5, (1, 3), cascode=False,
-                                            name="mirror_plain")
+    drawn = mirror.mirror_cascode("pfet_01v8", 1.0, 0.5, (1, 3), cascode=False,
+                                  name="mirror_plain")
+    shapes, netlist = drawn.shapes, drawn.netlist
     lines = netlist.splitlines()
     assert lines[0] == ".subckt mirror_plain ref out0 s b"
     found = devices(lines)

@@ -11,7 +11,7 @@ def array(columns=4, rows=2, pattern=None):
     if pattern is not None:
         mim.row_pattern = lambda count: list(pattern)
     try:
-        shapes, _ = mim.mim_array(9.53, 9.53, columns, rows)
+        shapes = mim.mim_array(9.53, 9.53, columns, rows).shapes
     finally:
         mim.row_pattern = original
     return shapes
