@@ -6,7 +6,7 @@ import argparse
 import os
 import sys
 
-from . import diffpair, mim, mirror, resistor, spice
+from . import block, diffpair, mim, mirror, resistor
 from .records import read_toml
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cms", "cmi", "ibias", "vdd", "vss"]
@@ -48,28 +48,10 @@ def read(path=RECORD):
     return read_toml(path, "sizing record")
 
 
-def ports_of(text):
-    header = text.splitlines()[0].split()
-    return header[2:]
-
-
 def schematic(record, name="ota_miller"):
     """Every primitive's own subcircuit, then ota_miller joining them."""
-    blocks, lines = [], []
-    for instance, (primitive, nets) in INSTANCES.items():
-        if instance not in record.get("cells", {}):
-            raise ValueError(f"the sizing record has no cell {instance!r}")
-        params = dict(record["cells"][instance])
-        if "ratios" in params:
-            params["ratios"] = tuple(params["ratios"])
-        text = primitive(name=f"{name}_{instance}", **params).netlist
-        ports = ports_of(text)
-        missing = [p for p in ports if p not in nets]
-        if missing:
-            raise ValueError(f"cell {instance} has ports {missing} that ota_miller does not join")
-        blocks.append(text)
-        lines.append(f"X{instance} {' '.join(nets[p] for p in ports)} {name}_{instance}")
-    return "".join(blocks) + spice.subckt(name, PORTS, lines)
+    drawn = block.instances(name, INSTANCES, record.get("cells", {}))
+    return block.schematic(name, PORTS, INSTANCES, drawn)
 
 
 def main(argv=None):
