@@ -7,6 +7,8 @@ import os
 import sys
 
 from . import block, diffpair, mim, mirror, resistor
+from .cell import Cell
+from .draw import Shapes
 from .records import read_toml
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cms", "cmi", "ibias", "vdd", "vss"]
@@ -52,6 +54,12 @@ def schematic(record, name="ota_miller"):
     """Every primitive's own subcircuit, then ota_miller joining them."""
     drawn = block.instances(name, INSTANCES, record.get("cells", {}))
     return block.schematic(name, PORTS, INSTANCES, drawn)
+
+
+def ota_miller(name="ota_miller", record=RECORD):
+    """The OTA as a cell for a block's instance table; schematic only until
+    its layout is drawn."""
+    return Cell(name, Shapes(), schematic(read(record), name), list(PORTS), "", None)
 
 
 def main(argv=None):
