@@ -2,7 +2,15 @@
 #  block.py    Instance tables: a block's cells and its schematic
 # ==============================================================================
 
-from . import spice
+import math
+from dataclasses import dataclass
+
+import gdstk
+
+from . import guard_ring, route, spice, tech
+from .cell import Cell, Pin
+from .draw import Shapes
+from .tech import rule
 
 
 def instances(block, table, params):
@@ -34,3 +42,215 @@ def schematic(block, ports, table, drawn):
         texts.append(cell.netlist)
         lines.append(f"X{instance} {' '.join(nets[port] for port in cell.ports)} {cell.name}")
     return "".join(texts) + spice.subckt(block, ports, lines)
+
+
+# ------------------------------------------------------------------------------
+#  Placement
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Placement:
+    """A reference to an instance's cell: reflected in x first (y to -y),
+    then turned counter-clockwise by `rotation` degrees, then moved."""
+    cell: Cell
+    origin: tuple = (0.0, 0.0)
+    rotation: int = 0
+    reflect: bool = False
+
+    def point(self, x, y):
+        if self.reflect:
+            y = -y
+        for _ in range(self.rotation // 90 % 4):
+            x, y = -y, x
+        return tech.snap(x + self.origin[0]), tech.snap(y + self.origin[1])
+
+    def box(self, box):
+        (ax, ay), (bx, by) = self.point(box[0], box[1]), self.point(box[2], box[3])
+        return (min(ax, bx), min(ay, by), max(ax, bx), max(ay, by))
+
+    def pin(self, pin):
+        return Pin(pin.layer, self.box(pin.box), pin.access)
+
+    @property
+    def bbox(self):
+        return self.box(self.cell.bbox)
+
+    @property
+    def ring_box(self):
+        return self.box(self.cell.ring_box)
+
+    def rects(self, layers):
+        for layer, x0, y0, x1, y1 in self.cell.shapes.rects:
+            if layer in layers:
+                yield layer, self.box((x0, y0, x1, y1))
+
+    def reference(self):
+        return gdstk.Reference(self.cell.gds, self.origin, rotation=math.radians(self.rotation),
+                               x_reflection=self.reflect)
+
+
+def centred(cell, x, y, rotation=0, reflect=False):
+    """A placement whose ring is centred on x and starts at height y."""
+    trial = Placement(cell, (0.0, 0.0), rotation, reflect)
+    x0, y0, x1, y1 = trial.ring_box
+    return Placement(cell, (tech.snap(x - (x0 + x1) / 2), tech.snap(y - trial.bbox[1])),
+                     rotation, reflect)
+
+
+# ------------------------------------------------------------------------------
+#  Layout
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Port:
+    """Where a block port leaves: a side of the outline and a place along it."""
+    side: str               # "left", "right", "bottom" or "top"
+    at: float
+
+
+RAIL_HEIGHT = 2.0
+MARGIN = 3.0
+PORT_SPREAD = 8
+
+
+def layout(name, ports, table, placements, where, order, rails, keepouts, netlist):
+    """The block's cell: a reference to each instance, rails along the bottom
+    (first net of `rails`) and top (second), and every net routed between
+    its instances' pins on met2 and met3.
+
+    `where` gives the side and place of each port that is not a rail, and
+    `order` the nets in the order they are routed. Nothing of another net is
+    routed over the instances named in `keepouts`."""
+    boxes = [p.bbox for p in placements.values()]
+    x0 = min(b[0] for b in boxes) - MARGIN
+    x1 = max(b[2] for b in boxes) + MARGIN
+    y0 = min(b[1] for b in boxes) - MARGIN - RAIL_HEIGHT
+    y1 = max(b[3] for b in boxes) + MARGIN + RAIL_HEIGHT
+    grid = route.Grid((x0, y0, x1, y1))
+    x0, y0 = float(grid.xs[0]) - route.PITCH / 2, float(grid.ys[0]) - route.PITCH / 2
+    x1, y1 = float(grid.xs[-1]) + route.PITCH / 2, float(grid.ys[-1]) + route.PITCH / 2
+    outline = (tech.snap(x0), tech.snap(y0), tech.snap(x1), tech.snap(y1))
+    router = route.Router(grid)
+
+    # obstacles: every instance's own metal, and the keep-out instances whole
+    for placement in placements.values():
+        for layer, box in placement.rects(route.LAYERS):
+            grid.obstacle(layer, box)
+    # Only the body net may run over a keep-out instance's ring, to reach it.
+    for instance in keepouts:
+        if instance not in placements:
+            continue
+        nets = table[instance][1]
+        body = router.net_id(nets.get("b", nets.get("sub")))
+        x0r, y0r, x1r, y1r = placements[instance].ring_box
+        t = guard_ring.TAP_WIDTH
+        for layer in route.LAYERS:
+            grid.block(layer, (x0r + t, y0r + t, x1r - t, y1r - t))
+            grid.block(layer, (x0r, y0r, x1r, y1r), owner=body)
+
+    # rails on met1 and met2, the nets' own metal from the start
+    own = Shapes()
+    rail_nodes = {}
+    for net, (ry0, ry1) in zip(rails, ((outline[1], outline[1] + RAIL_HEIGHT),
+                                        (outline[3] - RAIL_HEIGHT, outline[3]))):
+        box = (outline[0], tech.snap(ry0), outline[2], tech.snap(ry1))
+        own.rect("met1", *box)
+        own.rect("met2", *box)
+        net_id = router.net_id(net)
+        grid.block("met2", box, owner=net_id)
+        i0, i1, j0, j1 = grid.inside("met2", box)
+        rail_nodes[net] = [(0, i, j) for i in range(i0, i1 + 1) for j in range(j0, j1 + 1)]
+        label_rail(own, net, box)
+
+    # pins of each net
+    pins, names = {}, {}
+    for instance, (_, nets) in table.items():
+        placement = placements[instance]
+        for port, net in nets.items():
+            found = []
+            for pin in placement.cell.pins.get(port, []):
+                found += route.access(grid, placement.pin(pin), placement.ring_box)
+            if not found:
+                raise ValueError(f"{name}: port {port} of {instance} has no pin")
+            pins.setdefault(net, []).append(found)
+            names.setdefault(net, []).append(f"{instance}.{port}")
+    for net, spot in where.items():
+        pins.setdefault(net, []).append(port_access(grid, outline, spot))
+        names.setdefault(net, []).append(f"port {net}")
+
+    unknown = set(pins) - set(order) - set(rails)
+    if unknown:
+        raise ValueError(f"{name}: nets {sorted(unknown)} have no place in the routing order")
+    for net in list(order) + [r for r in rails if r not in order]:
+        if net in pins:
+            router.route(net, pins[net], rail_nodes.get(net, ()), names[net])
+
+    # output
+    wires = router.draw()
+    wires.extend(own)
+    for net, spot in where.items():
+        for item in router.used.get(net, []):
+            if item.node[0] == route.LAYERS.index("met3") and getattr(item, "port", False):
+                x, y = grid.xy(item.node[1], item.node[2])
+                wires.label(net, "met3", x, y)
+    top = gdstk.Cell(name)
+    for placement in placements.values():
+        top.add(placement.reference())
+    for layer, bx0, by0, bx1, by1 in wires.rects:
+        gl, gd = tech.LAYERS[layer]
+        top.add(gdstk.rectangle((bx0, by0), (bx1, by1), layer=gl, datatype=gd))
+    for text, layer, x, y in wires.labels:
+        gl, gd = tech.LABELS[layer]
+        top.add(gdstk.Label(text, (x, y), layer=gl, texttype=gd))
+    block_pins = {}
+    cell = Cell(name, wires, netlist, list(ports), "", outline, block_pins)
+    cell.__dict__["gds"] = top
+    cell.__dict__["placements"] = placements
+    cell.__dict__["router"] = router
+    return cell
+
+
+def port_access(grid, outline, spot):
+    """met3 at the outline, near the place asked, reaching out to the edge."""
+    k = route.LAYERS.index("met3")
+    half = route.HALF_WIRE["met3"]
+    found = []
+    if spot.side in ("left", "right"):
+        i = 0 if spot.side == "left" else grid.nx - 1
+        centre = grid.row(spot.at)
+        for j in range(centre - PORT_SPREAD, centre + PORT_SPREAD + 1):
+            if 0 <= j < grid.ny:
+                x, y = grid.xy(i, j)
+                edge = outline[0] if spot.side == "left" else outline[2]
+                box = (min(edge, x - half), y - half, max(edge, x + half), y + half)
+                found.append(PortAccess((k, i, j), [("met3", box)]))
+    else:
+        j = 0 if spot.side == "bottom" else grid.ny - 1
+        centre = grid.column(spot.at)
+        for i in range(centre - PORT_SPREAD, centre + PORT_SPREAD + 1):
+            if 0 <= i < grid.nx:
+                x, y = grid.xy(i, j)
+                edge = outline[1] if spot.side == "bottom" else outline[3]
+                box = (x - half, min(edge, y - half), x + half, max(edge, y + half))
+                found.append(PortAccess((k, i, j), [("met3", box)]))
+    return found
+
+
+@dataclass
+class PortAccess(route.Access):
+    port: bool = True
+
+
+def label_rail(shapes, net, box):
+    """A met3 patch with via2 cuts near the rail's left end, labelled."""
+    x0, y0, x1, y1 = box
+    cy = (y0 + y1) / 2
+    size = rule("via2.1a")
+    pitch = size + rule("via2.2")
+    patch = (tech.snap(x0 + 0.5), tech.snap(cy - 0.5), tech.snap(x0 + 1.5), tech.snap(cy + 0.5))
+    shapes.rect("met3", *patch)
+    for dx in (0.0, pitch):
+        for dy in (0.0, pitch):
+            cx, cyy = patch[0] + 0.3 + dx, patch[1] + 0.3 + dy
+            shapes.rect("via2", cx - size / 2, cyy - size / 2, cx + size / 2, cyy + size / 2)
+    shapes.label(net, "met3", (patch[0] + patch[2]) / 2, (patch[1] + patch[3]) / 2)

@@ -130,7 +130,8 @@ def to_cell(name, shapes):
 
 
 def write_gds(path, cell):
+    """A cell and every cell it references."""
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell)
+    library.add(cell, *cell.dependencies(True))
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     library.write_gds(path)

@@ -228,7 +228,8 @@ def draw_buses(shapes, row, w, levels):
     """met2 buses over the real source/drain strips, labelled with their net."""
     strips = [(x, net) for x, net, dummy in row.sd_x if not dummy]
     half = BUS_HEIGHT / 2
-    reach = rule("via.1a") / 2 + rule("m2.5")
+    # long enough for a via2 from above even where a bus has one strip
+    reach = max(rule("via.1a") / 2 + rule("m2.5"), rule("via2.1a") / 2 + rule("via2.5"))
     for net, level in levels.items():
         xs = [x for x, n in strips if n == net]
         y = bus_y(w, level)

@@ -1,14 +1,13 @@
 # ==============================================================================
-#  ota.py    ota_miller schematic from the sizing record
+#  ota.py    ota_miller schematic and layout from the sizing record
 # ==============================================================================
 
 import argparse
 import os
 import sys
 
-from . import block, diffpair, mim, mirror, resistor
-from .cell import Cell
-from .draw import Shapes
+from . import block, diffpair, mim, mirror, resistor, route, tech
+from .draw import write_gds
 from .records import read_toml
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cms", "cmi", "ibias", "vdd", "vss"]
@@ -56,11 +55,66 @@ def schematic(record, name="ota_miller"):
     return block.schematic(name, PORTS, INSTANCES, drawn)
 
 
-def ota_miller(name="ota_miller", record=RECORD):
-    """The OTA as a cell for a block's instance table; schematic only until
-    its layout is drawn."""
-    return Cell(name, Shapes(), schematic(read(record), name), list(PORTS), "", None)
+# ------------------------------------------------------------------------------
+#  Layout
+# ------------------------------------------------------------------------------
 
+# Bottom to top along the centre line. The tail mirror, which carries no
+# differential signal, stands on its side at the left.
+STACK = ["cmfb", "pulldown", "pair", "load1", "stage2", "load2", "nulling", "miller",
+         "bypass", "sense"]
+TURNED = {"bypass": 90, "sense": 90}
+GAP = 4.0
+
+# port -> side and place along it, for every port off the rails
+WHERE = {
+    "inp": ("left", "pair"), "inn": ("right", "pair"),
+    "outp": ("left", "load2"), "outn": ("right", "load2"),
+    "vcm": ("right", "cmfb"), "cmi": ("left", "cmfb"),
+    "cms": ("left", "sense"), "ibias": ("left", "pulldown"),
+}
+
+# differential nets first, then bias and supplies
+ORDER = ["zp", "zn", "o1n", "o1p", "outp", "outn", "inp", "inn", "tail", "cmg", "cms", "cmi",
+         "vcm", "ctail", "pb", "ibias", "vdd", "vss"]
+
+
+def floorplan(drawn):
+    placements = {}
+    y = 0.0
+    for instance in STACK:
+        if instance not in drawn:
+            continue
+        placement = block.centred(drawn[instance], 0.0, y, TURNED.get(instance, 0))
+        placements[instance] = placement
+        y = placement.bbox[3] + GAP
+    tail = block.Placement(drawn["tail"], (0.0, 0.0), 90)
+    x0, y0, x1, y1 = tail.bbox
+    left = min(p.bbox[0] for k, p in placements.items() if p.bbox[1] < y1 - y0)
+    placements["tail"] = block.Placement(drawn["tail"], (tech.snap(left - GAP - x1), tech.snap(-y0)), 90)
+    return placements
+
+
+def layout(record, name="ota_miller"):
+    drawn = block.instances(name, INSTANCES, record.get("cells", {}))
+    netlist = block.schematic(name, PORTS, INSTANCES, drawn)
+    placements = floorplan(drawn)
+    where = {}
+    for port, (side, instance) in WHERE.items():
+        x0, y0, x1, y1 = placements[instance].bbox
+        where[port] = block.Port(side, (y0 + y1) / 2 if side in ("left", "right") else (x0 + x1) / 2)
+    return block.layout(name, PORTS, INSTANCES, placements, where, ORDER, ("vss", "vdd"),
+                        ("pair", "miller", "bypass"), netlist)
+
+
+def ota_miller(name="ota_miller", record=RECORD):
+    """The OTA as a cell for a block's instance table."""
+    return layout(read(record), name)
+
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glelayout.ota")
@@ -68,15 +122,16 @@ def main(argv=None):
     parser.add_argument("--record", default=RECORD)
     args = parser.parse_args(argv)
     try:
-        text = schematic(read(args.record))
-    except ValueError as error:
+        cell = layout(read(args.record))
+    except (ValueError, route.RouteError) as error:
         print(f"glelayout.ota: {error}", file=sys.stderr)
         return 2
     path = os.path.join(args.out, "spice", "ota_miller.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"* ota_miller: schematic written by glelayout.ota from {args.record}\n")
-        handle.write(text)
+        handle.write(cell.netlist)
+    write_gds(os.path.join(args.out, "gds", "ota_miller.gds"), cell.gds)
     return 0
 
 

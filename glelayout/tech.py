@@ -96,6 +96,7 @@ RULES = {
     "m2.4":       0.055,   # met2 enclosure of via
     "m2.5":       0.085,   # met2 enclosure of via, two opposite sides
     "via2.1a":    0.20,    # via2 size
+    "via2.2":     0.20,    # via2 spacing
     "via2.4":     0.04,    # met2 enclosure of via2
     "via2.5":     0.085,   # met2 enclosure of via2, two opposite sides
     "m3.1":       0.30,    # met3 width
