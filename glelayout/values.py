@@ -2,6 +2,7 @@
 #  values.py    Stated array values against the extracted netlists
 # ==============================================================================
 
+import math
 import os
 import re
 import sys
@@ -23,14 +24,17 @@ class Netlist:
     ports: list
     devices: list = field(default_factory=list)    # (name, nodes, model, params)
     wiring: list = field(default_factory=list)     # (net, net, farads)
+    resistors: list = field(default_factory=list)  # (net, net, ohms), rc only
 
 
 # ------------------------------------------------------------------------------
 #  Input
 # ------------------------------------------------------------------------------
 
-def read(path, cell):
-    """The subcircuit `cell` of an extracted netlist; every line must parse."""
+def read(path, cell, parasitics="c"):
+    """The subcircuit `cell` of an extracted netlist; every line must parse.
+    With parasitics "rc" the wire resistors between a net's pieces are read
+    too, and an R line is refused otherwise."""
     if not os.path.isfile(path):
         raise ValuesError(f"{path}: no such netlist")
     with open(path) as handle:
@@ -50,15 +54,24 @@ def read(path, cell):
         elif words[0][0] in "Xx":
             netlist.devices.append(device(words, where))
         elif words[0][0] in "Cc" and len(words) == 4:
-            try:
-                netlist.wiring.append((words[1], words[2], float(words[3])))
-            except ValueError:
-                raise ValuesError(f"{where}: capacitance {words[3]!r} is not a number")
+            netlist.wiring.append((words[1], words[2], element_value(words[3], "capacitance", where)))
+        elif words[0][0] in "Rr" and len(words) == 4 and parasitics == "rc":
+            netlist.resistors.append((words[1], words[2], element_value(words[3], "resistance", where)))
         else:
             raise ValuesError(f"{where}: unparsed line {line.strip()!r}")
     if netlist is None:
         raise ValuesError(f"{path}: no subcircuit {cell}")
     raise ValuesError(f"{path}: subcircuit {cell} has no .ends")
+
+
+def element_value(word, kind, where):
+    try:
+        value = float(word)
+    except ValueError:
+        raise ValuesError(f"{where}: {kind} {word!r} is not a number")
+    if not math.isfinite(value) or value < 0:
+        raise ValuesError(f"{where}: {kind} {word!r} is negative or not finite")
+    return value
 
 
 def device(words, where):
