@@ -1,0 +1,130 @@
+# ==============================================================================
+#  balance_wire.py    mos_nfet with a met2 wire on d, extracted
+# ==============================================================================
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from glelayout import cells, mos
+from glelayout.draw import to_cell, write_gds
+
+WIDTH = 4.0          # um
+LENGTH = 100.0       # um, over field beyond the neck
+CLEARANCE = 1.0      # um from the top of the ring to the wire
+NET = "d"
+CELLS = ("balance_plain", "balance_wire")
+OUT = os.path.join("build", "balance", "wire")
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "balance")
+TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.tech")
+
+CONFIG = """\
+include = "signoff/integrator_1v8.limits.toml"
+name    = "balance_wire"
+
+[library]
+cells      = ["balance_plain", "balance_wire"]
+layout     = "{out}/gds/{{cell}}.gds"
+schematic  = "{out}/spice/{{cell}}.spice"
+parasitics = "rc"
+"""
+
+
+# ------------------------------------------------------------------------------
+#  Drawing
+# ------------------------------------------------------------------------------
+
+def drawn(name, wire):
+    """mos_nfet under another name, with the wire on d where `wire` is set."""
+    _, params = cells.CELLS["mos_nfet"]
+    shapes, netlist = mos.transistor(**dict(params, name=name))
+    if wire:
+        x0, y0, x1, y1 = wire_box(shapes)
+        _, bx0, by0, bx1, _ = bus(shapes)
+        shapes.rect("met2", bx0, by0, bx1, y0)
+        shapes.rect("met2", x0, y0, x1, y1)
+    return shapes, netlist
+
+
+def bus(shapes):
+    """The met2 bus that carries the label of d."""
+    label_x, label_y = next((x, y) for text, layer, x, y in shapes.labels if text == NET)
+    return next(r for r in shapes.rects
+                if r[0] == "met2" and r[1] <= label_x <= r[3] and r[2] <= label_y <= r[4])
+
+
+def wire_box(shapes):
+    """The W x L part of the wire, above the cell and centred on the d bus."""
+    label_x = next(x for text, layer, x, y in shapes.labels if text == NET)
+    top = shapes.bbox()[3] + CLEARANCE
+    return (label_x - WIDTH / 2, top, label_x + WIDTH / 2, top + LENGTH)
+
+
+def neck():
+    """Width and length of the met2 that joins the bus to the wire."""
+    shapes, _ = drawn("balance_plain", wire=False)
+    _, x0, _, x1, y1 = bus(shapes)
+    return x1 - x0, wire_box(shapes)[1] - y1
+
+
+# ------------------------------------------------------------------------------
+#  Hand value
+# ------------------------------------------------------------------------------
+
+def magic_metal2():
+    """(area aF/um2, perimeter aF/um) of met2 over substrate, nominal, from
+    the extract section of Magic's sky130A tech file."""
+    with open(TECH) as handle:
+        text = handle.read()
+    section = text[re.search(r"^extract\s*$", text, re.M).end():]
+    nominal = section[section.index("variants (),(orig),(si)"):]
+    area = re.search(r"defaultareacap\s+allm2\s+metal2\s+([\d.]+)\s*$", nominal, re.M)
+    perimeter = re.search(r"defaultperimeter\s+allm2\s+metal2\s+([\d.]+)\s*$", nominal, re.M)
+    return float(area.group(1)), float(perimeter.group(1))
+
+
+def hand_farads():
+    """W x L wire over field: area times areacap plus free edge times the
+    perimeter value. The edge on the neck is not free, and the neck itself
+    is left out."""
+    area, perimeter = magic_metal2()
+    edge = 2 * (WIDTH + LENGTH) - neck()[0]
+    return (WIDTH * LENGTH * area + edge * perimeter) * 1e-18
+
+
+# ------------------------------------------------------------------------------
+#  Extraction
+# ------------------------------------------------------------------------------
+
+# Written to tests/cases/balance by `build/venv/bin/python tests/cases/balance_wire.py`.
+# The GDS stays under build/balance/wire.
+def main():
+    os.chdir(ROOT)
+    for name in CELLS:
+        shapes, netlist = drawn(name, wire=name == "balance_wire")
+        write_gds(os.path.join(OUT, "gds", f"{name}.gds"), to_cell(name, shapes))
+        os.makedirs(os.path.join(OUT, "spice"), exist_ok=True)
+        with open(os.path.join(OUT, "spice", f"{name}.spice"), "w") as handle:
+            handle.write(netlist)
+    config = os.path.join(OUT, "balance_wire.toml")
+    with open(config, "w") as handle:
+        handle.write(CONFIG.format(out=OUT))
+
+    subprocess.run(["signoff", "extract", config, *CELLS], check=True)
+
+    for name in CELLS:
+        wire = f"a {WIDTH:g} x {LENGTH:g} um met2 wire on d" if name == "balance_wire" else "no wire"
+        with open(os.path.join("build", "extracted", f"{name}.spice")) as handle:
+            text = handle.read()
+        with open(os.path.join(CASES, f"{name}.spice"), "w") as handle:
+            handle.write(f"* generated by tests/cases/balance_wire.py: mos_nfet with {wire},\n"
+                         f"* extracted with parasitics rc by signoff extract\n")
+            handle.write(text)
+
+
+if __name__ == "__main__":
+    main()
