@@ -62,6 +62,7 @@ test: all
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m glelayout.geometry
 	signoff run $(CONFIG)
+#	$(PYTHON) -m glelayout.balance    # off until ota_miller has a layout to extract
 	$(PYTHON) -m glelayout.values
 
 # array values against the netlists of the last signoff run
