@@ -172,8 +172,8 @@ def test_balance(tmp_path, capsys, name):
     assert status == (1 if expected else 0)
 
 
-@pytest.mark.xfail(strict=True, reason="the budget gives zp and zn no allowance to each other, "
-                                       "so their coupling is printed and not judged")
+@pytest.mark.xfail(strict=True, reason="listed miss: the budget gives zp and zn no allowance "
+                                       "to each other, so their coupling is printed and not judged")
 def test_coupling_between_zp_and_zn_is_judged(tmp_path, capsys):
     status, _, _ = run(capsys, edited(tmp_path, ["Cx0 zp zn 50e-15"]))
     assert status == 1
