@@ -14,17 +14,17 @@ RECORD = os.path.join("design", "ota_miller.toml")
 
 # instance -> (primitive, its ports joined to these ota_miller nets)
 #
-# The tail mirror also feeds the CMFB tail, the bias of the stage-two loads
-# and a small pull-down on each stage-one output. With the input pair off the
-# pull-downs hold the stage-one outputs low, so stage two lets its outputs
-# rise and the pair turns on: the all-low state of unity-gain feedback has no
-# operating point.
+# The pull-down pair sinks one tail unit from each stage-one output, side A
+# from o1p and side B from o1n. With the input pair off the pull-downs hold
+# the stage-one outputs low, so stage two lets its outputs rise and the pair
+# turns on. The all-low state of unity-gain feedback has no operating point.
 INSTANCES = {
     "pair":     (diffpair.diffpair_centroid,
                  dict(da="o1n", db="o1p", ga="inp", gb="inn", s="tail", b="vss")),
     "tail":     (mirror.mirror_cascode,
-                 dict(ref="ibias", out0="tail", out1="ctail", out2="pb", out3="o1p", out4="o1n",
-                      s="vss", b="vss")),
+                 dict(ref="ibias", out0="tail", out1="ctail", out2="pb", s="vss", b="vss")),
+    "pulldown": (diffpair.diffpair_interdigitated,
+                 dict(da="o1p", db="o1n", ga="ibias", gb="ibias", s="vss", b="vss")),
     "load1":    (mirror.mirror_cascode,
                  dict(ref="cmg", out0="o1p", out1="o1n", s="vdd", b="vdd")),
     "cmfb":     (diffpair.diffpair_interdigitated,

@@ -30,7 +30,7 @@ NFET, PFET = "nfet_01v8", "pfet_01v8"
 IREF = 10e-6                # reference into ibias
 UNIT = 5e-6                 # one unit of the tail mirror
 PAIR_UNITS = 26             # stage one, both sides
-PULLDOWN_UNITS = 1          # on each stage-one output
+PULLDOWN_UNITS = 1          # on each stage-one output, in tail units
 PB_UNITS = 4                # reference of the stage-two loads
 LOAD1_RATIO = 2             # stage-one load against the CMFB diode
 
@@ -451,30 +451,30 @@ def pick(found):
 #  Record
 # ------------------------------------------------------------------------------
 
-FALSE_STATE = ("A pull-down of one tail-mirror unit on each stage-one output holds both "
-               "outputs low when the input pair is off, so stage two lets its outputs rise "
-               "and the pair turns on. The all-low state of unity-gain feedback has no "
-               "operating point.")
+FALSE_STATE = ("A pull-down of one tail unit on each stage-one output, in a pair of its own "
+               "biased from the tail mirror, holds both outputs low when the input pair is "
+               "off, so stage two lets its outputs rise and the pair turns on. The all-low "
+               "state of unity-gain feedback has no operating point.")
 
 
 def cells_of(design, length):
     """Parameters of every primitive of ota_miller, as glelayout.ota reads them."""
-    ratios_tail = [round(IREF / UNIT), PAIR_UNITS, round(design.i_cmfb / UNIT), PB_UNITS,
-                   PULLDOWN_UNITS, PULLDOWN_UNITS]
+    ratios_tail = [round(IREF / UNIT), PAIR_UNITS, round(design.i_cmfb / UNIT), PB_UNITS]
     return {
-        "pair":    dict(kind=NFET, w=W_PAIR, l=L_PAIR, fingers=design.pair_fingers),
-        "tail":    dict(kind=NFET, w=W_TAIL, l=L_TAIL, ratios=ratios_tail, cascode=False,
-                        unit_fingers=TAIL_FINGERS),
-        "load1":   dict(kind=PFET, w=W_LOAD1, l=L_LOAD1, ratios=[1, LOAD1_RATIO, LOAD1_RATIO],
-                        cascode=False, unit_fingers=LOAD1_FINGERS),
-        "cmfb":    dict(kind=NFET, w=W_CMFB, l=L_CMFB, fingers=CMFB_FINGERS),
-        "stage2":  dict(kind=NFET, w=W_STAGE2, l=L_STAGE2, fingers=design.stage2_fingers),
-        "load2":   dict(kind=PFET, w=W_LOAD2, l=L_LOAD2, ratios=[1, design.load2_ratio, design.load2_ratio],
-                        cascode=False, unit_fingers=LOAD2_FINGERS),
-        "miller":  dict(width=MILLER_UNIT, height=MILLER_UNIT, columns=design.miller_columns, rows=2),
-        "nulling": dict(width=NULLING_WIDTH, length=length, count=2, connect="parallel"),
-        "sense":   dict(SENSE),
-        "bypass":  dict(BYPASS),
+        "pair":     dict(kind=NFET, w=W_PAIR, l=L_PAIR, fingers=design.pair_fingers),
+        "tail":     dict(kind=NFET, w=W_TAIL, l=L_TAIL, ratios=ratios_tail, cascode=False,
+                         unit_fingers=TAIL_FINGERS),
+        "pulldown": dict(kind=NFET, w=W_TAIL, l=L_TAIL, fingers=PULLDOWN_UNITS * TAIL_FINGERS),
+        "load1":    dict(kind=PFET, w=W_LOAD1, l=L_LOAD1, ratios=[1, LOAD1_RATIO, LOAD1_RATIO],
+                         cascode=False, unit_fingers=LOAD1_FINGERS),
+        "cmfb":     dict(kind=NFET, w=W_CMFB, l=L_CMFB, fingers=CMFB_FINGERS),
+        "stage2":   dict(kind=NFET, w=W_STAGE2, l=L_STAGE2, fingers=design.stage2_fingers),
+        "load2":    dict(kind=PFET, w=W_LOAD2, l=L_LOAD2, ratios=[1, design.load2_ratio, design.load2_ratio],
+                         cascode=False, unit_fingers=LOAD2_FINGERS),
+        "miller":   dict(width=MILLER_UNIT, height=MILLER_UNIT, columns=design.miller_columns, rows=2),
+        "nulling":  dict(width=NULLING_WIDTH, length=length, count=2, connect="parallel"),
+        "sense":    dict(SENSE),
+        "bypass":   dict(BYPASS),
     }
 
 

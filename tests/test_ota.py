@@ -53,6 +53,30 @@ def test_signal_path(text):
     assert dict(zip(["da", "db", "ga", "gb", "s", "b"], stage2))["da"] == "outp"
 
 
+def joined(top, instance, ports):
+    found = re.search(rf"^X{instance} (.*) ota_miller_{instance}$", top, re.M)
+    assert found, instance
+    return dict(zip(ports, found.group(1).split()))
+
+
+def test_pulldown_pair(text):
+    # side A sinks from o1p and side B from o1n, both gates on the tail
+    # mirror's diode, and the tail mirror itself no longer reaches stage one
+    top = text[text.index(".subckt ota_miller inp"):]
+    pulldown = joined(top, "pulldown", ["da", "db", "ga", "gb", "s", "b"])
+    tail = joined(top, "tail", ["ref", "out0", "out1", "out2", "s", "b"])
+    assert pulldown == dict(da="o1p", db="o1n", ga="ibias", gb="ibias", s="vss", b="vss")
+    assert tail["ref"] == "ibias"
+    assert not {"o1p", "o1n"} & set(tail.values())
+
+
+def test_pulldown_fingers(text):
+    body = text[text.index(".subckt ota_miller_pulldown"):text.index(".ends ota_miller_pulldown")]
+    for side, drain in (("A", "da"), ("B", "db")):
+        fingers = re.findall(rf"^X{side}_\d+ {drain} .* sky130_fd_pr__nfet_01v8 w=1 l=1$", body, re.M)
+        assert len(fingers) == 2, body
+
+
 def test_record_without_a_cell():
     record = ota.read()
     del record["cells"]["nulling"]

@@ -97,7 +97,16 @@ def test_supply_by_hand():
     design = sizing.Design(pair_fingers=10, stage2_fingers=8, load2_ratio=14, miller_columns=4)
     assert design.supply == pytest.approx(800e-6, rel=1e-9, abs=0)
     assert design.i_cmfb == pytest.approx(70e-6, rel=1e-9, abs=0)
-    assert sizing.cells_of(design, 1.0)["tail"]["ratios"] == [2, 26, 14, 4, 1, 1]
+    assert sizing.cells_of(design, 1.0)["tail"]["ratios"] == [2, 26, 14, 4]
+
+
+def test_pulldown_is_one_tail_unit_a_side():
+    # 2 fingers of 1 um x 1 um a side, as one unit of the tail mirror
+    design = sizing.Design(pair_fingers=10, stage2_fingers=8, load2_ratio=14, miller_columns=4)
+    found = sizing.cells_of(design, 1.0)
+    assert found["pulldown"] == dict(kind="nfet_01v8", w=1.0, l=1.0, fingers=2)
+    assert (found["pulldown"]["w"], found["pulldown"]["l"]) == (found["tail"]["w"], found["tail"]["l"])
+    assert found["pulldown"]["fingers"] == found["tail"]["unit_fingers"]
 
 
 def half(**changes):
