@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import re
+import shutil
+import subprocess
 
 import pytest
 
@@ -108,3 +110,44 @@ def test_command_line(tmp_path, capsys):
     assert (tmp_path / "spice" / "ota_miller.spice").read_text().startswith("* ota_miller")
     assert ota.main(["--out", str(tmp_path), "--record", str(tmp_path / "none.toml")]) == 2
     assert "no sizing record" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+#  Shunt option against the clean loop
+# ------------------------------------------------------------------------------
+
+CONFIG = "signoff/integrator_1v8.toml"
+SHUNT = 'options = "rshunt=1e12"\n'
+
+
+def loop_figures(config, folder):
+    """dc_gain_db, ugf_mhz and pm_deg of loopgain at ss, 125 C on the
+    schematic, for each input level that signoff runs there."""
+    if shutil.which("signoff") is None:
+        pytest.fail("signoff is not on the path")
+    run = subprocess.run(["signoff", "sim", config, "loopgain", "--schematic", "--corner", "ss",
+                          "--at", "temp=125", "--samples", "0", "-j", "1", "--out", str(folder)],
+                         capture_output=True, text=True)
+    lines = re.findall(r"^loopgain ss temp=125\.0(.*): (.*)$", run.stdout, re.M)
+    assert lines, run.stdout[-2000:] + run.stderr[-2000:]
+    found = {}
+    for level, figures in lines:
+        values = dict(re.findall(r"(\w+)=([-0-9.e+]+)", figures))
+        found[level.strip()] = {name: float(values[name]) for name in ("dc_gain_db", "ugf_mhz", "pm_deg")}
+    return found
+
+
+def test_shunt_leaves_the_clean_loop(tmp_path):
+    # rshunt puts 1 Tohm from every node to ground; the clean OTA must read
+    # the same loop with and without it
+    text = open(CONFIG).read()
+    assert text.count(SHUNT) == 1
+    bare = tmp_path / "no_shunt.toml"
+    bare.write_text(text.replace(SHUNT, ""))
+
+    shunted = loop_figures(CONFIG, tmp_path / "shunt")
+    plain = loop_figures(str(bare), tmp_path / "plain")
+    assert set(shunted) == set(plain) and "" in plain
+    for level, figures in plain.items():
+        for name, value in figures.items():
+            assert shunted[level][name] == pytest.approx(value, rel=1e-3, abs=0), (level, name)
