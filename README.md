@@ -269,18 +269,19 @@ its rows on this schematic.
 The instances are listed in the following table, as the record of the last
 sizing gives them.
 
-| Instance  | Primitive                 | Devices                                                    | Nets                          |
-|-----------|---------------------------|------------------------------------------------------------|-------------------------------|
-| `pair`    | diffpair_centroid         | nfet_01v8, 10 fingers of 2 um x 0.5 um a side              | inp, inn to o1n, o1p; tail    |
-| `tail`    | mirror_cascode, no cascode | nfet_01v8, 1 um x 1 um, 2 fingers a unit, 2:26:14:4:1:1   | ibias to tail, ctail, pb, o1p, o1n |
-| `load1`   | mirror_cascode, no cascode | pfet_01v8, 4 um x 0.35 um, 2 fingers a unit, 1:2:2        | cmg to o1p, o1n               |
-| `cmfb`    | diffpair_interdigitated   | nfet_01v8, 4 fingers of 2 um x 0.5 um a side               | cmi, vcm to cmg, vdd; ctail   |
-| `stage2`  | diffpair_interdigitated   | nfet_01v8, 8 fingers of 2.5 um x 0.5 um a side             | o1n, o1p to outp, outn        |
-| `load2`   | mirror_cascode, no cascode | pfet_01v8, 4 um x 1 um, 2 fingers a unit, 1:14:14         | pb to outp, outn              |
-| `miller`  | mim_array                 | two 1.5 pF capacitors of eight 9.53 um units               | zp to outp, zn to outn        |
-| `nulling` | resistor_array            | two 0.69 um units in parallel a side, 627 ohm              | o1n to zp, o1p to zn          |
-| `sense`   | resistor_array            | two strings of eight 0.69 um units, 200 kohm each          | outp, outn to cms             |
-| `bypass`  | mim_array                 | two 106 fF capacitors of two 5 um units                    | outp, outn to cms             |
+| Instance   | Primitive                 | Devices                                                    | Nets                          |
+|------------|---------------------------|------------------------------------------------------------|-------------------------------|
+| `pair`     | diffpair_centroid         | nfet_01v8, 10 fingers of 2 um x 0.5 um a side              | inp, inn to o1n, o1p; tail    |
+| `tail`     | mirror_cascode, no cascode | nfet_01v8, 1 um x 1 um, 2 fingers a unit, 2:26:14:4       | ibias to tail, ctail, pb      |
+| `pulldown` | diffpair_interdigitated   | nfet_01v8, 2 fingers of 1 um x 1 um a side                 | ibias, ibias to o1p, o1n      |
+| `load1`    | mirror_cascode, no cascode | pfet_01v8, 4 um x 0.35 um, 2 fingers a unit, 1:2:2        | cmg to o1p, o1n               |
+| `cmfb`     | diffpair_interdigitated   | nfet_01v8, 4 fingers of 2 um x 0.5 um a side               | cmi, vcm to cmg, vdd; ctail   |
+| `stage2`   | diffpair_interdigitated   | nfet_01v8, 8 fingers of 2.5 um x 0.5 um a side             | o1n, o1p to outp, outn        |
+| `load2`    | mirror_cascode, no cascode | pfet_01v8, 4 um x 1 um, 2 fingers a unit, 1:14:14         | pb to outp, outn              |
+| `miller`   | mim_array                 | two 1.5 pF capacitors of eight 9.53 um units               | zp to outp, zn to outn        |
+| `nulling`  | resistor_array            | two 0.69 um units in parallel a side, 627 ohm              | o1n to zp, o1p to zn          |
+| `sense`    | resistor_array            | two strings of eight 0.69 um units, 200 kohm each          | outp, outn to cms             |
+| `bypass`   | mim_array                 | two 106 fF capacitors of two 5 um units                    | outp, outn to cms             |
 
 The sizing works in a designer's order. The input pair and Cc are chosen so
 that gm1 / (2 pi Cc) is at least 70 MHz at the slowest of the 15 corner and
@@ -296,16 +297,21 @@ predicted tail voltage, input-pair drain-gate margin, gm1, DC gain, UGF and
 phase margin. Its figures come from the tables and a three-node half-circuit,
 so they are predictions, not simulations.
 
-A pull-down of one tail-mirror unit (5 uA) on each stage-one output removes
-the false low state of unity-gain feedback. With the input pair off, the
+A pull-down of one tail unit (5 uA) on each stage-one output removes the
+false low state of unity-gain feedback. With the input pair off, the
 stage-one loads carry no current, the pull-downs hold the stage-one outputs
-low, stage two lets its outputs rise and the pair turns on. With the two
-pull-downs taken out of the schematic, .op of the op bench's circuit at -40 C
-settles with both outputs between 0.05 and 0.24 V and the tail at 0 V at all
-five corners (a scratch run with ngspice, not kept).
+low, stage two lets its outputs rise and the pair turns on. The pull-downs are
+a pair of their own, `pulldown`, with side A on o1p, side B on o1n and both
+gates on the tail mirror's diode at `ibias`. Each side is the tail mirror's
+unit device, so the current is that of a mirror output, while the pair can be
+placed beside the input pair instead of along the tail mirror's row. With the
+two pull-downs taken out of the schematic, .op of the op bench's circuit at
+-40 C settles with both outputs between 0.05 and 0.24 V and the tail at 0 V at
+all five corners (a scratch run with ngspice, not kept).
 
 The following table gives the rows that the OTA's schematic meets, from
-`make corners-schematic` at the five corners and three temperatures.
+`make corners-schematic` on the schematic with the pull-down pair, at the five
+corners and three temperatures, with the configuration's `rshunt = 1e12`.
 
 | Row                    | Limit           | Worst on the schematic              |
 |------------------------|-----------------|-------------------------------------|
