@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+from dataclasses import dataclass
 
 from . import cell, guard_ring, mos, spice, tech, units
 from .cell import Pin
@@ -211,3 +212,299 @@ def schematic_group(group, count, connect, model, length):
     nets = [f"a{group}"] + [f"n{group}_{k}" for k in range(1, count)] + [f"b{group}"]
     return [spice.device(f"XR{group}_{k}", [nets[k], nets[k + 1], "sub"], model, l=length)
             for k in range(count)]
+
+
+# ------------------------------------------------------------------------------
+#  Bank
+# ------------------------------------------------------------------------------
+
+# Every group of a bank is drawn twice, as sides p and n, interleaved p n n p
+# so that the two sides of each group match. Side p runs on met1 on the first
+# track of each head and side n on met2 on the second, as in the array above.
+SIDES = ("p", "n")
+SIDE_TRACK = {"p": 0, "n": 1}
+ROW_GAP = rule("poly.9")
+GROUP_NAME = re.compile(r"[a-z][a-z0-9]*(_[a-z0-9]+)*")
+FLIP = {"bottom": "top", "top": "bottom"}
+
+
+@dataclass(frozen=True)
+class Slot:
+    group: str
+    side: str
+    index: int              # place in its chain, counted from port a
+    row: int
+    column: int             # active column from the left; dummies are -1 and per_row
+    entry: str              # end the chain comes in at
+    exit: str               # end it leaves at
+
+
+@dataclass(frozen=True)
+class BankPort:
+    name: str
+    slot: Slot
+    end: str
+    leaves: str             # "down" or "up": edge of the bank its met3 stub runs to
+
+
+@dataclass
+class BankPlan:
+    rows: int
+    per_row: int
+    slots: list
+    chains: dict            # (group, side) -> slots from port a to port b
+    ports: list
+    dummies: list           # per row, the columns of its dummy units
+
+
+def side_pattern(count):
+    """Sides of one group's units in bank order. An odd count ends n p
+    instead of p n, so no n strap runs past the last p unit's port."""
+    return list("pnnp" * (count // 2)) + (["n", "p"] if count % 2 else [])
+
+
+def row_length(total, rows):
+    """Active units a row. Over several rows it is the least count of 2 mod 4
+    that holds every unit, so each side has an odd count in a full row and a
+    chain that enters a row at its bottom heads leaves it at the top, next to
+    the row above."""
+    if rows == 1:
+        return total
+    per_row = -(-total // rows)
+    return per_row + (2 - per_row % 4) % 4
+
+
+def check_bank(width, length, groups, rows):
+    units.check_resistor(width, length)
+    if not groups:
+        raise ValueError("a bank needs at least one group")
+    names = []
+    for entry in groups:
+        if not isinstance(entry, (tuple, list)) or len(entry) != 2:
+            raise ValueError(f"group {entry!r} is not a (name, unit count) pair")
+        name, count = entry
+        if not isinstance(name, str) or not GROUP_NAME.fullmatch(name):
+            raise ValueError(f"group name {name!r} is not lower-case letters and digits "
+                             f"in words joined by single underscores")
+        if not isinstance(count, int) or isinstance(count, bool):
+            raise ValueError(f"unit count {count!r} of group {name} is not an integer")
+        if count < 1:
+            raise ValueError(f"unit count {count} of group {name} is below the limit of 1")
+        names.append(name)
+    if len(set(names)) != len(names):
+        raise ValueError(f"group names {names} repeat")
+    if not isinstance(rows, int) or isinstance(rows, bool):
+        raise ValueError(f"row count {rows!r} is not an integer")
+    if rows < 1:
+        raise ValueError(f"row count {rows} is below the limit of 1")
+    total = 2 * sum(count for _, count in groups)
+    per_row = row_length(total, rows)
+    filled = -(-total // per_row)
+    if filled < rows:
+        raise ValueError(f"row count {rows} leaves a row empty; {total} units fill at most "
+                         f"{filled} rows of {per_row}")
+
+
+def bank_plan(groups, rows):
+    """Where every unit of a bank goes and how its chains are joined.
+
+    Units follow one another in bank order along each row, left to right in
+    even rows and right to left in odd ones, so a chain that runs off the end
+    of a row carries on in the row above at the same end. Within a row a
+    chain's units are joined by straps on the heads, and between rows by a
+    wire from a top head up to a bottom head of the next row.
+    """
+    total = 2 * sum(count for _, count in groups)
+    per_row = row_length(total, rows)
+
+    # bank order, then rows and columns
+    order = [(group, side) for group, count in groups for side in side_pattern(count)]
+    places = []
+    for k, (group, side) in enumerate(order):
+        row, along = divmod(k, per_row)
+        places.append((group, side, row, along if row % 2 == 0 else per_row - 1 - along))
+
+    # each chain's ends: port a at the end that brings the chain out at the
+    # top of its first row when it goes on to the next
+    slots, chains = [], {}
+    for group, _ in groups:
+        for side in SIDES:
+            mine = [(row, column) for g, s, row, column in places if g == group and s == side]
+            first = [row for row, _ in mine].count(mine[0][0])
+            spans = mine[-1][0] > mine[0][0]
+            entry = ("top" if first % 2 == 0 else "bottom") if spans else "bottom"
+            chain = []
+            for index, (row, column) in enumerate(mine):
+                if chain and row != chain[-1].row:
+                    if row != chain[-1].row + 1 or chain[-1].exit != "top":
+                        raise AssertionError(f"chain {group}_{side} cannot rise into row {row}")
+                    entry = "bottom"
+                elif chain:
+                    entry = chain[-1].exit
+                chain.append(Slot(group, side, index, row, column, entry, FLIP[entry]))
+            chains[(group, side)] = chain
+            slots += chain
+
+    # dummies: one at each row end, and the unused end of the last row
+    dummies = [[-1, per_row] for _ in range(rows)]
+    spare = rows * per_row - total
+    last = rows - 1
+    if last % 2 == 0:
+        dummies[last] += list(range(per_row - spare, per_row))
+    else:
+        dummies[last] += list(range(spare))
+    dummies = [sorted(columns) for columns in dummies]
+
+    ports = bank_ports(chains, rows)
+    return BankPlan(rows, per_row, slots, chains, ports, dummies)
+
+
+def bank_ports(chains, rows):
+    """Each chain's two ports, with the edge each one's met3 stub runs to.
+    Stubs run straight along their column over the other rows, so a column
+    can carry two ports, the lower one leaving at the bottom and the upper one
+    at the top."""
+    found = []
+    for (group, side), chain in chains.items():
+        found.append((f"{group}_{side}_a", chain[0], chain[0].entry))
+        found.append((f"{group}_{side}_b", chain[-1], chain[-1].exit))
+    height = {port: 2 * slot.row + (end == "top") for port, slot, end in found}
+    columns = {}
+    for port, slot, end in found:
+        columns.setdefault(slot.column, []).append(port)
+    leaves = {}
+    for column, names in columns.items():
+        names.sort(key=lambda port: height[port])
+        if len(names) > 2:
+            raise ValueError(f"column {column} holds {len(names)} ports ({', '.join(names)}); "
+                             f"the limit is 2, one leaving at each edge")
+        if len(names) == 2:
+            leaves[names[0]], leaves[names[1]] = "down", "up"
+        else:
+            leaves[names[0]] = "down" if height[names[0]] < rows else "up"
+    return [BankPort(port, slot, end, leaves[port]) for port, slot, end in found]
+
+
+def bank_port_names(groups):
+    return [f"{group}_{side}_{end}" for group, _ in groups for side in SIDES for end in "ab"] + ["sub"]
+
+
+def resistor_bank(width=0.69, length=10.0, groups=(("a", 2),), rows=1, name="resistor_bank"):
+    """Rows of res_high_po units holding named groups, each drawn as a series
+    chain on side p and one on side n, interleaved p n n p. Every row ends in
+    a dummy unit at each end, tied to the p-tap ring. Ports are
+    <group>_<side>_a and <group>_<side>_b for each chain, and sub."""
+    check_bank(width, length, groups, rows)
+    groups = tuple((group, count) for group, count in groups)
+    plan = bank_plan(groups, rows)
+    pitch, _ = units.resistor_unit_pitch(width, length)
+    row_pitch = tech.snap(length + 2 * HEAD + ROW_GAP)
+
+    def x_of(column):
+        return tech.snap((column + 1) * pitch + width / 2)
+
+    def y_of(row, end, track):
+        return tech.snap(row * row_pitch + track_y(length, end, track))
+
+    # units: one row drawn, then placed once a row
+    s = Shapes()
+    row_units = Shapes()
+    for k in range(plan.per_row + 2):
+        draw_unit(row_units, k * pitch, width, length)
+    for row in range(rows):
+        s.extend(row_units.moved(dy=row * row_pitch))
+
+    # implant, rpm and npc over the whole bank
+    poly = s.bbox(["poly"])
+    for layer, grow in (("rpm", rule("rpm.3")), ("npc", max(rule("rpm.5"), rule("licon.15")))):
+        s.rect(layer, poly[0] - grow, poly[1] - grow, poly[2] + grow, poly[3] + grow)
+
+    # straps within a row, and rises from a top head into the next row
+    for chain in plan.chains.values():
+        for first, second in zip(chain, chain[1:]):
+            track = SIDE_TRACK[first.side]
+            layer = STRAP_LAYERS[track]
+            x0, x1 = x_of(first.column), x_of(second.column)
+            if first.row == second.row:
+                y = y_of(first.row, first.exit, track)
+                contact(s, x0, y, layer)
+                contact(s, x1, y, layer)
+                s.rect(layer, min(x0, x1) - STRAP_REACH, y - STRAP / 2,
+                       max(x0, x1) + STRAP_REACH, y + STRAP / 2)
+                continue
+            y0 = y_of(first.row, "top", track)
+            y1 = y_of(second.row, "bottom", track)
+            gap = tech.snap(first.row * row_pitch + length + HEAD + ROW_GAP / 2)
+            contact(s, x0, y0, layer)
+            contact(s, x1, y1, layer)
+            s.rect(layer, x0 - STRAP / 2, y0, x0 + STRAP / 2, gap + STRAP / 2)
+            s.rect(layer, x1 - STRAP / 2, gap - STRAP / 2, x1 + STRAP / 2, y1)
+            if x0 != x1:
+                s.rect(layer, min(x0, x1) - STRAP / 2, gap - STRAP / 2,
+                       max(x0, x1) + STRAP / 2, gap + STRAP / 2)
+
+    # port pads
+    pads = []
+    for port in plan.ports:
+        x = x_of(port.slot.column)
+        y = y_of(port.slot.row, port.end, SIDE_TRACK[port.slot.side])
+        contact(s, x, y, "met2")
+        s.label(port.name, "met2", x, y)
+        pads.append((port, x, y))
+
+    # dummies: both heads on met1, joined along each run at a row end
+    runs = []
+    for row, columns in enumerate(plan.dummies):
+        left, right = -1, plan.per_row
+        while left + 1 in columns:
+            left += 1
+        while right - 1 in columns:
+            right -= 1
+        for end in ("bottom", "top"):
+            y = y_of(row, end, 0)
+            for column in columns:
+                mcon_pad(s, x_of(column), y)
+            runs.append(("left", x_of(left), y))
+            runs.append(("right", x_of(right), y))
+
+    # ring with its clearances, then the dummy runs into it
+    box = guard_ring.around("ptap", s)
+    space = rule("poly.9")
+    box = (min(box[0], tech.snap_down(poly[0] - space)), min(box[1], tech.snap_down(poly[1] - space)),
+           max(box[2], tech.snap_up(poly[2] + space)), max(box[3], tech.snap_up(poly[3] + space)))
+    ring, outer = guard_ring.draw_ring("ptap", box)
+    s.rect("psdm", *box)
+    s.extend(ring)
+    middle = guard_ring.TAP_WIDTH / 2
+    for side, x, y in runs:
+        if side == "left":
+            s.rect("met1", box[0] - middle, y - STRAP / 2, x + STRAP_REACH, y + STRAP / 2)
+        else:
+            s.rect("met1", x - STRAP_REACH, y - STRAP / 2, box[2] + middle, y + STRAP / 2)
+    s.label("sub", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
+
+    # met3 stubs from the pads, straight over the rows and past the ring
+    half = mos.TRACK_WIDTH / 2
+    edge = {}
+    for port, x, y in pads:
+        via2_pad(s, x, y)
+        if port.leaves == "down":
+            s.rect("met3", x - half, outer[1] - mos.TRACK_WIDTH, x + half, y)
+            pin = (x - half, outer[1] - mos.TRACK_WIDTH, x + half, outer[1])
+        else:
+            s.rect("met3", x - half, y, x + half, outer[3] + mos.TRACK_WIDTH)
+            pin = (x - half, outer[3], x + half, outer[3] + mos.TRACK_WIDTH)
+        edge[port.name] = [Pin("met3", pin, "edge")]
+
+    # schematic: one line a unit
+    model = units.model_name(width)
+    lines = []
+    for (group, side), chain in plan.chains.items():
+        label = f"{group}_{side}"
+        nets = [f"{label}_a"] + [f"{label}_{k}" for k in range(1, len(chain))] + [f"{label}_b"]
+        lines += [spice.device(f"XR{label}_{k}", [nets[k], nets[k + 1], "sub"], model, l=length)
+                  for k in range(len(chain))]
+    count = sum(len(columns) for columns in plan.dummies)
+    lines += [spice.device(f"XDUMMY_{k}", ["sub", "sub", "sub"], model, l=length) for k in range(count)]
+    ports = bank_port_names(groups)
+    return cell.finish(name, s, spice.subckt(name, ports, lines), ports, "ptap", outer, "sub", edge)
