@@ -17,9 +17,9 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota check-geometry test signoff values corners-schematic clean
+.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic clean
 
-all: gmid cells flf sizing ota
+all: gmid cells flf sizing ota stage
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -57,6 +57,10 @@ sizing: gmid flf
 
 ota: $(VENV)/.done
 	$(PYTHON) -m glelayout.ota --out build
+
+# integrator stage schematic from the filter and OTA records
+stage: $(VENV)/.done
+	$(PYTHON) -m glelayout.stage --out build
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -1,0 +1,149 @@
+# ==============================================================================
+#  stage.py    flf_stage1 instance table and schematic
+# ==============================================================================
+
+import argparse
+import os
+import sys
+
+from . import block, mim, ota, resistor
+from .draw import write_gds
+from .records import read_toml
+
+NAME = "flf_stage1"
+PORTS = ["inp", "inn", "x2p", "x2n", "x3p", "x3n", "iip", "iin", "x1p", "x1n",
+         "vcm", "ibias", "vdd", "vss"]
+RECORD = os.path.join("design", "flf_stage1.toml")
+
+# resistor role of the filter record -> (net at a, net at b), {s} the side
+ROLES = {
+    "feedback":   ("x1{s}", "ii{s}"),
+    "input":      ("in{s}", "ii{s}"),
+    "x2":         ("x2{s}", "ii{s}"),
+    "tee_top":    ("x3{s}", "tee{s}"),
+    "tee_bottom": ("tee{s}", "vcm"),
+    "tee_series": ("tee{s}", "ii{s}"),
+}
+
+
+def bank_nets():
+    nets = {f"{role}_{side}_{end}": net.format(s=side)
+            for role, pair in ROLES.items() for side in resistor.SIDES
+            for end, net in zip("ab", pair)}
+    return dict(nets, sub="vss")
+
+
+# instance -> (primitive, its ports joined to these flf_stage1 nets)
+#
+# Each side is an inverting integrator. inp of the OTA drives outp without
+# inversion, so summing node iip goes to inp and x1p is taken from outn: a
+# rise at iip pulls x1p down, and C and the feedback resistor bring it back
+# to iip. The top plates sit on the summing nodes, because the bottom plate
+# carries the larger parasitic to the substrate and to anything drawn under
+# the array, which x1 drives at low impedance but which would lower the
+# feedback factor at iip.
+INSTANCES = {
+    "ota":   (ota.ota_miller,
+              dict(inp="iip", inn="iin", outp="x1n", outn="x1p", vcm="vcm", cms="cm", cmi="cm",
+                   ibias="ibias", vdd="vdd", vss="vss")),
+    "integ": (mim.mim_array,
+              dict(ta="iip", ba="x1p", tb="iin", bb="x1n", sub="vss")),
+    "bank":  (resistor.resistor_bank, bank_nets()),
+}
+
+
+# ------------------------------------------------------------------------------
+#  Parameters from the records
+# ------------------------------------------------------------------------------
+
+def read(path=RECORD):
+    return read_toml(path, "filter record")
+
+
+def value(record, table, key):
+    try:
+        return record[table][key]
+    except (KeyError, TypeError):
+        raise ValueError(f"the filter record has no {key} in [{table}]")
+
+
+def mim_grid(per_side, rows):
+    """Columns and rows of each capacitor. mim_array gives every row to one
+    capacitor, so the record's grid of both becomes twice its rows of half
+    its columns."""
+    if not isinstance(rows, int) or rows < 1 or rows % 2:
+        raise ValueError(f"MIM row count {rows!r} per capacitor is not an even count of 2 or more")
+    columns, rest = divmod(per_side, rows)
+    if rest:
+        raise ValueError(f"{per_side} MIM units a side do not fill {rows} rows")
+    return columns, rows
+
+
+def unit_count(resistors, role):
+    entry = resistors[role]
+    if not isinstance(entry, dict) or "units" not in entry:
+        raise ValueError(f"the filter record has no units in [resistors.{role}]")
+    return entry["units"]
+
+
+def params(record, ota_record=ota.RECORD):
+    resistors = record.get("resistors")
+    if not isinstance(resistors, dict) or not resistors:
+        raise ValueError("the filter record has no [resistors] tables")
+    groups = tuple((role, unit_count(resistors, role)) for role in resistors)
+    columns, rows = mim_grid(value(record, "mim_unit", "per_side"), value(record, "area", "mim_rows"))
+    return {
+        "ota":   dict(record=ota_record),
+        "integ": dict(width=value(record, "mim_unit", "width_um"),
+                      height=value(record, "mim_unit", "height_um"), columns=columns, rows=rows),
+        "bank":  dict(width=value(record, "resistor_unit", "width_um"),
+                      length=value(record, "resistor_unit", "length_um"),
+                      groups=groups, rows=value(record, "area", "resistor_rows")),
+    }
+
+
+def cells(record, ota_record=ota.RECORD):
+    return block.instances(NAME, INSTANCES, params(record, ota_record))
+
+
+def schematic(record, ota_record=ota.RECORD):
+    """Every instance's own subcircuit, then flf_stage1 joining them."""
+    return block.schematic(NAME, PORTS, INSTANCES, cells(record, ota_record))
+
+
+# ------------------------------------------------------------------------------
+#  Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m glelayout.stage")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("--record", default=RECORD)
+    parser.add_argument("--ota-record", default=ota.RECORD)
+    parser.add_argument("--bank", action="store_true",
+                        help="also write the resistor bank alone, GDS and SPICE")
+    args = parser.parse_args(argv)
+    try:
+        drawn = cells(read(args.record), args.ota_record)
+    except ValueError as error:
+        print(f"glelayout.stage: {error}", file=sys.stderr)
+        return 2
+
+    path = os.path.join(args.out, "spice", f"{NAME}.spice")
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as handle:
+        handle.write(f"* {NAME}: schematic written by glelayout.stage from {args.record} "
+                     f"and {args.ota_record}\n")
+        handle.write(block.schematic(NAME, PORTS, INSTANCES, drawn))
+
+    if args.bank:
+        bank = drawn["bank"]
+        write_gds(os.path.join(args.out, "gds", f"{bank.name}.gds"), bank.gds)
+        with open(os.path.join(args.out, "spice", f"{bank.name}.spice"), "w") as handle:
+            handle.write(f"* {bank.name}: schematic written by glelayout.stage\n")
+            handle.write(bank.netlist)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
