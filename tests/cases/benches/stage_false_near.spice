@@ -1,0 +1,8 @@
+* x1 common mode ramped to 1.31 V in 2 us, 9.2 % above vcm, inside 1 % of 1.31 V from 1.98 us
+.subckt flf_stage1 inp inn x2p x2n x3p x3n iip iin x1p x1n vcm ibias vdd vss
+Vp    x1p vss pwl(0 0 2u 1.31)
+Vn    x1n vss pwl(0 0 2u 1.31)
+Rbias ibias vss 1k
+Riip  iip vss 1meg
+Riin  iin vss 1meg
+.ends flf_stage1
