@@ -327,6 +327,140 @@ samples at tt against 5 mV (`signoff sim signoff/integrator_1v8.toml op
 a device of its own, because the kit's models draw one mismatch sample for a
 whole m-fold instance, which read 22.7 mV for the same circuit.
 
+## Integrator stage
+
+`flf_stage1` is stage one of the loop filter, a fully differential lossy
+summing integrator. It is built from `ota_miller`, one `mim_array` for the two
+integrating capacitors and one `resistor_bank` for every resistor of both
+sides, and it holds no ideal element. `python -m glelayout.stage` writes its
+schematic to `build/spice/flf_stage1.spice` from the filter record and the
+OTA's sizing record, and `make` runs it. The stage has no layout yet, so
+signoff judges its rows on this schematic.
+
+The ports are listed in the following table, in subcircuit order.
+
+| Port                 | Function                                        |
+|----------------------|-------------------------------------------------|
+| inp, inn             | filter input                                    |
+| x2p, x2n             | state x2 feedback                               |
+| x3p, x3n             | state x3 feedback                               |
+| iip, iin             | summing nodes, where a DAC current can be injected |
+| x1p, x1n             | state x1, the outputs                           |
+| vcm, ibias, vdd, vss | as for the OTA                                  |
+
+One instance table in `glelayout.stage` names each instance, its primitive
+and its nets, and every parameter comes from the committed records, so the
+layout writer can read the same table. The instances are listed in the
+following table with the values of the current records.
+
+| Instance | Primitive     | Contents                                                     | Nets |
+|----------|---------------|--------------------------------------------------------------|------|
+| `ota`    | ota_miller    | the OTA of the sizing record, with cms and cmi joined        | iip, iin to inp, inn; outn to x1p, outp to x1n |
+| `integ`  | mim_array     | two 8.11 pF capacitors of 50 units of 8.855 um, 10 rows of 5 each | top plates on iip, iin; bottom plates on x1p, x1n |
+| `bank`   | resistor_bank | 160 units of 0.69 um x 7.375 um (4.0 kohm) a side, in 6 rows of 54 | as in the next table |
+
+The resistor groups of each side are listed in the following table. The
+counts come from the filter record, and the values are its drawn values at
+tt and 27 C.
+
+| Group        | Units a side | Value a side | From       | To         |
+|--------------|--------------|--------------|------------|------------|
+| `feedback`   | 40           | 160.0 kohm   | x1p, x1n   | iip, iin   |
+| `input`      | 2            | 8.0 kohm     | inp, inn   | iip, iin   |
+| `x2`         | 57           | 228.0 kohm   | x2p, x2n   | iip, iin   |
+| `tee_top`    | 18           | 72.0 kohm    | x3p, x3n   | teep, teen |
+| `tee_bottom` | 2            | 8.0 kohm     | teep, teen | vcm        |
+| `tee_series` | 41           | 164.0 kohm   | teep, teen | iip, iin   |
+
+Each side is an inverting integrator with negative feedback. The OTA's inp
+drives outp without inversion, so iip goes to inp and x1p is taken from
+outn. A rise at iip then pulls x1p down, and C and the feedback resistor
+return it to iip.
+
+The top plates of the integrating capacitors sit on the summing nodes. The
+bottom plate carries the larger parasitic capacitance to the substrate and
+to anything drawn under the array. The OTA drives it at low impedance on
+x1, while on a summing node it would lower the feedback factor. Where the
+array is placed over the resistor bank, the x1 plate then lies between the
+resistors and the summing nodes.
+
+`mim_array` gives every row to one capacitor and needs an even row count per
+capacitor for its ABBA order. The record's grid of 10 by 10 units for both
+capacitors is therefore drawn as 20 rows of 5, which needs 54 dummy units
+against 62 for 4 rows of 25. With its dummy ring the array holds 154 units,
+against the 144 of the record's area estimate.
+
+### Resistor bank
+
+`resistor_bank(width, length, groups, rows)` draws named groups of
+res_high_po units of one size, each group as two series chains, side p and
+side n. The units of a group follow each other in the order p n n p, and an
+odd count ends n p instead of p n. The groups follow each other along the
+rows in the order given, left to right in even rows and right to left in
+odd ones, so a chain that runs off the end of a row goes on in the row above
+at the same end. Within a row side p is strapped on met1 and side n on met2
+over the heads, as in `resistor_array`. Between rows a chain rises from a
+top head to a bottom head of the next row, on its own metal, through the
+0.48 um gap that poly.9 sets between rows.
+
+A chain can only rise where it leaves its row at the top, so each side needs
+an odd count of units in a full row. Over several rows the row length is
+therefore the least count of 2 mod 4 that holds every unit, which is 54 for
+the 320 units in 6 rows, and the unused end of the last row holds dummy
+units. Every row ends in a dummy unit at each end, with both heads tied to
+the p-tap ring, whose port is `sub`.
+
+The two sides of a group share a row centroid exactly. Their column
+centroids differ by about one unit pitch over the count for every row the
+group spans. At the record's size the worst is `tee_top`, at 0.11 of the
+1.17 um pitch.
+
+The ports of a group are `<group>_p_a`, `<group>_p_b`, `<group>_n_a` and
+`<group>_n_b`, each chain running from a to b, and the bank adds `sub`. Each
+port leaves on a met3 stub straight
+along its column, over the other rows, to the nearer edge and past the
+ring. A column can carry two ports, one leaving at each edge, and a bank
+that puts three ports in one column is refused. Every refusal is one line
+that names the value and its limit, before any shape is drawn.
+
+`python -m glelayout.stage --out build/bank --bank` also writes the bank
+alone to `build/bank/gds/flf_stage1_bank.gds` and its schematic. A scratch
+configuration under `build/` that lists it as its only cell passed
+`signoff run --only drc,lvs`, with 336 devices and 25 ports matched and an
+area of 4966.5 um2. A second one passed with five smaller banks drawn by
+`resistor_bank` directly, among them one where a chain rises one column
+over and one with a single unit a side.
+
+### Start-up bench
+
+`benches/startup.sp` ramps vdd, vcm and ibias from 0 V in 1 us from an
+all-zero state (uic), with the filter input and both states held at vcm,
+the summing nodes left to the stage and 1 pF on each output. `settle_us` is
+the time from the start of the ramp to the first sample after the last one
+where the x1 common mode lies more than 1 % of its final value away from
+it, about 11.7 mV. The final value is the mean over the last microsecond of
+the 20 us run, and the figure lies at most one 10 ns step past the crossing.
+A final common mode more than 10 % off vcm is a false state and reads the
+whole run, 20 us, as does a common mode still outside the band at the last
+sample. A transient cut short prints nothing, which voids the run. The
+10 ns step samples a common mode that rings at 100 MHz at its zero
+crossings, so such a ring reads as settled. That case is a listed miss.
+
+`signoff sim signoff/integrator_1v8.toml startup --schematic --corner
+tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0 -j 3` met the startup row
+at all 15 points, from 0.991 to 0.999 us (worst at sf, -40 C) against 5 us.
+The final common mode was 1.169 to 1.181 V, 9 to 21 mV above vcm. The common
+mode follows vcm up the ramp, so the figure is the moment that vcm plus
+this offset comes within 1 % of the final value. At tt and 27 C that gives
+0.990 us by hand from the final 1.1752 V, against 0.994 us simulated. The 15
+runs took 73 s with 3 jobs.
+
+`tests/test_stage.py` checks the schematic against both records, the bank's
+placement, schematic, pins and refusals, and the deck on stand-ins of ideal
+sources (`tests/cases/benches/stage_*.spice`) against hand values, among them
+a case just past 5 us, excursions in both orders and a common mode that
+never settles.
+
 ## Layout
 
 | Path          | Contents                                                   |
