@@ -1,14 +1,16 @@
 # ==============================================================================
-#  test_arrays.py    Resistor and MIM arrays: values, pitches, centroid
+#  test_arrays.py    Resistor and MIM arrays: values, pitches, centroid, pins
 # ==============================================================================
 
 import os
 import re
 import subprocess
 
+import capacitors
+import klayout.db as kdb
 import pytest
 
-from glelayout import cells, geometry, mim, resistor, units
+from glelayout import cell, cells, geometry, mim, resistor, tech, units
 
 
 def build(tmp_path, name, maker):
@@ -179,7 +181,7 @@ def plates(layout, cell):
 
 
 @pytest.mark.parametrize("width, height, columns, rows", [
-    (9.53, 9.53, 4, 2), (3.0, 6.0, 2, 2), (2.0, 2.0, 3, 4), (1.0, 1.0, 1, 2)])
+    (9.53, 9.53, 4, 2), (3.0, 6.0, 2, 2), (2.0, 2.0, 3, 4), (1.0, 1.0, 1, 2), (5.0, 5.0, 1, 2)])
 def test_mim_centroid_and_pitch(tmp_path, width, height, columns, rows):
     layout, cell = build(tmp_path, "mim_array", lambda: mim.mim_array(width, height, columns, rows))
     found = plates(layout, cell)
@@ -212,3 +214,146 @@ def test_mim_refused(tmp_path, capsys, kwargs, message):
     with pytest.raises(ValueError, match=re.escape(message)):
         mim.mim_array(**kwargs)
     assert message in refused(tmp_path, capsys, "mim_array", kwargs)
+
+
+# ------------------------------------------------------------------------------
+#  MIM pins
+# ------------------------------------------------------------------------------
+
+METALS = ("met1", "met2", "met3", "met4")
+PLATE_CONNECTIONS = [("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+                     ("met3", "via3_met3"), ("via3_met3", "met4"),
+                     ("capm", "via3_top"), ("via3_top", "met4")]
+
+
+def net_tracer(layout, top):
+    """The net at a point of a metal layer, traced as the geometry check
+    traces plates: a via3 on capm lands on the top plate, one off it on met3."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+              for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
+    layers["via3_top"] = layers["via3"] & layers["capm"]
+    layers["via3_met3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_top"], "via3_top")
+    l2n.register(layers["via3_met3"], "via3_met3")
+    for lower, upper in PLATE_CONNECTIONS:
+        l2n.connect(layers[lower], layers[upper])
+    for name in METALS:
+        l2n.connect(layers[name])
+        l2n.connect(layers[name], l2n.make_text_layer(layout.layer(*tech.LABELS[name]), f"{name}_label"))
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        net = l2n.probe_net(layers[layer], kdb.DPoint(x, y))
+        return net.expanded_name() if net else ""
+    return net_at
+
+
+def outward(box, ring):
+    """The side of the ring that a box lies wholly beyond, or None."""
+    for side, beyond in (("top", box[1] >= ring[3]), ("bottom", box[3] <= ring[1]),
+                         ("right", box[0] >= ring[2]), ("left", box[2] <= ring[0])):
+        if beyond:
+            return side
+    return None
+
+
+def pin_faults(tmp_path, drawn):
+    """(port, fault) for each port without a pin and each pin that a wire
+    from outside could not use: off its metal or its port's net, an edge pin
+    on or inside the ring or with metal of another net on its way out, and
+    an above pin under metal of the layer above."""
+    cells.write(str(tmp_path), drawn)
+    layout, top = geometry.load(str(tmp_path / "gds" / f"{drawn.name}.gds"), drawn.name)
+    net_at = net_tracer(layout, top)
+    dbu = layout.dbu
+
+    def grid(values):
+        return tuple(round(v / dbu) for v in values)
+
+    ring, outline = grid(drawn.ring_box), grid(drawn.bbox)
+    faults = [(port, "none") for port in cell.unreachable(drawn)]
+    for port, pins in drawn.pins.items():
+        for pin in pins:
+            if pin.layer not in METALS:
+                faults.append((port, "layer"))
+                continue
+            if pin.access not in ("edge", "above"):
+                faults.append((port, "access"))
+                continue
+            box = grid(pin.box)
+            metal = geometry.region(layout, top, pin.layer)
+            if not (kdb.Region(kdb.Box(*box)) - metal).is_empty():
+                faults.append((port, "metal"))
+            if net_at(pin.layer, (pin.box[0] + pin.box[2]) / 2, (pin.box[1] + pin.box[3]) / 2) != port:
+                faults.append((port, "net"))
+            if pin.access == "above":
+                if not (kdb.Region(kdb.Box(*box)) & geometry.region(layout, top, cell.ABOVE[pin.layer])).is_empty():
+                    faults.append((port, "covered"))
+                continue
+            side = outward(box, ring)
+            if side is None:
+                faults.append((port, "ring"))
+                continue
+            way = {"top": (box[0], box[1], box[2], outline[3]),
+                   "bottom": (box[0], outline[1], box[2], box[3]),
+                   "right": (box[0], box[1], outline[2], box[3]),
+                   "left": (outline[0], box[1], box[2], box[3])}[side]
+            for piece in (metal & kdb.Region(kdb.Box(*way))).each():
+                part = piece.decompose_convex()[0]
+                points = list(part.each_point())
+                x = sum(p.x for p in points) / len(points) * dbu
+                y = sum(p.y for p in points) / len(points) * dbu
+                if net_at(pin.layer, x, y) != port:
+                    faults.append((port, "blocked"))
+                    break
+    return faults
+
+
+def test_mim_pins_by_hand():
+    # Each stub runs down the middle of its spine, 1.84 um outside the first
+    # or last capm (capm.3 0.14 + capm.2b 1.2 + half the 1.0 um spine), and
+    # ends 0.4 + 0.33 um past the ring. The ring's outer edge lies one pitch
+    # (11.01 um), 0.43 um and a 0.41 um tap below the first row, and as far
+    # above the last (33.03 um) row's top.
+    drawn = mim.mim_array()
+    expected = {"ta": (-2.005, -12.58, -1.675, -11.85), "ba": (-2.005, 54.41, -1.675, 55.14),
+                "tb": (42.315, -12.58, 42.645, -11.85), "bb": (42.315, 54.41, 42.645, 55.14)}
+    for port, box in expected.items():
+        (pin,) = drawn.pins[port]
+        assert (pin.layer, pin.access) == ("met3", "edge")
+        assert pin.box == pytest.approx(box, rel=0, abs=1e-9)
+    assert drawn.ring_box == pytest.approx((-14.05, -11.85, 54.69, 54.41), rel=0, abs=1e-9)
+
+
+@pytest.mark.parametrize("width, height, columns, rows", [
+    (9.53, 9.53, 4, 2), (5.0, 5.0, 1, 2), (1.0, 1.0, 1, 2), (8.855, 8.855, 12, 4)])
+def test_mim_every_port_has_a_pin(tmp_path, width, height, columns, rows):
+    drawn = mim.mim_array(width, height, columns, rows)
+    assert cell.unreachable(drawn) == []
+    for port, side in (("ta", "bottom"), ("tb", "bottom"), ("ba", "top"), ("bb", "top")):
+        (pin,) = drawn.pins[port]
+        assert (pin.layer, pin.access) == ("met3", "edge")
+        assert pin.box[2] - pin.box[0] >= 0.33 - 1e-9
+        assert outward(pin.box, drawn.ring_box) == side
+    assert pin_faults(tmp_path, drawn) == []
+
+
+@pytest.mark.parametrize("case", sorted(capacitors.PIN_CASES))
+def test_mim_pin_cases(tmp_path, case):
+    make, port, fault = capacitors.PIN_CASES[case]
+    faults = pin_faults(tmp_path, make())
+    if port is None:
+        assert faults == []
+    else:
+        assert (port, fault) in faults, faults
+
+
+def test_mim_pin_outside_by_side():
+    ring = (0, 0, 10, 10)
+    assert outward((2, 10, 3, 11), ring) == "top"
+    assert outward((2, -1, 3, 0), ring) == "bottom"
+    assert outward((10, 2, 11, 3), ring) == "right"
+    assert outward((-1, 2, 0, 3), ring) == "left"
+    assert outward((2, 9, 3, 11), ring) is None
+    assert outward((9, 2, 11, 3), ring) is None
