@@ -44,7 +44,22 @@ so it is not a cell of its own.
 | `mirror_cascode`          | nfet_01v8 | p-tap | reference and two outputs 1:1:4 with cascodes, 4 fingers a unit, W 1 um, L 1 um, cascode L 0.5 um | ref out0 out1 casc s b |
 | `mirror_cascode_pfet`     | pfet_01v8 | n-tap | reference and one output 1:2 with cascodes, 2 fingers a unit, W 2 um, L 1 um, cascode L 0.5 um | ref out0 casc s b |
 | `resistor_array`          | res_high_po_0p69 | p-tap | one row of 16 units 0.69 um x 51.9 um in ABBA order, two groups of eight in series, a dummy at each end | a1 b1 a2 b2 sub |
-| `mim_array`               | cap_mim_m3_1 | p-tap | four rows ABBA of four 9.53 um square units, two capacitors of eight, a ring of 20 dummy units | ta ba tb bb sub |
+| `mim_array`               | cap_mim_m3_1 | p-tap | four rows ABBA of four 9.53 um square units, two capacitors of eight, a ring of 20 dummy units, plates out on met3 stubs | ta ba tb bb sub |
+
+The plates of `mim_array` leave the array on met3 stubs 0.33 um wide, one
+below or above each spine, in the channel between two dummy units. Each stub
+passes a slot in the met3 dummy frame, runs under the met4 frame and ends
+0.73 um past the ring, so that a met3 wire across its end clears the frame by
+0.4 um. The top plates drop from met4 to met3 by a via3 just below the first
+row, clear of every capm. The part of a stub past the ring is the port's edge
+pin, as listed in the following table.
+
+| Port | Plate         | Cell edge | Column           |
+|------|---------------|-----------|------------------|
+| `ta` | top of A      | bottom    | left spine (A)   |
+| `tb` | top of B      | bottom    | right spine (B)  |
+| `ba` | bottom of A   | top       | left spine (A)   |
+| `bb` | bottom of B   | top       | right spine (B)  |
 
 `python -m glelayout.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
 the named cells, with any parameter replaced. A refused value prints one line
