@@ -249,6 +249,12 @@ def net_tracer(layout, top):
     return net_at
 
 
+def point_in(polygon, dbu):
+    """A point inside a merged polygon, in um: the middle of its first convex part."""
+    points = list(polygon.decompose_convex()[0].each_point())
+    return (sum(p.x for p in points) / len(points) * dbu, sum(p.y for p in points) / len(points) * dbu)
+
+
 def outward(box, ring):
     """The side of the ring that a box lies wholly beyond, or None."""
     for side, beyond in (("top", box[1] >= ring[3]), ("bottom", box[3] <= ring[1]),
@@ -300,11 +306,7 @@ def pin_faults(tmp_path, drawn):
                    "right": (box[0], box[1], outline[2], box[3]),
                    "left": (outline[0], box[1], box[2], box[3])}[side]
             for piece in (metal & kdb.Region(kdb.Box(*way))).each():
-                part = piece.decompose_convex()[0]
-                points = list(part.each_point())
-                x = sum(p.x for p in points) / len(points) * dbu
-                y = sum(p.y for p in points) / len(points) * dbu
-                if net_at(pin.layer, x, y) != port:
+                if net_at(pin.layer, *point_in(piece, dbu)) != port:
                     faults.append((port, "blocked"))
                     break
     return faults
@@ -337,6 +339,19 @@ def test_mim_every_port_has_a_pin(tmp_path, width, height, columns, rows):
         assert pin.box[2] - pin.box[0] >= 0.33 - 1e-9
         assert outward(pin.box, drawn.ring_box) == side
     assert pin_faults(tmp_path, drawn) == []
+
+
+@pytest.mark.parametrize("width, height, columns, rows", [
+    (9.53, 9.53, 4, 2), (5.0, 5.0, 1, 2), (1.0, 1.0, 1, 2), (8.855, 8.855, 12, 4)])
+def test_mim_frame_pieces_on_sub(tmp_path, width, height, columns, rows):
+    # the slots leave the met3 frame in four pieces, each with its via stack
+    # to the ring, and the notches leave the met4 frame whole
+    layout, top = build(tmp_path, "mim_array", lambda: mim.mim_array(width, height, columns, rows))
+    net_at = net_tracer(layout, top)
+    for layer, ports, frame_pieces in (("met3", {"ta", "ba", "tb", "bb"}, 4), ("met4", {"ta", "tb"}, 1)):
+        nets = [net_at(layer, *point_in(polygon, layout.dbu))
+                for polygon in geometry.region(layout, top, layer).each()]
+        assert sorted(nets) == sorted(list(ports) + ["sub"] * frame_pieces)
 
 
 @pytest.mark.parametrize("case", sorted(capacitors.PIN_CASES))
