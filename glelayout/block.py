@@ -111,16 +111,18 @@ class Port:
 RAIL_HEIGHT = 2.0
 MARGIN = 3.0
 PORT_SPREAD = 8
+EDGE_OPTIONS = 4
 
 
-def layout(name, ports, table, placements, where, order, rails, keepouts, netlist):
+def layout(name, ports, table, placements, where, order, rails, keepouts, netlist, pairs=()):
     """The block's cell: a reference to each instance, rails along the bottom
     (first net of `rails`) and top (second), and every net routed between
     its instances' pins on met2 and met3.
 
     `where` gives the side and place of each port that is not a rail, and
     `order` the nets in the order they are routed. Nothing of another net is
-    routed over the instances named in `keepouts`."""
+    routed over the instances named in `keepouts`. The two nets of each of
+    `pairs` keep apart where they can."""
     boxes = [p.bbox for p in placements.values()]
     x0 = min(b[0] for b in boxes) - MARGIN
     x1 = max(b[2] for b in boxes) + MARGIN
@@ -131,11 +133,17 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
     x1, y1 = float(grid.xs[-1]) + route.PITCH / 2, float(grid.ys[-1]) + route.PITCH / 2
     outline = (tech.snap(x0), tech.snap(y0), tech.snap(x1), tech.snap(y1))
     router = route.Router(grid)
+    for p, n in pairs:
+        router.partners[p], router.partners[n] = n, p
 
     # obstacles: every instance's own metal, and the keep-out instances whole
+    # met3 keeps Magic's capm.11 spacing from every MIM plate
+    capm_clear = max(rule("capm.2b_a"), rule("capm.11m"))
     for placement in placements.values():
         for layer, box in placement.rects(route.LAYERS):
             grid.obstacle(layer, box)
+        for _, box in placement.rects(("capm",)):
+            grid.obstacle("met3", box, capm_clear)
     # Only the body net may run over a keep-out instance's ring, to reach it.
     for instance in keepouts:
         if instance not in placements:
@@ -177,6 +185,19 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
     for net, spot in where.items():
         pins.setdefault(net, []).append(port_access(grid, outline, spot))
         names.setdefault(net, []).append(f"port {net}")
+
+    # Stubs at a cell's edge have few ways in: keep them for their own nets.
+    for net, found in pins.items():
+        net_id = router.net_id(net)
+        for options in found:
+            if len(options) > EDGE_OPTIONS:
+                continue
+            for item in options:
+                for layer, box in item.shapes:
+                    if layer in route.LAYERS:
+                        grid.block(layer, box, owner=net_id)
+                if grid.owner[item.node] == 0:
+                    grid.owner[item.node] = net_id
 
     unknown = set(pins) - set(order) - set(rails)
     if unknown:

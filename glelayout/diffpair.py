@@ -9,6 +9,10 @@ from .mos import Island
 from .tech import rule
 
 PORTS = ["da", "db", "ga", "gb", "s", "b"]
+
+# The source bus runs between the two drain buses of an interdigitated pair,
+# so the drains couple to each other little and to the source alike.
+LEVELS = {"da": 0, "s": 1, "db": 2}
 NETS = {"A": ("da", "ga"), "B": ("db", "gb")}
 
 
@@ -79,10 +83,10 @@ def diffpair_interdigitated(kind="nfet_01v8", w=2.0, l=0.5, fingers=4,
     islands = [dummy_island(), pair_island(pattern), dummy_island()]
     row = mos.draw_row(kind, w, l, islands,
                        gate_level={"ga": 0, "gb": 1},
-                       bus_level={"da": 0, "db": 1, "s": 2},
+                       bus_level=LEVELS,
                        pad_at={"ga": "first", "gb": "last"})
     s = row.shapes
-    mos.draw_buses(s, row, w, {"da": 0, "db": 1, "s": 2})
+    mos.draw_buses(s, row, w, LEVELS)
     outer = guard_ring.enclose(kind, s, row.ties)
     for net in ("ga", "gb"):
         s.label(net, "met2", *row.pads[net])

@@ -155,6 +155,16 @@ def schematic(name, kind, ports, branches, mids, fingers, size, casc_size=None):
     return spice.subckt(name, ports, lines)
 
 
+def bus_levels(mids, cascode):
+    """Level of each bottom-row bus. Without cascodes the first two outputs,
+    which a differential stage loads, lie either side of the source bus, so
+    they couple to each other little."""
+    if cascode or len(mids) < 3:
+        return {"s": 0, **{mid: 1 + k for k, mid in enumerate(mids)}}
+    order = [mids[1], "s", mids[2], mids[0]] + list(mids[3:])
+    return {net: level for level, net in enumerate(order)}
+
+
 # ------------------------------------------------------------------------------
 #  Mirror
 # ------------------------------------------------------------------------------
@@ -219,9 +229,7 @@ def mirror_cascode(kind="nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4), cascode=Tru
     slots = spread(counts)
 
     # bottom row
-    bottom_levels = {"s": 0}
-    for k, mid in enumerate(mids):
-        bottom_levels[mid] = 1 + k
+    bottom_levels = bus_levels(mids, cascode)
     bottom = mos.draw_row(kind, w, l, [dummy_island(), bottom_island(slots, mids), dummy_island()],
                           gate_level={"gate": 0}, bus_level=bottom_levels,
                           pad_at={"gate": "first"}, met3_pads=True)

@@ -63,7 +63,7 @@ def schematic(record, name="ota_miller"):
 # differential signal, stands on its side at the left.
 STACK = ["cmfb", "pulldown", "pair", "load1", "stage2", "load2", "nulling", "miller",
          "bypass", "sense"]
-TURNED = {"bypass": 90, "sense": 90}
+TURNED = {"sense": 90}
 GAP = 4.0
 
 # port -> side and place along it, for every port off the rails
@@ -73,6 +73,8 @@ WHERE = {
     "vcm": ("right", "cmfb"), "cmi": ("left", "cmfb"),
     "cms": ("left", "sense"), "ibias": ("left", "pulldown"),
 }
+
+PAIRS = [("o1p", "o1n"), ("outp", "outn"), ("zp", "zn"), ("inp", "inn")]
 
 # differential nets first, then bias and supplies
 ORDER = ["zp", "zn", "o1n", "o1p", "outp", "outn", "inp", "inn", "tail", "cmg", "cms", "cmi",
@@ -104,7 +106,7 @@ def layout(record, name="ota_miller"):
         x0, y0, x1, y1 = placements[instance].bbox
         where[port] = block.Port(side, (y0 + y1) / 2 if side in ("left", "right") else (x0 + x1) / 2)
     return block.layout(name, PORTS, INSTANCES, placements, where, ORDER, ("vss", "vdd"),
-                        ("pair", "miller", "bypass"), netlist)
+                        ("pair", "miller", "bypass"), netlist, PAIRS)
 
 
 def ota_miller(name="ota_miller", record=RECORD):

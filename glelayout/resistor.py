@@ -132,15 +132,19 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
     ports, lines, port_pads = [], [], []
     model = units.model_name(width)
     for track, group in enumerate(groups):
+        # The second group runs right to left, so the two groups' a ports lie
+        # near mirror places and a differential pair reaches them alike.
         chain = [k for k, g in enumerate(order) if g == group]
+        if track == 1:
+            chain.reverse()
         straps, pads = links(chain, connect, group)
         layer = STRAP_LAYERS[track]
         for end, left, right, net in straps:
             y = track_y(length, end, track)
             for k in (left, right):
                 contact(s, centre[k], y, layer)
-            s.rect(layer, centre[left] - STRAP_REACH, y - STRAP / 2,
-                   centre[right] + STRAP_REACH, y + STRAP / 2)
+            x0, x1 = sorted((centre[left], centre[right]))
+            s.rect(layer, x0 - STRAP_REACH, y - STRAP / 2, x1 + STRAP_REACH, y + STRAP / 2)
         for net, end, k in pads:
             y = track_y(length, end, track)
             contact(s, centre[k], y, "met2")

@@ -31,6 +31,7 @@ HALF_WIRE = {"met2": tech.snap(rule("via2.1a") / 2 + rule("via2.4")), "met3": VI
 # met2 runs along x and met3 along y; a step against that costs more
 STEP = {("met2", "x"): 1.0, ("met2", "y"): 3.0, ("met3", "x"): 3.0, ("met3", "y"): 1.0}
 VIA = 4.0
+PARTNER = 2.0
 
 BLOCKED = -1
 
@@ -92,10 +93,10 @@ class Grid:
         j1 = math.floor((y1 + s + hy - self.y0) / PITCH + 1e-9 - 1e-6)
         return max(i0, 0), min(i1, self.nx - 1), max(j0, 0), min(j1, self.ny - 1)
 
-    def block(self, layer, box, owner=BLOCKED):
+    def block(self, layer, box, owner=BLOCKED, space=None):
         """Mark the nodes near a box, never taking one a net already holds."""
         k = LAYERS.index(layer)
-        i0, i1, j0, j1 = self.near(box, layer)
+        i0, i1, j0, j1 = self.near(box, layer, space)
         if i0 > i1 or j0 > j1:
             return
         view = self.owner[k, i0:i1 + 1, j0:j1 + 1]
@@ -104,25 +105,26 @@ class Grid:
         else:
             view[view == 0] = owner
 
-    def obstacle(self, layer, box):
+    def obstacle(self, layer, box, space=None):
         """Metal of the instances: its nodes are blocked, and a pin's
-        connector must keep clear of it."""
-        self.obstacles[layer].append(box)
+        connector must keep clear of it, by the layer's spacing or more."""
+        space = SPACE[layer] if space is None else space
+        self.obstacles[layer].append((*box, space))
         self.arrays.pop(layer, None)
-        self.block(layer, box)
+        self.block(layer, box, space=space)
 
     def clear(self, layer, box, ignore=None):
         """True when `box` keeps the layer's spacing from every obstacle but
         those that touch `ignore`, the stub the box continues."""
-        if layer not in self.arrays:
-            self.arrays[layer] = np.array(self.obstacles[layer] or [(0, 0, 0, 0)], dtype=float).reshape(-1, 4)
-        found = self.arrays[layer]
         if not self.obstacles[layer]:
             return True
+        if layer not in self.arrays:
+            self.arrays[layer] = np.array(self.obstacles[layer], dtype=float).reshape(-1, 5)
+        found = self.arrays[layer]
         x0, y0, x1, y1 = box
         gap_x = np.maximum(found[:, 0] - x1, x0 - found[:, 2])
         gap_y = np.maximum(found[:, 1] - y1, y0 - found[:, 3])
-        apart = np.maximum(gap_x, gap_y) >= SPACE[layer] - 1e-9
+        apart = np.maximum(gap_x, gap_y) >= found[:, 4] - 1e-9
         if ignore is not None:
             a0, b0, a1, b1 = ignore
             touching = (found[:, 0] <= a1) & (found[:, 2] >= a0) & (found[:, 1] <= b1) & (found[:, 3] >= b0)
@@ -261,10 +263,24 @@ def edge_access(grid, pin, ring_box):
             continue
         x, y = grid.xy(i, j)
         pad = (x - half, y - half, x + half, y + half)
-        joint = bbox(pin.box, pad)
+        joint = bbox(end_of(pin.box, ring_box), pad)
         if grid.clear(pin.layer, joint, ignore=pin.box):
             found.append(Access((k, i, j), [(pin.layer, joint)]))
     return found
+
+
+def end_of(box, ring_box):
+    """The outer end of a stub that leaves the ring, one wire width long."""
+    x0, y0, x1, y1 = box
+    rx0, ry0, rx1, ry1 = ring_box
+    length = 2 * HALF_WIRE["met3"]
+    if y1 <= ry0 + 1e-9:
+        return (x0, y0, x1, min(y1, y0 + length))
+    if y0 >= ry1 - 1e-9:
+        return (x0, max(y0, y1 - length), x1, y1)
+    if x1 <= rx0 + 1e-9:
+        return (x0, y0, min(x1, x0 + length), y1)
+    return (max(x0, x1 - length), y0, x1, y1)
 
 
 def access(grid, pin, ring_box):
@@ -281,6 +297,7 @@ class Router:
     def __init__(self, grid):
         self.grid = grid
         self.ids = {}
+        self.partners = {}        # net -> the other half of its differential pair
         self.paths = {}           # net -> list of node paths
         self.used = {}            # net -> list of Access
 
@@ -315,7 +332,20 @@ class Router:
         k, i, j = item.node
         self.grid.owner[k, i, j] = net
 
-    def search(self, sources, targets, net, fixed):
+    def near_partner(self, net):
+        """Nodes within two tracks of the partner net's on the same layer,
+        where a run alongside would add to the differential coupling."""
+        partner = self.partners.get(net)
+        if partner is None or partner not in self.ids:
+            return None
+        mine = self.grid.owner == self.ids[partner]
+        close = mine.copy()
+        for shift in (1, 2):
+            for axis in (1, 2):
+                close |= np.roll(mine, shift, axis) | np.roll(mine, -shift, axis)
+        return close
+
+    def search(self, sources, targets, net, fixed, avoid=None):
         """Cheapest path from any source node to any target node. A node in
         `fixed` is a pin's access node, which a path leaves and enters on its
         own layer only, so the metal there is never a lone via landing."""
@@ -363,6 +393,8 @@ class Router:
                 if not self.free(step, net):
                     continue
                 total = cost + price
+                if avoid is not None and avoid[step]:
+                    total += PARTNER
                 if total < best.get(step, math.inf):
                     best[step] = total
                     came[step] = node
@@ -396,7 +428,7 @@ class Router:
                         targets.setdefault(a.node, (k, a))
             if not targets:
                 raise RouteError(f"net {net_name}: {[names[k] for k in remaining]} lost their access")
-            path = self.search(list(tree), list(targets), net, fixed)
+            path = self.search(list(tree), list(targets), net, fixed, self.near_partner(net_name))
             if path is None:
                 raise RouteError(f"net {net_name}: no path to {[names[k] for k in remaining]}")
             k, item = targets[path[-1]]

@@ -131,6 +131,8 @@ RULES = {
     "capm.1":     1.00,    # capm width
     "capm.2a":    0.84,    # capm spacing
     "capm.2b":    1.20,    # spacing of separate bottom plates
+    "capm.2b_a":  1.20,    # met3 bottom plate to other met3
+    "capm.11m":   1.34,    # capm to unrelated met3, Magic's capm.11
     "capm.3":     0.14,    # met3 enclosure of capm
     "capm.4":     0.14,    # capm enclosure of via3
     "capm.5":     0.14,    # capm to a via3 off the cap

@@ -64,11 +64,20 @@ def read(path, cell, parasitics="c"):
     raise ValuesError(f"{path}: subcircuit {cell} has no .ends")
 
 
+# SPICE scale suffixes; Magic writes the substrate tie of a cell with no
+# substrate contact as 1m
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18, "": 1.0}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa]?)", re.I)
+
+
 def element_value(word, kind, where):
-    try:
-        value = float(word)
-    except ValueError:
+    found = NUMBER.fullmatch(word)
+    if found is None:
+        if word.lower() in ("nan", "inf", "-inf", "+inf"):
+            raise ValuesError(f"{where}: {kind} {word!r} is negative or not finite")
         raise ValuesError(f"{where}: {kind} {word!r} is not a number")
+    value = float(found.group(1)) * SCALE[found.group(2).lower()]
     if not math.isfinite(value) or value < 0:
         raise ValuesError(f"{where}: {kind} {word!r} is negative or not finite")
     return value

@@ -198,7 +198,8 @@ def test_bad_netlists_fail(capsys, path, message):
 @pytest.mark.parametrize("line, message", [
     ("Lw0 o1p vss 1e-9", "unparsed line 'Lw0 o1p vss 1e-9'"),
     ("Cx0 o1p vss 2e-15 m=2", "unparsed line 'Cx0 o1p vss 2e-15 m=2'"),
-    ("Cx0 o1p vss 2f", "capacitance '2f' is not a number"),
+    ("Cx0 o1p vss 2q", "capacitance '2q' is not a number"),
+    ("Cx0 o1p vss 2f3", "capacitance '2f3' is not a number"),
     ("Cx0 o1p vss -2e-15", "capacitance '-2e-15' is negative or not finite"),
     ("Cx0 o1p vss nan", "capacitance 'nan' is negative or not finite"),
     ("Rx0 o1p o1p__1 12ohm", "resistance '12ohm' is not a number"),

@@ -32,6 +32,13 @@ def test_parallel_by_hand():
     assert values.group_ohms(netlist, "a1", "b1") == pytest.approx(unit / 3, rel=1e-9, abs=0)
 
 
+@pytest.mark.parametrize("word, value", [
+    ("2e-15", 2e-15), ("2f", 2e-15), ("1m", 1e-3), ("1M", 1e-3), ("2.5meg", 2.5e6),
+    ("3k", 3e3), (".5u", 0.5e-6), ("1e15", 1e15), ("7.97e-17", 7.97e-17)])
+def test_spice_numbers(word, value):
+    assert values.element_value(word, "value", "here") == pytest.approx(value, rel=1e-12, abs=0)
+
+
 def test_capacitor_and_wiring():
     netlist = values.read(case("good/mim_array.spice"), "mim_array")
     devices, wiring = values.capacitor_farads(netlist, "ta", "ba")
