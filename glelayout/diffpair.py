@@ -74,6 +74,9 @@ def diffpair_interdigitated(kind="nfet_01v8", w=2.0, l=0.5, fingers=4,
                             name="diffpair_interdigitated"):
     """One row A B B A ... of `fingers` per side, a dummy at each end."""
     mos.check_device(kind, w, l, fingers)
+    if fingers % 2:
+        raise ValueError(f"finger count {fingers} per side is odd; one row has a common "
+                         f"centroid only with an even count")
     pattern = abba(2 * fingers)
     islands = [dummy_island(), pair_island(pattern), dummy_island()]
     row = mos.draw_row(kind, w, l, islands,

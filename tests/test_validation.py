@@ -60,8 +60,16 @@ def test_odd_centroid(fingers):
         diffpair.diffpair_centroid("nfet_01v8", w=2.0, l=0.5, fingers=fingers)
 
 
-def test_odd_interdigitated_is_drawn():
-    diffpair.diffpair_interdigitated("nfet_01v8", w=2.0, l=0.5, fingers=3)
+@pytest.mark.parametrize("fingers", [1, 3, 11])
+def test_odd_interdigitated(fingers):
+    with pytest.raises(ValueError, match=f"finger count {fingers} per side is odd; one row has a "
+                                         f"common centroid only with an even count"):
+        diffpair.diffpair_interdigitated("nfet_01v8", w=2.0, l=0.5, fingers=fingers)
+
+
+@pytest.mark.parametrize("fingers", [2, 4])
+def test_even_interdigitated_is_drawn(fingers):
+    diffpair.diffpair_interdigitated("nfet_01v8", w=2.0, l=0.5, fingers=fingers)
 
 
 def test_centroid_without_room_for_tracks():
@@ -207,6 +215,7 @@ REFUSED = [
     (["mos_nfet", "--param", "w=wide"], "finger width 'wide' is not a number of um"),
     (["diffpair_centroid", "--param", "fingers=7"], "finger count 7 per side is odd"),
     (["mos_nfet", "diffpair_centroid", "--param", "fingers=7"], "finger count 7 per side is odd"),
+    (["diffpair_interdigitated", "--param", "fingers=3"], "finger count 3 per side is odd"),
     (["mos_nfet", "--param", "colour=red"], "parameter 'colour' is unknown for mos_nfet"),
     (["mos_nfet", "--param", "w"], "parameter 'w' is not KEY=VALUE"),
 ]
