@@ -136,34 +136,17 @@ def check_ring(path, cell_name, port="ring"):
     return failures
 
 
-# tap pieces closer than twice this are taken as one ring with a gap
-BRIDGE = 1.0
-
-
 def check_rings(layout, cell):
-    """Every tap ring of a cell closed, contacted and labelled. A tap piece
-    that is not a rectangle and encloses nothing is an open ring, and so are
-    pieces that enclose an area once gaps under 2 BRIDGE are bridged."""
+    """Every tap ring of a cell closed, contacted and labelled. Every tap of
+    this library is drawn as a closed ring, so a tap piece that encloses no
+    area is an open ring, whatever its shape and however far it lies from
+    the next piece."""
     failures = []
-    tap = region(layout, cell, "tap")
-    grow = round(BRIDGE / layout.dbu)
-    raw_holes = kdb.Region()
-    for polygon in tap.each():
-        for k in range(polygon.holes()):
-            raw_holes.insert(kdb.Polygon(list(polygon.each_point_hole(k))))
-    for polygon in tap.sized(grow).sized(-grow).each():
-        for k in range(polygon.holes()):
-            hole = kdb.Region(kdb.Polygon(list(polygon.each_point_hole(k))))
-            if raw_holes.interacting(hole).is_empty():
-                box = hole.bbox()
-                failures.append(f"{TAP_RING} (tap pieces around {box.left * layout.dbu:.3f}, "
-                                f"{box.bottom * layout.dbu:.3f} um leave gaps)")
-    for polygon in tap.each():
+    for polygon in region(layout, cell, "tap").each():
         box = polygon.bbox()
         where = f"tap at {box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f} um"
         if polygon.holes() == 0:
-            if polygon.area() < box.area():
-                failures.append(f"{TAP_RING} ({where} has a gap)")
+            failures.append(f"{TAP_RING} ({where} encloses no area)")
             continue
         found, met1 = ring_failures(layout, cell, polygon, name="tap ring")
         if not labels_on(layout, cell, met1):

@@ -78,8 +78,4 @@ def test_every_ring_rule(tmp_path, case):
     make, clean = rings.CASES[case]
     layout, cell = geometry.load(written(tmp_path, make()), "guard_ring")
     failures = geometry.check_rings(layout, cell)
-    if case == "second_tap":
-        # a tap square is a contact, not a ring; the one-ring check fails it
-        assert failures == []
-    else:
-        assert (failures == []) == clean, failures
+    assert (failures == []) == clean, failures

@@ -2,7 +2,7 @@
 #  pairs.py    Hand-built input pairs for the geometry check
 # ==============================================================================
 
-from glelayout import guard_ring, tech
+from glelayout import cells, guard_ring, resistor, tech
 from glelayout.draw import Shapes
 
 # finger islands, one gate each, on a coarse pitch that leaves room for a
@@ -171,6 +171,27 @@ def open_ring_away():
     return shapes
 
 
+def resistor_ring_cut(gap=3.0, dx=30.0):
+    """A clean pair and, `dx` um to the right, the resistor array with its
+    ring cut at the four corners into four straight pieces, `gap` um apart
+    in x and in y."""
+    shapes = clean()
+    array, _ = resistor.resistor_array(**cells.RESISTOR_ARRAY)
+    x0, y0, x1, y1 = array.bbox(["tap"])
+    reach = guard_ring.TAP_WIDTH + gap
+    windows = [(x0 - 0.01, y0 - 0.01, x0 + reach, y0 + reach),
+               (x1 - reach, y0 - 0.01, x1 + 0.01, y0 + reach),
+               (x0 - 0.01, y1 - reach, x0 + reach, y1 + 0.01),
+               (x1 - reach, y1 - reach, x1 + 0.01, y1 + 0.01)]
+    for window in windows:
+        wx0, wy0, wx1, wy1 = window
+        array.rects = [r for r in array.rects if not (
+            r[0] in ("licon", "mcon") and r[1] < wx1 and r[3] > wx0 and r[2] < wy1 and r[4] > wy0)]
+        cut(array, window)
+    shapes.extend(array.moved(dx=dx))
+    return shapes
+
+
 def no_ring():
     return pair(FOUR)
 
@@ -200,6 +221,7 @@ CASES = {
     "no_right_dummy":          (lambda: clean(["DABBA", "DBAABD"]), "dummies"),
     "open_inner_closed_outer": (open_inner_in_closed_outer, "guard ring"),
     "open_ring_away":          (open_ring_away, "tap ring"),
+    "resistor_ring_cut_3um":   (resistor_ring_cut, "tap ring"),
     "split_inner_closed_outer": (split_inner_in_closed_outer, "guard ring"),
     "no_ring":                 (no_ring, "guard ring"),
     "ring_one_step_out":       (lambda: far_ring(0.005), None),
