@@ -41,7 +41,18 @@ def load(path, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise GeometryError(f"{path}: no cell named {cell_name!r}")
+    for index in cell.called_cells():
+        if layout.cell(index).is_ghost_cell():
+            raise GeometryError(f"{path}: cell {layout.cell(index).name!r} is placed in "
+                                f"{cell_name!r} but not defined in the file")
     return layout, cell
+
+
+def flatten(cell):
+    """Merge every instance under the cell into it through the instance's
+    transform, so traced positions and drawn shapes share one frame."""
+    if not cell.is_leaf():
+        cell.flatten(True)
 
 
 def region(layout, cell, name):
@@ -51,6 +62,18 @@ def region(layout, cell, name):
         return kdb.Region()
     result = kdb.Region(cell.begin_shapes_rec(index))
     result.merge()
+    return result
+
+
+def raw_region(layout, cell, name):
+    """The drawn shapes of a layer one by one, unmerged, so a block's wire
+    that touches a pad inside a ring does not hide the pad."""
+    result = kdb.Region()
+    result.merged_semantics = False
+    number, datatype = tech.LAYERS[name]
+    index = layout.find_layer(number, datatype)
+    if index is not None:
+        result.insert(cell.begin_shapes_rec(index))
     return result
 
 
@@ -164,22 +187,36 @@ CONNECTIONS = [("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "
                ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4")]
 
 
-@dataclass
+@dataclass(eq=False)
 class Finger:
     gate: str
     source: str
     drain: str
     box: kdb.Box          # gate area, database units
     area: float
+    nets: tuple           # gate, source and drain net ids
+    gate_labels: frozenset
+    side: str = None      # A or B once the input pair is chosen
 
     @property
     def dummy(self):
-        return self.gate == self.source == self.drain
+        return self.nets[0] == self.nets[1] == self.nets[2]
+
+
+def net_labels(l2n, texts_by_layer, net):
+    found = set()
+    for text_layer in texts_by_layer:
+        shapes = kdb.Shapes()
+        l2n.shapes_of_net(net, text_layer, True, shapes)
+        found.update(shape.text.string for shape in shapes.each() if shape.is_text())
+    return frozenset(found)
 
 
 def trace(layout, cell):
-    """Every gate finger with its gate, source and drain nets, traced from
-    the drawn layers and named by the labels on li and metal."""
+    """Every gate finger of the flattened cell with its gate, source and drain
+    nets, traced from the drawn layers and named by the labels on li and
+    metal at every level of the hierarchy."""
+    flatten(cell)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {}
     for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
@@ -196,9 +233,11 @@ def trace(layout, cell):
         l2n.connect(layers[lower], layers[upper])
     for name in ("poly", "sd", "tap", "li", "met1", "met2", "met3", "met4"):
         l2n.connect(layers[name])
+    label_layers = []
     for name in tech.LABELS:
         label = l2n.make_text_layer(layout.layer(*tech.LABELS[name]), f"{name}_label")
         l2n.connect(layers[name], label)
+        label_layers.append(label)
     l2n.extract_netlist()
 
     gates = region(layout, cell, "poly") & region(layout, cell, "diff")
@@ -209,6 +248,7 @@ def trace(layout, cell):
         by_centre[(box.center().x, box.center().y)] = polygon
 
     fingers = []
+    labels = {}
     circuit = l2n.netlist().circuit_by_cell_index(cell.cell_index())
     for device in circuit.each_device() if circuit else []:
         centre = device.trans.disp
@@ -219,7 +259,11 @@ def trace(layout, cell):
         nets = {t.name: device.net_for_terminal(t.id()) for t in
                 device.device_class().terminal_definitions()}
         names = {k: (net.expanded_name() if net else "") for k, net in nets.items()}
-        fingers.append(Finger(names["G"], names["S"], names["D"], polygon.bbox(), polygon.area()))
+        ids = tuple(nets[k].cluster_id if nets[k] else None for k in ("G", "S", "D"))
+        if nets["G"] and ids[0] not in labels:
+            labels[ids[0]] = net_labels(l2n, label_layers, nets["G"])
+        fingers.append(Finger(names["G"], names["S"], names["D"], polygon.bbox(), polygon.area(),
+                              ids, labels.get(ids[0], frozenset())))
     return fingers
 
 
@@ -227,10 +271,42 @@ def trace(layout, cell):
 #  Input pair
 # ------------------------------------------------------------------------------
 
+# Gate nets labelled inp and inn, at any level of the hierarchy, are the
+# input pair of a block; a primitive's own pair is labelled ga and gb.
+INPUTS = ("inp", "inn")
+PRIMITIVE = ("ga", "gb")
+
+
+def select_pair(fingers):
+    """The input pair's fingers as A and B, the labels that chose them and a
+    failure, or None when one pair was found. Where any gate net carries inp
+    or inn the pair is on those two nets, and otherwise on the one gate net
+    labelled ga and the one labelled gb."""
+    for names in (INPUTS, PRIMITIVE):
+        nets = {side: {f.nets[0] for f in fingers if label in f.gate_labels}
+                for side, label in zip("AB", names)}
+        if nets["A"] or nets["B"]:
+            break
+    pair = {side: [f for f in fingers if f.nets[0] in nets[side]] for side in "AB"}
+    a, b = names
+    if not pair["A"] or not pair["B"]:
+        return names, pair, (f"pair: no gate finger on {a} and {b} "
+                             f"({len(pair['A'])} and {len(pair['B'])} found)")
+    if len(nets["A"]) > 1 or len(nets["B"]) > 1:
+        unlabelled = " and none carries inp or inn" if names == PRIMITIVE else ""
+        return names, pair, (f"pair: {len(nets['A'])} gate nets carry {a} and {len(nets['B'])} "
+                             f"carry {b}{unlabelled}, so the input pair is not decided")
+    if nets["A"] & nets["B"]:
+        return names, pair, f"pair: {a} and {b} label one gate net"
+    for side in "AB":
+        for finger in pair[side]:
+            finger.side = side
+    return names, pair, None
+
+
 def device_of(finger):
-    """A or B by gate net; a finger whose drain is the other side's is a fault
-    the LVS would see, so the gate net alone names the device."""
-    return {"ga": "A", "gb": "B"}.get(finger.gate)
+    """A or B once select_pair has chosen the pair, else None."""
+    return finger.side
 
 
 def centroid(fingers):
@@ -256,7 +332,7 @@ def keeps(fingers, transform, cx, cy, tolerance):
     return True
 
 
-def check_centroid(pair, dbu):
+def check_centroid(pair, dbu, where=""):
     """Centroids of A and B within one grid step in x and y, and each device
     kept on itself by the reflection in the vertical axis through the
     centroid or by the 180 degree rotation about it."""
@@ -266,26 +342,49 @@ def check_centroid(pair, dbu):
     dx, dy = abs(ax - bx), abs(ay - by)
     if max(dx, dy) > step + 1e-6:
         axis = "x" if dx >= dy else "y"
-        return [f"{CENTROID} (A - B is {dx * dbu * 1000:.1f} nm in x and {dy * dbu * 1000:.1f} nm in y, "
+        return [f"{CENTROID} ({where}A - B is {dx * dbu * 1000:.1f} nm in x and {dy * dbu * 1000:.1f} nm in y, "
                 f"{axis} over the {tech.GRID * 1000:.0f} nm limit)"]
     cx, cy = (ax + bx) / 2, (ay + by) / 2
     for transform in ("reflection", "rotation"):
         if all(keeps(pair[d], transform, cx, cy, step + 1e-6) for d in "AB"):
             return []
-    return [f"{CENTROID} (neither the reflection nor the 180 degree rotation keeps A and B on themselves)"]
+    return [f"{CENTROID} ({where}neither the reflection nor the 180 degree rotation keeps A and B on themselves)"]
 
 
-def rows_of(fingers):
-    """Fingers grouped by the diffusion row they sit in, each sorted in x."""
-    rows = []
+def tap_between(tap, first, second):
+    """Whether tap lies in the space between two gate boxes."""
+    x0, x1 = min(first.right, second.right), max(first.left, second.left)
+    y0, y1 = min(first.bottom, second.bottom), max(first.top, second.top)
+    if x1 <= x0:
+        x0, x1 = min(first.left, second.left), max(first.right, second.right)
+        y0, y1 = min(first.top, second.top), max(first.bottom, second.bottom)
+    if x1 <= x0 or y1 <= y0:
+        return False
+    return not (tap & kdb.Region(kdb.Box(x0, y0, x1, y1))).is_empty()
+
+
+def rows_of(fingers, tap=None):
+    """Fingers grouped by the diffusion row they sit in, each sorted in x. A
+    row ends where tap lies between two fingers, so rows of neighbouring
+    instances of a block stay apart."""
+    bands = []
     for finger in sorted(fingers, key=lambda f: (f.box.bottom, f.box.left)):
-        for row in rows:
-            if finger.box.bottom < row[0].box.top and row[0].box.bottom < finger.box.top:
-                row.append(finger)
+        for band in bands:
+            if finger.box.bottom < band[0].box.top and band[0].box.bottom < finger.box.top:
+                band.append(finger)
                 break
         else:
-            rows.append([finger])
-    return [sorted(row, key=lambda f: f.box.left) for row in rows]
+            bands.append([finger])
+    rows = []
+    for band in bands:
+        band.sort(key=lambda f: f.box.left)
+        rows.append([band[0]])
+        for finger in band[1:]:
+            if tap is not None and tap_between(tap, rows[-1][-1].box, finger.box):
+                rows.append([finger])
+            else:
+                rows[-1].append(finger)
+    return rows
 
 
 def check_dummies(rows, dbu):
@@ -300,18 +399,42 @@ def check_dummies(rows, dbu):
     return failures
 
 
-def pair_box(rows):
-    """The pair's rows with their end dummies, and the dummy rows right above
-    and below them."""
-    held = [k for k, row in enumerate(rows) if any(device_of(f) for f in row)]
-    chosen = list(range(held[0], held[-1] + 1))
-    for k in (held[0] - 1, held[-1] + 1):
-        if 0 <= k < len(rows) and all(f.dummy for f in rows[k]):
-            chosen.append(k)
+def row_box(row):
     box = kdb.Box()
-    for k in chosen:
-        for finger in rows[k]:
-            box += finger.box
+    for finger in row:
+        box += finger.box
+    return box
+
+
+def pair_box(rows, tap=None):
+    """The pair's rows with their end dummies, and the nearest row right
+    above and below them where that row is all dummies and no tap lies
+    between."""
+    box = kdb.Box()
+    for row in rows:
+        if any(device_of(f) for f in row):
+            box += row_box(row)
+    held = kdb.Box(box.left, box.bottom, box.right, box.top)
+    for below in (True, False):
+        nearest = None
+        for row in rows:
+            other = row_box(row)
+            if other.left >= held.right or other.right <= held.left:
+                continue
+            if (other.top > held.bottom) if below else (other.bottom < held.top):
+                continue
+            gap = held.bottom - other.top if below else other.bottom - held.top
+            if nearest is None or gap < nearest[0]:
+                nearest = (gap, row, other)
+        if nearest is None or not all(f.dummy for f in nearest[1]):
+            continue
+        other = nearest[2]
+        span = (kdb.Box(max(held.left, other.left), other.top, min(held.right, other.right), held.bottom)
+                if below else
+                kdb.Box(max(held.left, other.left), held.top, min(held.right, other.right), other.bottom))
+        if tap is not None and span.height() > 0 and not (tap & kdb.Region(span)).is_empty():
+            continue
+        box += other
     return box
 
 
@@ -320,20 +443,21 @@ def expected_box(layout, cell, hole):
     edges = kdb.Box()
     dbu = layout.dbu
     for layer, clear in guard_ring.CLEARANCE.items():
-        inside = region(layout, cell, layer).inside(hole)
+        inside = raw_region(layout, cell, layer).inside(hole)
         if not inside.is_empty():
             edges += inside.bbox().enlarged(round(clear / dbu))
     for layer in ("met2", "met3"):
-        inside = region(layout, cell, layer).inside(hole)
+        inside = raw_region(layout, cell, layer).inside(hole)
         if not inside.is_empty():
             edges += inside.bbox()
     return edges
 
 
-def check_pair_ring(layout, cell, fingers, rows):
+def check_pair_ring(layout, cell, fingers, rows, tap=None):
     dbu = layout.dbu
-    box = pair_box(rows)
-    around = [p for p in region(layout, cell, "tap").each()
+    tap = region(layout, cell, "tap") if tap is None else tap
+    box = pair_box(rows, tap)
+    around = [p for p in tap.each()
               if p.bbox().contains(box.p1) and p.bbox().contains(box.p2) and p.bbox() != box]
     if not around:
         return [f"{PAIR_RING} (no tap ring around the pair)"]
@@ -361,36 +485,81 @@ def check_pair_ring(layout, cell, fingers, rows):
 
 
 def check_pair(layout, cell):
+    """The pair rules on the input pair. Returns the failures and the two
+    gate labels that chose the pair."""
     fingers = trace(layout, cell)
-    pair = {d: [f for f in fingers if device_of(f) == d] for d in "AB"}
-    if not pair["A"] or not pair["B"]:
-        return [f"pair: no gate finger on ga and gb ({len(pair['A'])} and {len(pair['B'])} found)"]
-    rows = rows_of(fingers)
+    names, pair, failure = select_pair(fingers)
+    if failure:
+        return [failure], names
+    tap = region(layout, cell, "tap")
+    rows = rows_of(fingers, tap)
     failures = check_centroid(pair, layout.dbu)
     failures += check_dummies(rows, layout.dbu)
-    failures += check_pair_ring(layout, cell, fingers, rows)
-    return failures
+    failures += check_pair_ring(layout, cell, fingers, rows, tap)
+    return failures, names
 
 
 # ------------------------------------------------------------------------------
 #  Capacitor pair
 # ------------------------------------------------------------------------------
 
-@dataclass
+CAP_LABELS = ("ta", "ba", "tb", "bb")
+
+
+@dataclass(eq=False)
 class Plate:
     top: str
     bottom: str
     box: kdb.Box          # capm unit, database units
     area: float
+    nets: tuple           # top and bottom net ids
 
     @property
     def dummy(self):
-        return self.top == self.bottom
+        return self.nets[0] == self.nets[1]
 
 
-def trace_plates(layout, cell):
-    """Every capm unit with the nets of its met4 top and met3 bottom plate,
-    probed at the unit's centre."""
+@dataclass
+class Array:
+    """A cell instance whose own labels name a capacitor pair."""
+    name: str
+    where: kdb.Point      # the instance's origin in the top cell, None for the top
+    box: kdb.Box          # its cell's extent in the top cell
+    labels: dict          # ta, ba, tb, bb -> [(layer, point in the top cell)]
+
+    def title(self, dbu):
+        if self.where is None:
+            return self.name
+        return f"{self.name} at {self.where.x * dbu:.3f} {self.where.y * dbu:.3f} um"
+
+
+def capacitor_arrays(layout, cell):
+    """Every instance, the top cell included, that carries ta, ba, tb or bb
+    labels of its own. Read before the cell is flattened, because the
+    flattened labels no longer tell which array they belong to."""
+    arrays = {}
+    for layer, (number, datatype) in tech.LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        for item in cell.begin_shapes_rec(index).each():
+            shape = item.shape()
+            if not (shape.is_text() and shape.text.string in CAP_LABELS):
+                continue
+            trans = item.trans()
+            key = (item.cell_index(), str(trans))
+            if key not in arrays:
+                owner = layout.cell(item.cell_index())
+                top = item.cell_index() == cell.cell_index()
+                arrays[key] = Array(owner.name, None if top else trans.disp,
+                                    owner.bbox().transformed(trans), {})
+            text = shape.text.transformed(trans)
+            arrays[key].labels.setdefault(text.string, []).append((layer, kdb.Point(text.x, text.y)))
+    return list(arrays.values())
+
+
+def plate_netlist(layout, cell):
+    flatten(cell)
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
               for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
@@ -414,39 +583,68 @@ def trace_plates(layout, cell):
     for polygon in region(layout, cell, "capm").each():
         box = polygon.bbox()
         centre = kdb.DPoint(box.center().x * layout.dbu, box.center().y * layout.dbu)
-        nets = []
-        for name in ("met4", "met3"):
-            net = l2n.probe_net(layers[name], centre)
-            nets.append(net.expanded_name() if net else "")
-        plates.append(Plate(nets[0], nets[1], box, polygon.area()))
-    return plates
+        nets = [l2n.probe_net(layers[name], centre) for name in ("met4", "met3")]
+        names = [net.expanded_name() if net else "" for net in nets]
+        ids = tuple(net.cluster_id if net else None for net in nets)
+        plates.append(Plate(names[0], names[1], box, polygon.area(), ids))
+    return l2n, layers, plates
 
 
-def check_capacitors(layout, cell):
-    plates = trace_plates(layout, cell)
-    pair = {"A": [p for p in plates if (p.top, p.bottom) == ("ta", "ba")],
-            "B": [p for p in plates if (p.top, p.bottom) == ("tb", "bb")]}
+def trace_plates(layout, cell):
+    """Every capm unit of the flattened cell with the nets of its met4 top
+    and met3 bottom plate, probed at the unit's centre."""
+    return plate_netlist(layout, cell)[2]
+
+
+def check_array(array, l2n, layers, plates, dbu):
+    """The capacitor rules on the units that lie in one array, A and B told
+    apart by the nets under the array's own ta, ba, tb and bb labels."""
+    title = array.title(dbu)
+    nets = {}
+    for text in CAP_LABELS:
+        spots = array.labels.get(text, [])
+        if len(spots) != 1:
+            return [f"capacitors: {title} has {len(spots)} labels {text}, not one"]
+        layer, point = spots[0]
+        net = l2n.probe_net(layers[layer], kdb.DPoint(point.x * dbu, point.y * dbu)) if layer in layers else None
+        if net is None:
+            return [f"capacitors: label {text} of {title} lies on no plate metal"]
+        nets[text] = net.cluster_id
+
+    units = [p for p in plates if array.box.contains(p.box.center())]
+    pair = {"A": [p for p in units if p.nets == (nets["ta"], nets["ba"])],
+            "B": [p for p in units if p.nets == (nets["tb"], nets["bb"])]}
     if not pair["A"] or not pair["B"]:
-        return [f"capacitors: no unit between ta and ba or tb and bb "
+        return [f"capacitors: no unit between ta and ba or tb and bb in {title} "
                 f"({len(pair['A'])} and {len(pair['B'])} found)"]
+    detail = "" if array.where is None else f"in {title}: "
     failures = []
-    for plate in plates:
+    for plate in units:
         if not plate.dummy and plate not in pair["A"] + pair["B"]:
-            failures.append(f"capacitors: a unit joins {plate.top} and {plate.bottom}")
-    failures += check_centroid(pair, layout.dbu)
+            failures.append(f"capacitors: a unit {detail}joins {plate.top} and {plate.bottom}")
+    failures += check_centroid(pair, dbu, detail)
 
-    xs = [p.box.center().x for p in plates]
-    ys = [p.box.center().y for p in plates]
-    for plate in plates:
+    xs = [p.box.center().x for p in units]
+    ys = [p.box.center().y for p in units]
+    for plate in units:
         x, y = plate.box.center().x, plate.box.center().y
         if not plate.dummy and (x in (min(xs), max(xs)) or y in (min(ys), max(ys))):
-            failures.append(f"{CAP_DUMMIES} (the unit at {x * layout.dbu:.3f}, "
-                            f"{y * layout.dbu:.3f} um joins {plate.top} and {plate.bottom})")
+            failures.append(f"{CAP_DUMMIES} ({detail}the unit at {x * dbu:.3f}, "
+                            f"{y * dbu:.3f} um joins {plate.top} and {plate.bottom})")
     return failures
 
 
-def holds_pair(layout, cell):
-    return {"ga", "gb"} <= labelled(layout, cell)
+def check_capacitors(layout, cell, arrays=None):
+    """The capacitor rules on every array of the cell. Each array instance is
+    judged on its own units, so a block's Miller and bypass arrays are two
+    pairs, each with its own centroid and dummy edge."""
+    if arrays is None:
+        arrays = capacitor_arrays(layout, cell)
+    l2n, layers, plates = plate_netlist(layout, cell)
+    failures = []
+    for array in arrays:
+        failures += check_array(array, l2n, layers, plates, layout.dbu)
+    return failures
 
 
 def labelled(layout, cell):
@@ -454,18 +652,22 @@ def labelled(layout, cell):
 
 
 def check_cell(path, cell_name):
-    """Every tap ring of the cell, the input pair where it holds one and the
-    capacitor pair where it holds one. Returns the failures and the names of
-    the rule groups that were run."""
+    """Every tap ring of the cell, the input pair where it holds one and every
+    capacitor pair. Returns the failures and the names of the rule groups
+    that were run."""
     layout, cell = load(path, cell_name)
+    arrays = capacitor_arrays(layout, cell)
+    flatten(cell)
     failures = check_rings(layout, cell)
     judged = ["tap rings"]
-    if holds_pair(layout, cell):
-        failures += check_pair(layout, cell)
-        judged.append("input pair")
-    if {"ta", "tb"} <= labelled(layout, cell):
-        failures += check_capacitors(layout, cell)
-        judged.append("capacitor pair")
+    if labelled(layout, cell) & set(INPUTS + PRIMITIVE):
+        found, names = check_pair(layout, cell)
+        failures += found
+        judged.append(f"input pair on {names[0]}/{names[1]}")
+    if arrays:
+        failures += check_capacitors(layout, cell, arrays)
+        judged += [f"capacitor pair in {array.title(layout.dbu)}" if array.where is not None
+                   else "capacitor pair" for array in arrays]
     return failures, judged
 
 
@@ -488,7 +690,7 @@ def main(argv=None):
             print(f"FAIL {name}: {error}")
             status = 1
             continue
-        pairs += "input pair" in judged
+        pairs += any(item.startswith("input pair") for item in judged)
         for failure in failures:
             print(f"FAIL {name}: {failure}")
         if failures:

@@ -6,7 +6,7 @@ import pytest
 
 import capacitors
 import pairs
-from glelayout import geometry
+from glelayout import cells, geometry
 from glelayout.draw import to_cell, write_gds
 
 RULES = {
@@ -25,7 +25,7 @@ def written(tmp_path, shapes, name="pair"):
 
 def judged(tmp_path, shapes):
     failures, judged = geometry.check_cell(written(tmp_path, shapes), "pair")
-    assert "input pair" in judged
+    assert "input pair on ga/gb" in judged
     return failures
 
 
@@ -46,6 +46,7 @@ def test_centroid_by_hand(tmp_path):
     # 8 um and the gate centre 0.5 um up, y = 4.5 um.
     layout, cell = geometry.load(written(tmp_path, pairs.clean()), "pair")
     fingers = geometry.trace(layout, cell)
+    assert geometry.select_pair(fingers)[2] is None
     for device in "AB":
         x, y = geometry.centroid([f for f in fingers if geometry.device_of(f) == device])
         assert (x * layout.dbu, y * layout.dbu) == (pytest.approx(3.4), pytest.approx(4.5))
@@ -96,6 +97,16 @@ def test_one_device_only(tmp_path):
     assert failures == ["pair: no gate finger on ga and gb (2 and 0 found)"]
 
 
+@pytest.mark.parametrize("overrides", [dict(fingers=2), dict(w=1.825, l=2.0, fingers=2),
+                                       dict(w=1.825, l=2.0, fingers=12)])
+def test_interdigitated_pair_drawn_clean(tmp_path, overrides):
+    # the smallest pair that diffpair_interdigitated draws, and the size at
+    # which an odd count of 11 was drawn with centroids 208.2 nm apart
+    shapes, _ = cells.draw("diffpair_interdigitated", overrides)
+    path = written(tmp_path, shapes, "diffpair_interdigitated")
+    assert geometry.check_cell(path, "diffpair_interdigitated") == ([], ["tap rings", "input pair on ga/gb"])
+
+
 # ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
@@ -106,7 +117,7 @@ def test_command_line(tmp_path, capsys):
     assert geometry.main([good]) == 0
     assert geometry.main([good, bad]) == 1
     out = capsys.readouterr().out
-    assert "PASS good: tap rings, input pair" in out
+    assert "PASS good: tap rings, input pair on ga/gb" in out
     assert f"FAIL bad: {geometry.DUMMIES}" in out
 
 

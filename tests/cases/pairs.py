@@ -192,6 +192,16 @@ def resistor_ring_cut(gap=3.0, dx=30.0):
     return shapes
 
 
+def pad_wired_from_outside():
+    """A met3 pad that sets the ring's right edge, reached by a met3 wire
+    from outside the ring, as a block reaches a pair's gate pad."""
+    shapes = pair(FOUR)
+    shapes.rect("met3", 7.4, 4.0, 7.9, 4.5)
+    outer = ring(shapes)
+    shapes.rect("met3", 7.6, 4.1, outer[2] + 2.0, 4.4)
+    return shapes
+
+
 def no_ring():
     return pair(FOUR)
 
@@ -225,6 +235,7 @@ CASES = {
     "split_inner_closed_outer": (split_inner_in_closed_outer, "guard ring"),
     "no_ring":                 (no_ring, "guard ring"),
     "ring_one_step_out":       (lambda: far_ring(0.005), None),
+    "pad_wired_from_outside":  (pad_wired_from_outside, None),
     "ring_two_steps_out":      (lambda: far_ring(0.010), "guard ring"),
     "other_device_in_ring":    (other_device, "guard ring"),
 }
