@@ -65,20 +65,49 @@ of each capacitor beside them. `make test` runs it after the sign-off.
 
 ## Geometry check
 
-`make check-geometry` reads every built GDS with KLayout and traces the gate,
-source and drain nets from the drawn layers. In every cell that holds an input
-pair (gates on `ga` and `gb`) it checks that the gate centroids of A and B
-agree within one 5 nm step and that each device is kept on itself by the
-reflection in the vertical axis or the 180 degree rotation about that
-centroid, that every row of the pair ends in a dummy at both ends, and that
-the innermost tap ring around the pair is closed, holds no other device and
-lies no farther out than `guard_ring` draws it. In every cell it checks that
-each tap ring is closed, contacted on li and met1 on all four sides and
-labelled. In a cell that holds a capacitor pair (top plates `ta` and `tb`) it
-traces each MIM unit's plates and checks that the units of A and B share a
-common centroid with the same symmetry and that every unit on the edge of the
-grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
-`ring_opened` under tests/faults must each fail it.
+`make check-geometry` reads every built GDS with KLayout, flattens the named
+cell through the transform of every instance below it, and traces the gate,
+source and drain nets from the drawn layers. A net carries every label that
+lies on it, at any level of the hierarchy, so a block works as a cell does.
+
+The input pair is chosen by the labels on gate nets. Where gate nets carry
+`inp` and `inn`, the pair is the fingers on those two nets, A on `inp` and B
+on `inn`. Where no gate net carries either, the pair is the fingers on the
+gate net labelled `ga` and the one labelled `gb`, as in a primitive. A label
+that reaches no gate is ignored, so the filter input `inp` at the top of
+`flf_stage1`, which reaches only resistors, leaves the OTA's input pair one
+level down to be judged. The check fails when several gate nets carry one of
+the two labels, when both are on one net or when one of them reaches no gate,
+and it prints the labels of the pair it judged (`input pair on inp/inn`).
+
+On that pair it checks that the gate centroids of A and B agree within one
+5 nm step and that each device is kept on itself by the reflection in the
+vertical axis or the 180 degree rotation about that centroid, that every row
+of the pair ends in a dummy at both ends, and that the innermost tap ring
+around the pair is closed, holds no other device and lies no farther out than
+`guard_ring` draws it. A row ends where tap lies between two fingers, so the
+row of a neighbouring instance never continues the pair's row. A wire of the
+block that reaches a pad inside the ring is not taken as part of the pair.
+
+Every tap of the library is drawn as a closed ring, so in every cell and
+block each tap shape must enclose an area, whatever its shape and however far
+it lies from the next tap. Each ring must also be contacted on li and met1 on
+all four sides and labelled.
+
+Every instance whose own labels include `ta`, `ba`, `tb` and `bb`, the top
+cell included, is a capacitor pair, judged on the MIM units within its extent.
+The check traces each unit's plates and takes as A the units between the nets
+under that instance's `ta` and `ba` labels, and as B those under `tb` and `bb`.
+A and B must share a common centroid with the same symmetry, and every unit on
+the edge of the grid must be a dummy. The Miller and bypass arrays of the OTA
+are therefore judged as two pairs, each on its own grid. MIM units that lie in
+no labelled array are not judged.
+
+The planted faults `centroid_finger_moved`, `dummy_removed` and `ring_opened`
+under tests/faults must each fail it. `tests/test_geometry_blocks.py` applies
+each one to a copy of the project and holds that it also fails, for its own
+rule, on an OTA-like block and an `flf_stage1`-like block built from the
+patched primitive (`tests/cases/blocks.py`).
 
 ## Testbenches
 
