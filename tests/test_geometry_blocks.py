@@ -201,7 +201,7 @@ def test_capacitor_asymmetry_named(tmp_path, skew, other):
 def test_capacitor_label_missing(tmp_path):
     block = blocks.capacitor_block()
     path = written(tmp_path, block)
-    shapes, _ = blocks.mim.mim_array(**blocks.record("bypass"))
+    shapes = blocks.mim.mim_array(**blocks.record("bypass")).shapes
     shapes.labels = [label for label in shapes.labels if label[0] != "bb"]
     write_gds(path, to_cell("mim_array", shapes))
     failures, _ = geometry.check_cell(path, "mim_array")

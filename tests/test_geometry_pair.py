@@ -102,7 +102,7 @@ def test_one_device_only(tmp_path):
 def test_interdigitated_pair_drawn_clean(tmp_path, overrides):
     # the smallest pair that diffpair_interdigitated draws, and the size at
     # which an odd count of 11 was drawn with centroids 208.2 nm apart
-    shapes, _ = cells.draw("diffpair_interdigitated", overrides)
+    shapes = cells.draw("diffpair_interdigitated", overrides).shapes
     path = written(tmp_path, shapes, "diffpair_interdigitated")
     assert geometry.check_cell(path, "diffpair_interdigitated") == ([], ["tap rings", "input pair on ga/gb"])
 

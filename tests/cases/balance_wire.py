@@ -41,7 +41,8 @@ parasitics = "rc"
 def drawn(name, wire):
     """mos_nfet under another name, with the wire on d where `wire` is set."""
     _, params = cells.CELLS["mos_nfet"]
-    shapes, netlist = mos.transistor(**dict(params, name=name))
+    cell = mos.transistor(**dict(params, name=name))
+    shapes, netlist = cell.shapes, cell.netlist
     if wire:
         x0, y0, x1, y1 = wire_box(shapes)
         _, bx0, by0, bx1, _ = bus(shapes)

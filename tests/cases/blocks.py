@@ -153,24 +153,24 @@ def opened(shapes):
 
 def input_pair(skew=False, open_ring=False):
     with replaced(diffpair, "abba", skewed_fingers if skew else None):
-        shapes, _ = diffpair.diffpair_centroid(**record("pair"))
+        shapes = diffpair.diffpair_centroid(**record("pair")).shapes
     return opened(shapes) if open_ring else shapes
 
 
 def stage_two(skew=False):
     with replaced(diffpair, "abba", skewed_fingers if skew else None):
-        return diffpair.diffpair_interdigitated(**record("stage2"))[0]
+        return diffpair.diffpair_interdigitated(**record("stage2")).shapes
 
 
 def cmfb_pair(open_ring=False):
-    shapes = diffpair.diffpair_interdigitated(**record("cmfb"))[0]
+    shapes = diffpair.diffpair_interdigitated(**record("cmfb")).shapes
     return opened(shapes) if open_ring else shapes
 
 
 def pull_down():
     """A small interdigitated pair with both gates joined on met3 at block
     level, as the stage-one pull-downs are."""
-    return diffpair.diffpair_interdigitated("nfet_01v8", w=1.0, l=1.0, fingers=2)[0]
+    return diffpair.diffpair_interdigitated("nfet_01v8", w=1.0, l=1.0, fingers=2).shapes
 
 
 def join_gates(block, placed, net):
@@ -229,8 +229,8 @@ def flf_like(skew=None):
     block.label("iip", otas.layer("inp"), otas.pad("inp"))
     block.label("iin", otas.layer("inn"), otas.pad("inn"))
 
-    resistors, _ = resistor.resistor_array(width=0.69, length=10.0, count=4, groups=("1", "2"),
-                                           connect="series", name="flf_stage1_input")
+    resistors = resistor.resistor_array(width=0.69, length=10.0, count=4, groups=("1", "2"),
+                                           connect="series", name="flf_stage1_input").shapes
     placed = block.place("flf_stage1_input", resistors, (otas.bbox()[0] - 20.0, 0.0))
     block.label("inp", placed.layer("a1"), placed.pad("a1"))
     block.label("inn", placed.layer("a2"), placed.pad("a2"))
@@ -245,7 +245,7 @@ def capacitor_block(skew=None):
     for instance, nets in (("miller", dict(ta="zp", ba="outp", tb="zn", bb="outn")),
                            ("bypass", dict(ta="outp", ba="cms", tb="outn", bb="cms"))):
         with replaced(mim, "row_pattern", skewed_rows if skew == instance else None):
-            shapes, _ = mim.mim_array(**record(instance))
+            shapes = mim.mim_array(**record(instance)).shapes
         placed = block.place(f"ota_miller_{instance}", shapes, (block.right(), 0.0),
                              rotation=180 if instance == "bypass" else 0)
         for port, net in nets.items():

@@ -176,7 +176,7 @@ def resistor_ring_cut(gap=3.0, dx=30.0):
     ring cut at the four corners into four straight pieces, `gap` um apart
     in x and in y."""
     shapes = clean()
-    array, _ = resistor.resistor_array(**cells.RESISTOR_ARRAY)
+    array = resistor.resistor_array(**cells.RESISTOR_ARRAY).shapes
     x0, y0, x1, y1 = array.bbox(["tap"])
     reach = guard_ring.TAP_WIDTH + gap
     windows = [(x0 - 0.01, y0 - 0.01, x0 + reach, y0 + reach),
