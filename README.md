@@ -163,6 +163,78 @@ over all cores, without mismatch samples. It writes to
 `build/signoff/corners-schematic` and fails when a run gives no figure or a
 row is missed.
 
+### Rejection and common-mode step
+
+cmrr and psrr hold `ota_miller` in gain-of-one resistive feedback. Each input
+is fed from its source through 20 kohm, and each output returns to the
+opposite input through 20 kohm. The resistors are ideal, so the figures are
+those of the OTA. With 100 kohm the input pair's capacitance at the summing
+nodes gave 2.9 dB of peaking in the closed-loop response at ff and -40 C,
+and 20 kohm gave none there or at ss and 125 C (scratch AC runs, not kept).
+cm_step uses the loop of op, so the input common mode follows the output
+common mode.
+
+The benches and their figures are listed in the following table.
+
+| Bench   | Stimulus | Figure | Definition |
+|---------|----------|--------|------------|
+| cmrr    | inputs driven 1 V apart, then 1 V together, AC at 1 MHz | cmrr_db | 20 log10 of the differential gain over the gain from the input common mode to the differential output |
+| psrr    | 1 V of AC on vdd, sources at vcm, 1 kHz and 1 MHz | psrr_dm_db | -20 log10 of the gain from vdd to the differential output, the lower of the two frequencies |
+|         |          | psrr_se_db | the same to outp and to outn, the lowest of the four values |
+| cm_step | vcm 100 mV up at 50 ns and back at 550 ns, 1 ns edges, 1050 ns transient | cm_settle_ns | from the start of an edge to the last time the output common mode lies more than 1 mV from its value at the end of that step's 500 ns window, the longer of the two steps |
+|         |          | cm_overshoot_pct | the greatest excursion past that final value, in percent of 100 mV, the larger of the two steps |
+
+The decks write `cmrr.dat`, `psrr.dat` and `cm_step.dat` to `$SIGNOFF_DIR`,
+and the post scripts `python3 -m glelayout.rejection cmrr` (or `psrr`) and
+`python3 -m glelayout.settle` print the figures. A missing or garbled file,
+a frequency other than those above, or a vcm that does not step as the deck
+applies it makes the post script exit non-zero without a figure. An output
+common mode that moves less than half the step reads the whole window of
+500 ns. The reference current and vcm are ideal sources, so in psrr the
+ripple reaches the OTA only through its vdd pin.
+
+Without mismatch the schematic is symmetric, and the gain from the input
+common mode or from vdd to the differential output is rounding noise, at
+least 282 dB below the reference at all 15 points. A gain under 1e-10 of
+the reference prints 200 dB, so cmrr_db and psrr_dm_db print 200 at every
+corner point and mean something only over mismatch samples. The cmrr row is
+judged over 30 samples at tt. The project row psrr_dm has no samples and
+reads 200 dB, so the stretch row psrr_dm_mismatch holds the same 60 dB over
+30 samples.
+
+The worst figures on the schematic are given in the following table, from
+`signoff sim signoff/integrator_1v8.toml cmrr psrr cm_step --schematic
+--corner tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0 -j 3` and, for the
+sample rows, `signoff sim signoff/integrator_1v8.toml cmrr psrr --schematic
+--corner tt --samples 30 -j 3`.
+
+| Figure           | Row              | Limit           | Worst on the schematic        |
+|------------------|------------------|-----------------|-------------------------------|
+| cmrr_db          | cmrr             | at least 60 dB  | 76.8 dB at tt, sample 28      |
+| psrr_dm_db       | psrr_dm_mismatch | at least 60 dB  | 70.7 dB at tt, sample 30      |
+| psrr_dm_db       | psrr_dm          | at least 60 dB  | 200 dB (the ceiling) at every point |
+| psrr_se_db       |                  |                 | 21.2 dB at sf, -40 C, 1 MHz   |
+| cm_settle_ns     | cm_settle        | at most 100 ns  | 94.6 ns at ss, 125 C          |
+| cm_overshoot_pct |                  |                 | 17.9 % at sf, -40 C           |
+
+Over the 30 samples cmrr_db runs from 76.8 to 113.7 dB and psrr_dm_db from
+70.7 to 104.2 dB, nearly the same at both frequencies. psrr_se_db is set
+by the output common mode, which moves equally on both outputs by 28.7 dB
+less than the ripple at tt and 27 C.
+
+`tests/test_ota_benches.py` runs the decks on stand-ins of ideal sources
+(`tests/cases/benches/rejection_ideal.spice`, `cm_step_*.spice`) against
+hand values. With equal resistors the loop's CMRR is that of the OTA, so a
+stand-in with a differential gain of 1000 and a gain of 1 from the input
+common mode to the differential output reads 60.000 dB. Supply gains through a 10 kHz low-pass or high-pass
+reach both outputs in known shares, so each frequency and each output is
+the worse one in some case. A one-pole output common mode with a time
+constant of 20 ns reads 92.60 ns against 92.61 ns by hand for a 1 ns ramp,
+and two poles at 10 MHz with a damping of 0.5 read an overshoot of
+16.301 % against 16.301 %. The post scripts are also tested on hand-made
+gains and waveforms, with each order of the two frequencies, the two
+outputs and the two steps, and with missing and garbled files.
+
 ## gm/ID tables
 
 `make` sweeps sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 in ngspice
