@@ -3,8 +3,8 @@
 *  cm_step.sp    Common-mode step response of ota_miller
 * ==============================================================================
 
-* supplies and references; vcm steps 100 mV up at 50 ns and back at 550 ns,
-* each edge 1 ns long
+* supplies and references, with vcm stepping 100 mV up at 50 ns and back at
+* 550 ns, each edge 1 ns long
 Vdd  vdd 0 {vdd}
 Vss  vss 0 0
 Vcm  vcm 0 pwl(0 {vcm_v} 50n {vcm_v} 51n {vcm_v+0.1} 550n {vcm_v+0.1} 551n {vcm_v})

@@ -31,7 +31,7 @@ class RejectionError(ValueError):
 # ------------------------------------------------------------------------------
 
 def rejection_db(gain, reference=1.0):
-    """20 log10(|reference| / |gain|), at most CEILING_DB; a zero gain reads
+    """20 log10(|reference| / |gain|), at most CEILING_DB. A zero gain reads
     the ceiling."""
     for name, value in (("gain", gain), ("reference", reference)):
         if not cmath.isfinite(value):

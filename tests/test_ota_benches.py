@@ -74,7 +74,7 @@ def hand_psrr(gain, cd, low_p, high_p, low_n, high_n):
 
 def one_pole_settle_ns(tau):
     """A 1 ns ramp into one pole leaves an error of (tau/Tr)(exp(Tr/tau) - 1)
-    exp(-t/tau) of the step after the ramp; 1 % of it is reached at t."""
+    exp(-t/tau) of the step after the ramp, which falls to 1 % at t."""
     return tau * math.log(100 * tau / EDGE_S * math.expm1(EDGE_S / tau)) * 1e9
 
 

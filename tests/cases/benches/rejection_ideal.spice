@@ -1,8 +1,8 @@
 * ota_miller as ideal sources: differential gain stand_gain, stand_cd from the
 * input common mode to the differential output, and on each output a supply
 * gain with a low-pass part (stand_lp_p, stand_lp_n) and a high-pass part
-* (stand_hp_p, stand_hp_n) about a 10 kHz pole; the output common mode rests
-* at vcm
+* (stand_hp_p, stand_hp_n) about a 10 kHz pole, and the output common mode
+* resting at vcm
 .subckt ota_miller inp inn outp outn vcm cms cmi ibias vdd vss
 Rpole vdd low 15.9155k
 Cpole low vss 1n
