@@ -222,6 +222,11 @@ Over the 30 samples cmrr_db runs from 76.8 to 113.7 dB and psrr_dm_db from
 by the output common mode, which moves equally on both outputs by 28.7 dB
 less than the ripple at tt and 27 C.
 
+In `signoff run` the three benches add 70 runs: cmrr over 30 samples, psrr at
+the five corners and over 30 samples, and cm_step at the five corners. One
+`signoff sim` call at ss and 125 C took 2.9 s for cmrr or psrr and 13.3 s
+for cm_step, so they add about 4.3 CPU-minutes.
+
 `tests/test_ota_benches.py` runs the decks on stand-ins of ideal sources
 (`tests/cases/benches/rejection_ideal.spice`, `cm_step_*.spice`) against
 hand values. With equal resistors the loop's CMRR is that of the OTA, so a
