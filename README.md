@@ -231,14 +231,14 @@ for cm_step, so they add about 4.3 CPU-minutes.
 (`tests/cases/benches/rejection_ideal.spice`, `cm_step_*.spice`) against
 hand values. With equal resistors the loop's CMRR is that of the OTA, so a
 stand-in with a differential gain of 1000 and a gain of 1 from the input
-common mode to the differential output reads 60.000 dB. Supply gains through a 10 kHz low-pass or high-pass
-reach both outputs in known shares, so each frequency and each output is
-the worse one in some case. A one-pole output common mode with a time
-constant of 20 ns reads 92.60 ns against 92.61 ns by hand for a 1 ns ramp,
-and two poles at 10 MHz with a damping of 0.5 read an overshoot of
-16.301 % against 16.301 %. The post scripts are also tested on hand-made
-gains and waveforms, with each order of the two frequencies, the two
-outputs and the two steps, and with missing and garbled files.
+common mode to the differential output reads 60.000 dB. Supply gains through
+a 10 kHz low-pass or high-pass reach both outputs in known shares, so each
+frequency and each output is the worse one in some case. A one-pole output
+common mode with a time constant of 20 ns reads 92.60 ns against 92.61 ns by
+hand for a 1 ns ramp, and two poles at 10 MHz with a damping of 0.5 read an
+overshoot of 16.301 % against 16.301 %. The post scripts are also tested on
+hand-made gains and waveforms, with each order of the two frequencies, the
+two outputs and the two steps, and with missing and garbled files.
 
 ## gm/ID tables
 
