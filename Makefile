@@ -17,7 +17,7 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic clean
+.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic picture clean
 
 all: gmid cells flf sizing ota stage
 
@@ -41,8 +41,8 @@ build/gmid/.done: glelayout/gmid.py $(KIT_MODELS)/sky130.lib.spice \
 cells: $(VENV)/.done
 	$(PYTHON) -m glelayout.cells --out build
 
-# centroid, dummies and rings on the built GDS
-check-geometry: cells
+# centroid, dummies and rings on the built GDS, cells and blocks
+check-geometry: cells ota
 	$(PYTHON) -m glelayout.geometry
 
 # filter record
@@ -66,7 +66,7 @@ test: all
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m glelayout.geometry
 	signoff run $(CONFIG)
-#	$(PYTHON) -m glelayout.balance    # off until ota_miller has a layout to extract
+	$(PYTHON) -m glelayout.balance
 	$(PYTHON) -m glelayout.values
 
 # array values against the netlists of the last signoff run
@@ -81,6 +81,10 @@ corners-schematic: all
 	signoff sim $(CONFIG) $(BENCHES) --schematic --corner $(CORNERS) \
 	    --at temp=$(TEMPS) --samples 0 -j $(CORES) \
 	    --out build/signoff/corners-schematic
+
+# a picture of the OTA's layout, never committed
+picture: ota
+	$(PYTHON) -m glelayout.picture build/gds/ota_miller.gds build/pictures/ota_miller.png
 
 clean:
 	rm -rf build

@@ -3,12 +3,12 @@
 # ==============================================================================
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import gdstk
 
 from . import guard_ring, route, spice, tech
-from .cell import Cell, Pin
+from .cell import Cell, Pin, above_pins
 from .draw import Shapes
 from .tech import rule
 
@@ -102,6 +102,19 @@ def centred(cell, x, y, rotation=0, reflect=False):
 # ------------------------------------------------------------------------------
 
 @dataclass
+class Block(Cell):
+    """A cell whose layout is references to its instances' cells and its own
+    wires; `shapes` holds the wires alone."""
+    top: object = None                      # gdstk cell
+    placements: dict = field(default_factory=dict)
+    router: object = None
+
+    @property
+    def gds(self):
+        return self.top
+
+
+@dataclass
 class Port:
     """Where a block port leaves: a side of the outline and a place along it."""
     side: str               # "left", "right", "bottom" or "top"
@@ -158,12 +171,13 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
 
     # rails on met1 and met2, the nets' own metal from the start
     own = Shapes()
-    rail_nodes = {}
+    rail_nodes, rail_boxes = {}, {}
     for net, (ry0, ry1) in zip(rails, ((outline[1], outline[1] + RAIL_HEIGHT),
                                         (outline[3] - RAIL_HEIGHT, outline[3]))):
         box = (outline[0], tech.snap(ry0), outline[2], tech.snap(ry1))
         own.rect("met1", *box)
         own.rect("met2", *box)
+        rail_boxes[net] = box
         net_id = router.net_id(net)
         grid.block("met2", box, owner=net_id)
         i0, i1, j0, j1 = grid.inside("met2", box)
@@ -206,14 +220,19 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
         if net in pins:
             router.route(net, pins[net], rail_nodes.get(net, ()), names[net])
 
-    # output
+    # output, with the block's own pins: each port's met3 at the outline and
+    # the rails' met2
     wires = router.draw()
     wires.extend(own)
-    for net, spot in where.items():
+    block_pins = {}
+    for net in where:
         for item in router.used.get(net, []):
-            if item.node[0] == route.LAYERS.index("met3") and getattr(item, "port", False):
+            if getattr(item, "port", False):
                 x, y = grid.xy(item.node[1], item.node[2])
                 wires.label(net, "met3", x, y)
+                block_pins.setdefault(net, []).append(Pin("met3", item.shapes[0][1], "edge"))
+    for net, box in rail_boxes.items():
+        block_pins[net] = above_pins(wires, "met2", box)
     top = gdstk.Cell(name)
     for placement in placements.values():
         top.add(placement.reference())
@@ -223,12 +242,8 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
     for text, layer, x, y in wires.labels:
         gl, gd = tech.LABELS[layer]
         top.add(gdstk.Label(text, (x, y), layer=gl, texttype=gd))
-    block_pins = {}
-    cell = Cell(name, wires, netlist, list(ports), "", outline, block_pins)
-    cell.__dict__["gds"] = top
-    cell.__dict__["placements"] = placements
-    cell.__dict__["router"] = router
-    return cell
+    return Block(name, wires, netlist, list(ports), "", outline, block_pins,
+                 top=top, placements=placements, router=router)
 
 
 def port_access(grid, outline, spot):

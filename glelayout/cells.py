@@ -39,6 +39,10 @@ CELLS = {
 }
 
 
+# blocks assembled from the cells, each written by a module of its own
+BLOCKS = ["ota_miller"]
+
+
 def draw(name, overrides=None):
     """A listed cell, with some parameters replaced."""
     if name not in CELLS:

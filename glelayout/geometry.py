@@ -672,6 +672,104 @@ def check_cell(path, cell_name):
 
 
 # ------------------------------------------------------------------------------
+#  Pins
+# ------------------------------------------------------------------------------
+
+PIN_METALS = ("met1", "met2", "met3", "met4")
+PIN_CONNECTIONS = [("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+                   ("met3", "via3_met3"), ("via3_met3", "met4"),
+                   ("capm", "via3_top"), ("via3_top", "met4")]
+
+
+def net_tracer(layout, top):
+    """The net at a point of a metal layer, traced on the metals as the
+    plates are traced: a via3 on capm lands on the top plate, one off it on
+    met3."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+              for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
+    layers["via3_top"] = layers["via3"] & layers["capm"]
+    layers["via3_met3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_top"], "via3_top")
+    l2n.register(layers["via3_met3"], "via3_met3")
+    for lower, upper in PIN_CONNECTIONS:
+        l2n.connect(layers[lower], layers[upper])
+    for name in PIN_METALS:
+        l2n.connect(layers[name])
+        l2n.connect(layers[name], l2n.make_text_layer(layout.layer(*tech.LABELS[name]), f"{name}_label"))
+    l2n.extract_netlist()
+
+    def net_at(layer, x, y):
+        net = l2n.probe_net(layers[layer], kdb.DPoint(x, y))
+        return net.expanded_name() if net else ""
+    return net_at
+
+
+def point_in(polygon, dbu):
+    """A point inside a merged polygon, in um: the middle of its first convex part."""
+    points = list(polygon.decompose_convex()[0].each_point())
+    return (sum(p.x for p in points) / len(points) * dbu, sum(p.y for p in points) / len(points) * dbu)
+
+
+def outward(box, ring):
+    """The side of the ring that a box lies wholly beyond, or None."""
+    for side, beyond in (("top", box[1] >= ring[3]), ("bottom", box[3] <= ring[1]),
+                         ("right", box[0] >= ring[2]), ("left", box[2] <= ring[0])):
+        if beyond:
+            return side
+    return None
+
+
+def pin_faults(drawn, path):
+    """(port, fault) for each port of a drawn cell without a pin, and each
+    pin that a wire from outside could not use: off its metal or its port's
+    net, an edge pin on or inside the ring or with metal of another net on
+    its way out, and an above pin under metal of the layer above. `path` is
+    the cell's GDS."""
+    from .cell import ABOVE
+    layout, top = load(path, drawn.name)
+    net_at = net_tracer(layout, top)
+    dbu = layout.dbu
+
+    def grid(values):
+        return tuple(round(v / dbu) for v in values)
+
+    ring, outline = grid(drawn.ring_box), grid(drawn.bbox)
+    faults = [(port, "none") for port in drawn.ports if not drawn.pins.get(port)]
+    for port, pins in drawn.pins.items():
+        for pin in pins:
+            if pin.layer not in PIN_METALS:
+                faults.append((port, "layer"))
+                continue
+            if pin.access not in ("edge", "above"):
+                faults.append((port, "access"))
+                continue
+            box = grid(pin.box)
+            metal = region(layout, top, pin.layer)
+            if not (kdb.Region(kdb.Box(*box)) - metal).is_empty():
+                faults.append((port, "metal"))
+            if net_at(pin.layer, (pin.box[0] + pin.box[2]) / 2, (pin.box[1] + pin.box[3]) / 2) != port:
+                faults.append((port, "net"))
+            if pin.access == "above":
+                if not (kdb.Region(kdb.Box(*box)) & region(layout, top, ABOVE[pin.layer])).is_empty():
+                    faults.append((port, "covered"))
+                continue
+            side = outward(box, ring)
+            if side is None:
+                faults.append((port, "ring"))
+                continue
+            way = {"top": (box[0], box[1], box[2], outline[3]),
+                   "bottom": (box[0], outline[1], box[2], box[3]),
+                   "right": (box[0], box[1], outline[2], box[3]),
+                   "left": (outline[0], box[1], box[2], box[3])}[side]
+            for piece in (metal & kdb.Region(kdb.Box(*way))).each():
+                if net_at(pin.layer, *point_in(piece, dbu)) != port:
+                    faults.append((port, "blocked"))
+                    break
+    return faults
+
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
@@ -679,7 +777,8 @@ def main(argv=None):
     parser_args = sys.argv[1:] if argv is None else argv
     if not parser_args:
         from . import cells
-        parser_args = [os.path.join("build", "gds", f"{name}.gds") for name in cells.CELLS]
+        parser_args = [os.path.join("build", "gds", f"{name}.gds")
+                       for name in list(cells.CELLS) + list(cells.BLOCKS)]
     status = 0
     pairs = 0
     for path in parser_args:

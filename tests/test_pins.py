@@ -1,0 +1,61 @@
+# ==============================================================================
+#  test_pins.py    Every pin of every built cell reachable from outside
+# ==============================================================================
+
+import pytest
+
+from glelayout import block, cells, geometry, ota
+from glelayout.cell import Pin
+
+
+def written(tmp_path, drawn):
+    cells.write(str(tmp_path), drawn)
+    return str(tmp_path / "gds" / f"{drawn.name}.gds")
+
+
+@pytest.mark.parametrize("name", sorted(cells.CELLS))
+def test_built_cells(tmp_path, name):
+    drawn = cells.draw(name)
+    assert geometry.pin_faults(drawn, written(tmp_path, drawn)) == []
+
+
+@pytest.mark.parametrize("instance", sorted(ota.INSTANCES))
+def test_ota_instances(tmp_path, instance):
+    drawn = block.instances("ota_miller", ota.INSTANCES, ota.read()["cells"])[instance]
+    assert geometry.pin_faults(drawn, written(tmp_path, drawn)) == []
+
+
+def test_pin_under_a_track_fails(tmp_path):
+    # the mirror's gate track runs on met3 from the gate pad up to the ref
+    # bus; the ref bus under it is no pin
+    drawn = cells.draw("mirror_cascode_pfet", {"cascode": False, "l_casc": None})
+    track = next(r for r in drawn.shapes.rects if r[0] == "met3")
+    bus = next(b for b in (p.box for p in drawn.pins["ref"]))
+    under = (track[1] - 0.1, bus[1], track[3] + 0.1, bus[3])
+    drawn.pins["ref"] = [Pin("met2", under, "above")]
+    assert ("ref", "covered") in geometry.pin_faults(drawn, written(tmp_path, drawn))
+
+
+def test_edge_pin_inside_the_ring_fails(tmp_path):
+    drawn = cells.draw("diffpair_centroid")
+    x0, y0, x1, y1 = drawn.pins["ga"][0].box
+    drawn.pins["ga"] = [Pin("met3", (x0, y0 + 0.5, x1, y1 + 0.5), "edge")]
+    assert ("ga", "ring") in geometry.pin_faults(drawn, written(tmp_path, drawn))
+
+
+def test_pin_on_another_net_fails(tmp_path):
+    drawn = cells.draw("diffpair_interdigitated")
+    drawn.pins["da"] = list(drawn.pins["db"])
+    assert ("da", "net") in geometry.pin_faults(drawn, written(tmp_path, drawn))
+
+
+def test_port_without_pin_fails(tmp_path):
+    drawn = cells.draw("mos_nfet")
+    drawn.pins["g"] = []
+    assert ("g", "none") in geometry.pin_faults(drawn, written(tmp_path, drawn))
+
+
+def test_missing_gds_fails(tmp_path):
+    drawn = cells.draw("mos_nfet")
+    with pytest.raises(geometry.GeometryError, match="no such GDS file"):
+        geometry.pin_faults(drawn, str(tmp_path / "none.gds"))
