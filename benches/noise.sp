@@ -1,0 +1,42 @@
+* noise: output noise and dynamic range of flf_stage1
+* ==============================================================================
+*  noise.sp    Differential output noise of flf_stage1, 10 Hz to 500 kHz
+* ==============================================================================
+
+* supplies and references
+Vdd  vdd 0 {vdd}
+Vss  vss 0 0
+Vcm  vcm 0 {vcm_v}
+Iref vdd ibias {ibias_a}
+
+* input at vcm, with a differential source for the input reference
+Vdrive drive 0 dc 0 ac 1
+Einp   inp vcm drive 0 0.5
+Einn   inn vcm drive 0 -0.5
+
+* device under test, states x2 and x3 held at vcm
+xdut inp inn vcm vcm vcm vcm iip iin x1p x1n vcm ibias vdd vss flf_stage1
+
+* load
+Cloadp x1p 0 1p
+Cloadn x1n 0 1p
+
+* A decade sweep from 10 Hz cannot end on 500 kHz, so the band is swept in
+* two parts that each end exactly on their bound: 100 points a decade to
+* 100 kHz, then 1 kHz steps from 101 kHz. Both go to noise.dat, which
+* glelayout.noise integrates.
+.control
+set num_threads=1
+noise v(x1p,x1n) vdrive dec 100 10 100k
+noise v(x1p,x1n) vdrive lin 400 101k 500k
+set wr_singlescale
+set wr_vecnames
+setplot noise1
+wrdata noise.dat onoise_spectrum
+set appendwrite
+unset wr_vecnames
+setplot noise3
+wrdata noise.dat onoise_spectrum
+.endc
+
+.end
