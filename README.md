@@ -84,8 +84,8 @@ grid is a dummy. The planted faults `centroid_finger_moved`, `dummy_removed` and
 
 The testbenches are plain ngspice decks under `benches/`. signoff runs them
 over the corners on the extracted netlists, or on the schematic of a cell that
-has no layout yet. Each deck instantiates `ota_miller`, feeds it from `{vdd}`
-and prints its figures as `name = number`. The common-mode reference `vcm_v`
+has no layout yet. Each deck instantiates `ota_miller` or `flf_stage1`, feeds
+it from `{vdd}` and prints its figures as `name = number`. The common-mode reference `vcm_v`
 and the reference current `ibias_a` are parameters in
 `design/ota_miller.param`, which the configuration's `[spice] include` adds to
 every simulation.
@@ -98,6 +98,8 @@ The benches are listed in the following table.
 | `startup_ota` | the same loop with no shift, and vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient | vcm_err_mv, tail_vds_v |
 | `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 100 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `cmloop`      | unity-gain differential feedback with the input common mode held at vcm + `vicm_mv`, the CMFB loop broken between `cms` and `cmi` by a Middlebrook probe, the same sweep | dc_gain_db, ugf_mhz, pm_deg, gm_db |
+| `hd3`         | flf_stage1, 500 kHz sine for 1 Vpp differential at x1, input common mode `vin_cm_mv` off vcm, `idac_ua` drawn from each summing node, FFT of four coherent periods | hd3_dbc, hd2_dbc, vout_vpp |
+| `noise`       | flf_stage1, .noise at the differential output from 10 Hz to 500 kHz, against a 600 mV peak differential sine | vn_uv, dr_db |
 
 In op and startup_ota each input follows the opposite output, so the false low
 state of the OTA (outputs and inputs near ground, tail off) is a solution of
@@ -162,6 +164,79 @@ loop reads 38.5 MHz against the probe's 35.7 MHz.
 over all cores, without mismatch samples. It writes to
 `build/signoff/corners-schematic` and fails when a run gives no figure or a
 row is missed.
+
+### Distortion and noise
+
+hd3 and noise run on `flf_stage1` with x2 and x3 held at vcm and 1 pF from
+each output to ground. In hd3 the filter input is a 500 kHz sine about vcm
+plus `vin_cm_mv`, and a current source draws `idac_ua` from each summing
+node. Two AC runs, at 1 Hz and 500 kHz, set the drive for 1 Vpp differential
+at x1 and its start phase to -arg(h(500 kHz) - h(1 Hz)). From that phase a
+one-pole stage takes no step from its operating point, so the sine starts
+at steady state. The transient runs 14 us with steps of at most 5 ns (400 a
+period) and writes the differential output to `hd3.dat`.
+
+The post script `python3 -m glelayout.fft` takes the four periods after
+6 us, resamples them onto 128 points a period by cubic interpolation
+through the four nearest simulator points, and reads HD3 and HD2 from the
+FFT bins of the third and second harmonics. vout_vpp is twice the
+fundamental's peak. The script refuses a capture and prints no figure in
+the cases given in the following table.
+
+| Refused when                                                   | Because |
+|----------------------------------------------------------------|---------|
+| the window is not a whole number of at least four periods, or the data do not span it | the bins would not fall on the harmonics |
+| a simulator step in the window is longer than 1/50 of a period | the interpolation would not hold |
+| a bin other than DC is as large as the fundamental's           | the signal is not coherent with the window |
+| a bin next to the third harmonic is within 25 dB of it          | leakage or start-up residue would move HD3 by 0.5 dB or more |
+| the fundamental is more than 1 % off the swing the deck set     | HD3 would be read at another level |
+
+The settling time was chosen from a copy of the deck that settles 17 us,
+run at the five corners and three temperatures and at ss with the 12
+input common-mode points. After 3 us HD3 was within 0.37 dB of its value
+at 17 us at every point, and after 2.5 us within 1.59 dB. The residue next
+to the third harmonic comes from the start-up of the distortion products
+themselves. It decays with R C and scales with HD3, so its distance below
+HD3 depends on the time alone. At ss and 125 C it lies 14.8 dB below HD3
+after 3 us, 24.9 dB after 5 us and 30.0 dB after 6 us, which is why the
+bench settles 6 us. HD2 below about -130 dBc reads this residue and not the
+circuit. At tt and 27 C on the schematic the FFT reads HD3 as -94.55 dBc and
+ngspice's `fourier` over the last period of the same run as -94.58 dBc.
+
+noise runs .noise from the differential output to a differential source at
+the input. A decade sweep from 10 Hz cannot end on 500 kHz, so the band is
+swept at 100 points a decade to 100 kHz and then in 1 kHz steps from
+101 kHz. `python3 -m glelayout.noise` integrates the squared density with
+the trapezoid rule in log frequency, which is exact for 1/f noise. It prints
+vn_uv and dr_db = 20 log10((0.6 V / sqrt 2) / vn), and refuses a sweep that
+does not run from exactly 10 Hz to 500 kHz, a step wider than 5 % and a
+garbled file.
+
+`tests/test_fft.py` and `tests/test_noise.py` run both decks on stand-in
+stages (`tests/cases/benches/stage_*.spice`). An OTA of y = a1 e + a3 e^3 in
+the stage's resistors without C reads HD3 as -100.09 dBc against -100.03 dBc
+by hand. The record's R and C around a noiseless ideal OTA read
+139.965 uV against the 139.971 uV of the resistor formula and the filter
+record, and ngspice's own integration of the same spectrum agrees within
+0.001 %.
+
+The rows read as follows on the schematic, from `signoff sim
+signoff/integrator_1v8.toml hd3 noise --schematic -j 3`.
+
+| Row           | Limit           | Worst on the schematic                             |
+|---------------|-----------------|----------------------------------------------------|
+| hd3           | at most -66 dBc | -86.9 dBc at ff, 125 C                             |
+| hd3_mismatch  | at most -66 dBc | -89.9 dBc, sample 22 of 30 at tt                   |
+| hd3_input_cm  | at most -66 dBc | -85.6 dBc at ff, 125 C, vin_cm_mv 100, idac_ua 0   |
+| dynamic_range | at least 80 dB  | 52.6 dB at ff, 125 C (stretch, not met)            |
+
+The output noise is 916 to 989 uV against the 140 uV of the resistors
+alone, so the dynamic range is about 17 dB short of the record's 69.6 dB.
+In a run of the deck at tt and 27 C with ngspice's per-device summary, 87 %
+of the noise power from 10 Hz to 100 kHz is the flicker noise of the OTA's
+input pair, 9 % that of its stage-one loads and 1 % that of the resistors.
+One hd3 run on the schematic at tt and 27 C took 13 s and one noise run 6 s,
+with the machine's load average near 9 on its 8 cores.
 
 ## gm/ID tables
 
@@ -331,7 +406,7 @@ whole m-fold instance, which read 22.7 mV for the same circuit.
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells, probe |
+| glelayout/    | the library: tech, units, gmid, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells, probe, fft, noise |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
