@@ -151,6 +151,16 @@ def test_capture_ending_before_the_window(tmp_path):
     refused(tmp_path, "not over the window from 7 to 15 us")
 
 
+@pytest.mark.parametrize("first_us, accepted", [(7.001, False), (6.99, True)])
+def test_capture_starting_inside_the_window(tmp_path, first_us, accepted):
+    time = uneven_times(15e-6, 400)
+    write_capture(tmp_path, tones(), time=time[time >= first_us * 1e-6])
+    if accepted:
+        assert fft.measure(str(tmp_path)).hd3_dbc == pytest.approx(-80.0, abs=0.01)
+    else:
+        refused(tmp_path, "not over the window from 7 to 15 us")
+
+
 def test_missing_data(tmp_path):
     write_capture(tmp_path, tones())
     (tmp_path / fft.DATA).unlink()
@@ -315,16 +325,33 @@ KIT = """.lib {library} tt
 FOURIER_ROW = re.compile(r"^\s*(\d+)\s+[-+.0-9e]+\s+([-+.0-9e]+)\s+[-+.0-9e]+\s+[-+.0-9e]+\s+[-+.0-9e]+\s*$", re.M)
 
 
-def test_schematic_against_fourier(tmp_path):
-    # ngspice's fourier reads the last period alone, interpolated linearly
-    # onto 200 points, where glelayout.fft reads all four
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory):
+    """One hd3 run of flf_stage1 at tt and 27 C with ngspice's fourier of
+    the last period, and the post script's figures of the same run."""
     for path, what in ((STAGE, "is not built; run make first"), (KIT_LIBRARY, "is missing")):
         if not os.path.isfile(path):
             pytest.fail(f"{path} {what}")
+    folder = tmp_path_factory.mktemp("schematic")
     header = KIT.format(library=KIT_LIBRARY, root=ROOT, stage=STAGE)
-    spice = run_bench(tmp_path, "hd3", header,
+    spice = run_bench(folder, "hd3", header,
                       edit=lambda body: body.replace("wrdata hd3.dat vout", "wrdata hd3.dat vout\nfourier $&f_hz vout"))
     magnitude = {int(k): float(m) for k, m in FOURIER_ROW.findall(spice.stdout)}
-    assert {1, 3} <= set(magnitude), spice.stdout[-3000:] + spice.stderr[-2000:]
-    result = fft.measure(str(tmp_path))
+    assert {1, 2, 3} <= set(magnitude), spice.stdout[-3000:] + spice.stderr[-2000:]
+    return magnitude, fft.measure(str(folder))
+
+
+def test_schematic_against_fourier(schematic_run):
+    # fourier reads the last period alone, interpolated linearly onto 200
+    # points, where glelayout.fft reads all four
+    magnitude, result = schematic_run
     assert result.hd3_dbc == pytest.approx(20 * math.log10(magnitude[3] / magnitude[1]), abs=1.0)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 6 us after the start the residue of the distortion "
+                   "products' own start-up lies near -133 dBc in the bins around the second harmonic, so "
+                   "the balanced stage's HD2 reads -133.5 dBc where fourier over the last period reads "
+                   "-163 dBc; HD2 is no row, and HD3 stands 30 dB or more above the same residue")
+def test_schematic_hd2_against_fourier(schematic_run):
+    magnitude, result = schematic_run
+    assert result.hd2_dbc == pytest.approx(20 * math.log10(magnitude[2] / magnitude[1]), abs=1.0)
