@@ -197,9 +197,9 @@ input common-mode points. After 3 us HD3 was within 0.37 dB of its value
 at 17 us at every point, and after 2.5 us within 1.59 dB. The residue next
 to the third harmonic comes from the start-up of the distortion products
 themselves. It decays with R C and scales with HD3, so its distance below
-HD3 depends on the time alone. At ss and 125 C it lies 14.8 dB below HD3
-after 3 us, 24.9 dB after 5 us and 30.0 dB after 6 us, which is why the
-bench settles 6 us. HD2 below about -130 dBc reads this residue and not the
+HD3 depends on the time alone. At ss and 125 C with vin_cm_mv = 100, the
+worst point, it lies 14.8 dB below HD3 after 3 us, 24.9 dB after 5 us and
+30.0 dB after 6 us, which is why the bench settles 6 us. HD2 below about -130 dBc reads this residue and not the
 circuit. At tt and 27 C on the schematic the FFT reads HD3 as -94.55 dBc and
 ngspice's `fourier` over the last period of the same run as -94.58 dBc.
 
