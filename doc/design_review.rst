@@ -3,9 +3,10 @@ glelayout design review
 =========================
 
 The design review of the architecture found twelve ways in which the plan for
-``ota_miller`` and ``flf_stage1`` would fail sign-off or let a fault pass, and
+``ota_miller`` and ``flf_stage1`` would fail sign-off or let a fault pass,
 ten more (R13 to R22) were found while the first cells were built and by later
-readings of the plan. These tables tie each finding to its fix and to the test
+readings of the plan, and five (R23 to R27) by the review of the block
+assembly. These tables tie each finding to its fix and to the test
 or run that catches it, so that a finding stays closed while the parts are
 built.
 
@@ -65,9 +66,13 @@ table gives the state of each part once the current work has landed.
      - built
      - the rebuilt item holds the sizing record; the op and startup_ota
        benches run on the schematic
-   * - ``ota_miller``, ``flf_stage1``
-     - not built yet
-     -
+   * - ``ota_miller``
+     - built
+     - drc, lvs and pex (with wire resistance) pass, and every OTA row is met
+       on the extracted netlist in the same run
+   * - ``flf_stage1``
+     - schematic built, layout not built yet
+     - its rows run on the schematic
    * - geometry checker (``make check-geometry``)
      - built
      - runs on every built cell in ``make test``; its three faults are caught
@@ -77,10 +82,11 @@ table gives the state of each part once the current work has landed.
      - The benches run on the OTA's schematic. ``tests/test_probe.py`` and
        ``tests/test_loops.py`` hold the probe's rules, the decks on stand-ins,
        and loopgain on the schematic at tt against an open loop.
-   * - the benches other than op, startup_ota, loopgain and cmloop, and the
-       faults other than the three geometry faults
-     - not built yet
-     -
+   * - every bench of the plan, the faults ``input_pair_quarter``,
+       ``cmfb_swapped``, ``miller_open_lvs`` and ``miller_open_pm``
+     - built
+     - the benches run in the spec item and the faults in the faults item of
+       the same run
    * - xschem symbols, LEF, Verilog-A model, datasheet
      - not built yet
      -
@@ -623,3 +629,103 @@ following table.
      - the lock check of every ``signoff run``
      - in place. The bench is written and the row has left the pending
        list.
+
+
+4 Review of the block assembly
+==============================
+
+Findings R23 to R27 were made by one reviewer who worked the OTA's layout
+through the primitives as built ("Design review of the architecture",
+section 5). Each finding is listed below with its failing case and its
+severity in the words of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - ID
+     - Failing case
+     - Severity
+   * - R23
+     - The Miller array closed a met3 and a met4 dummy frame on ``sub``
+       around both capacitors, so no plate could be wired from outside, and
+       the tail mirror's met2 buses left no path for a vertical met2 wire.
+     - blocks sign-off
+   * - R24
+     - With the Miller top plates floating, ngspice fell back to an operating
+       point with both outputs near 0.19 V, so ``miller_open_pm`` would fail
+       for a collapsed operating point and not for the lost compensation,
+       and one point met ``phase_margin_input_cm`` by accident.
+     - lets a fault through
+   * - R25
+     - The geometry check could not trace a pair placed as a reference off
+       the origin, and with the OTA's three pairs flattened it judged the
+       wrong devices.
+     - blocks sign-off
+   * - R26
+     - Before any block wire, the tail mirror's pull-down buses gave o1p
+       49.5 fF and o1n 44.6 fF, 4.9 fF apart, and the Miller array's plate
+       wiring differed by 2.2 fF between zp and zn.
+     - blocks the project's own check
+   * - R27
+     - The hd3 transients dominate CI time: 105 runs of about 25 s each on
+       the schematic, and more after extraction.
+     - loses margin
+
+The fix for each finding and the test or run that catches it are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 30 22
+
+   * - ID
+     - Fix
+     - Test or run
+     - State
+   * - R23
+     - Every primitive returns a cell with pins that a wire reaches from
+       outside. ``mim_array`` brings each plate out on a met3 stub through a
+       slot in its met3 frame, the top plates dropping from met4 by a via3
+       below the first row. The centroid pair brings its ports out to its
+       edge, and every other port of a transistor cell is reached by a via2
+       onto a met2 bus that met3 leaves free.
+     - ``tests/test_pins.py`` on every built cell and every OTA instance,
+       with cases that must fail; lvs of ``ota_miller``
+     - in place. lvs of ``ota_miller`` matches 326 devices and 10 ports in
+       ``signoff run signoff/integrator_1v8.toml``.
+   * - R24
+     - Every simulation carries ``rshunt = 1e12`` in the configuration's
+       [spice] options.
+     - ``tests/test_ota.py::test_shunt_leaves_the_clean_loop`` (loopgain at
+       ss and 125 C with and without the option, within 0.1 %), and the
+       ``miller_open_pm`` fault
+     - in place. The clean loop reads 65.97 dB, 65.925 MHz and 79.728 deg
+       at ss and 125 C both ways.
+   * - R25
+     - The check flattens a block through each instance's transform and
+       picks the input pair by the labels on its gate nets, ``inp`` and
+       ``inn`` where a gate net carries them.
+     - the block cases of ``tests/test_geometry_blocks.py`` (a pair off the
+       origin, an OTA-like block with two other labelled pairs, an
+       ``flf_stage1``-like block and an open ring), and the check on the
+       built ``ota_miller``
+     - in place. ``make check-geometry`` judges ``ota_miller`` on its
+       ``inp``/``inn`` pair and both of its MIM arrays.
+   * - R26
+     - The pull-downs are a pair of their own beside the input pair. An
+       interdigitated pair runs its source bus between its drain buses, a
+       mirror without cascodes puts its source bus between its first two
+       outputs, and the second group of a resistor array runs right to
+       left. The router keeps the two nets of a pair apart where it can.
+     - ``python -m glelayout.balance`` on the extracted OTA in ``make test``
+     - in place. o1p and o1n read 26.4 and 27.3 fF to ground and 6.5 fF to
+       each other, outp and outn 136.3 and 124.9 fF and 9.7 fF, zp and zn
+       13.8 and 11.8 fF.
+   * - R27
+     - The hd3 capture is 6 us of settling and four coherent periods, the
+       shortest that keeps the start-up residue 30 dB below HD3 at the worst
+       point. The extracted OTA is solved with KLU.
+     - the CI time stated in each closing note
+     - open until the integrator stage is extracted; its hd3 runs are on the
+       schematic today.

@@ -117,7 +117,8 @@ def test_command_line(tmp_path, capsys):
 # ------------------------------------------------------------------------------
 
 CONFIG = "signoff/integrator_1v8.toml"
-SHUNT = 'options = "rshunt=1e12"\n'
+SHUNT = 'options = "rshunt=1e12 klu"\n'
+BARE = 'options = "klu"\n'
 
 
 def loop_figures(config, folder):
@@ -143,7 +144,7 @@ def test_shunt_leaves_the_clean_loop(tmp_path):
     text = open(CONFIG).read()
     assert text.count(SHUNT) == 1
     bare = tmp_path / "no_shunt.toml"
-    bare.write_text(text.replace(SHUNT, ""))
+    bare.write_text(text.replace(SHUNT, BARE))
 
     shunted = loop_figures(CONFIG, tmp_path / "shunt")
     plain = loop_figures(str(bare), tmp_path / "plain")

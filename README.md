@@ -61,6 +61,31 @@ pin, as listed in the following table.
 | `ba` | bottom of A   | top       | left spine (A)   |
 | `bb` | bottom of B   | top       | right spine (B)  |
 
+Each primitive returns a `glelayout.cell.Cell`, which holds its gdstk cell,
+its subcircuit, its ports, its ring kind and ring box, and for each port its
+pins. A pin is a metal box that a wire from outside the cell reaches without
+crossing another net of the cell, either at the edge past the ring (an edge
+pin) or by a via from the layer above, which the cell leaves free over the
+whole box (an above pin). Where each primitive offers its pins is given in
+the following table.
+
+| Primitive                 | Pins                                                              |
+|---------------------------|-------------------------------------------------------------------|
+| `mos.transistor`, `diffpair_interdigitated`, `mirror_cascode` | above pins on every stretch of a port's met2 bus or gate pad that met3 leaves free |
+| `diffpair_centroid`       | edge pins: the gate tracks leave at the bottom and the drain joiners at the top on met3, the source bus at both sides on met2, so no block wire runs over the pair |
+| `resistor_array`          | edge pins: each port leaves past the ring on a met3 stub at its own end of the row |
+| `mim_array`               | edge pins on met3 stubs, as above                                 |
+| every cell                | the body port (`b` or `sub`): above pins on the four met1 sides of the ring |
+
+`geometry.pin_faults` holds a cell's pins to that rule. It traces the metal
+nets of the written GDS and fails a port with no pin, a pin off its metal or
+off its port's net, an above pin under metal of the layer above, and an edge
+pin on or inside the ring or with metal of another net on its way out.
+`tests/test_pins.py` runs it on every built cell and on every instance of the
+OTA, and holds cases that must fail (a pin under the mirror's met3 gate
+track, an edge pin moved into the ring, a pin on the other drain, a port with
+no pin and a missing GDS).
+
 `python -m glelayout.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
 the named cells, with any parameter replaced. A refused value prints one line
 naming the value and its limit and exits with status 2, and nothing is written.
@@ -459,8 +484,9 @@ and the filter record, and writes `build/sizing/ota_miller.toml` and
 `ota_miller.param`. The committed copies under `design/` are what the cells
 are drawn from, and two `[[rebuilt]]` entries hold them equal to a fresh
 sizing. `python -m glelayout.ota` writes the schematic
-`build/spice/ota_miller.spice`. The OTA has no layout yet, so signoff judges
-its rows on this schematic.
+`build/spice/ota_miller.spice` and the layout `build/gds/ota_miller.gds` from
+one instance table, and signoff judges every OTA row on the netlist that
+Magic extracts from the layout with wire resistance.
 
 The instances are listed in the following table, as the record of the last
 sizing gives them.
@@ -528,6 +554,129 @@ samples at tt against 5 mV (`signoff sim signoff/integrator_1v8.toml op
 --schematic --corner tt --samples 30`). The schematic writes every finger as
 a device of its own, because the kit's models draw one mismatch sample for a
 whole m-fold instance, which read 22.7 mV for the same circuit.
+
+### Layout of the OTA
+
+`glelayout.ota.layout` places every instance of the table as a reference to
+its own cell and routes the nets between their pins with `glelayout.route`.
+The router works on one grid of nodes 0.65 um apart on met2 and met3, one
+net to a node, with met2 running along x and met3 along y at the lower cost.
+The pitch holds a via2 landing beside a wire of another net on either layer,
+so the wires are clean in DRC by construction, and every landing is taken
+from the rule table in `glelayout.tech`. Each net is grown as a tree from its
+first pin to the nearest pin not yet reached. The metal of every instance
+blocks the nodes within spacing of it, met3 keeps 1.34 um from every capm
+(Magic's capm.11), and over the input pair and the two MIM arrays only the
+body net may run, on the ring, to reach it. The nodes at a pin that can be
+reached only from the cell's edge are kept for their own net, and a net of a
+differential pair pays more for a node within two tracks of its partner.
+
+Every instance that carries both halves of a differential signal is centred
+on x = 0, one above the other. The tail mirror, which carries none, is turned
+90 degrees and stands at the left, and the sense array is turned 90 degrees
+to save height. The rails run the width of the block on met1 and met2, 2 um
+wide. The floorplan is given in the following table, bottom to top, from the
+layout that `make` writes.
+
+| Band or instance | Primitive                 | y (um)          | Size (um)      |
+|------------------|---------------------------|-----------------|----------------|
+| vss rail         |                           | -5.5 to -3.5    | 98.2 x 2.0     |
+| `cmfb`           | diffpair_interdigitated   | 0 to 5.9        | 11.6 x 5.9     |
+| `pulldown`       | diffpair_interdigitated   | 9.9 to 14.8     | 11.5 x 4.9     |
+| `pair`           | diffpair_centroid         | 18.8 to 35.4    | 13.6 x 16.6    |
+| `load1`          | mirror_cascode, pfet      | 39.4 to 47.3    | 11.5 x 7.9     |
+| `stage2`         | diffpair_interdigitated   | 51.3 to 57.7    | 18.0 x 6.4     |
+| `load2`          | mirror_cascode, pfet      | 61.7 to 69.6    | 81.3 x 7.9     |
+| `nulling`        | resistor_array            | 73.6 to 81.8    | 8.6 x 8.1      |
+| `miller`         | mim_array                 | 85.8 to 153.5   | 69.0 x 67.7    |
+| `bypass`         | mim_array                 | 157.5 to 198.0  | 24.3 x 40.5    |
+| `sense`          | resistor_array, turned    | 202.0 to 224.6  | 58.3 x 22.6    |
+| vdd rail         |                           | 228.4 to 230.4  | 98.2 x 2.0     |
+| `tail`           | mirror_cascode, turned    | 0 to 125.0, at x -49.9 to -44.6 | 5.3 x 125.0 |
+
+The outline is 98.15 um x 235.95 um, 23158 um2, against the plan's estimate
+of about 12000 um2. The instance boxes add up to 8903 um2. The block is tall
+because the centred instances stand in one column, and wide because the
+125 um tail mirror stands beside the 81 um stage-two load.
+
+The ports are labelled on met3 at the outline, in the subcircuit order that
+the configuration's `ports` key gives: `inp` on the left and `inn` on the
+right at the pair's height, `outp` and `outn` likewise at the stage-two
+load's height, `cmi` left and `vcm` right at the CMFB pair, `cms` left at
+the sense array, `ibias` left at the pull-down pair, and `vdd` and `vss` on
+met3 patches at the left end of their rails. `make picture` writes a KLayout
+picture of the layout to `build/pictures/ota_miller.png`, which is not
+committed.
+
+Three changes to the primitives came from the parasitic budget. The source
+bus of an interdigitated pair now runs between its two drain buses, and a
+mirror without cascodes puts its source bus between its first two outputs,
+so the stage-two drains and the stage-two load's outputs no longer run side
+by side the length of their rows. The second group of a resistor array runs
+right to left, so the two groups' `a` ports lie near mirror places. Before
+these changes outp and outn shared 21.3 fF, 8.9 fF of it inside the
+stage-two load alone. `python -m glelayout.balance` reads the netlist that
+signoff extracted and gives the following report after `signoff run
+signoff/integrator_1v8.toml`.
+
+```
+net      ground  partner   output   allowance g/p/o    verdict
+o1p        26.4      6.5        -   100.0/20.0/-       PASS
+o1n        27.3      6.5        -   100.0/20.0/-       PASS
+outp      136.3      9.7        -   200.0/10.0/-       PASS
+outn      124.9      9.7        -   200.0/10.0/-       PASS
+zp         13.8      1.7     36.7   20.0/-/40.0        PASS
+zn         11.8      1.7     34.9   20.0/-/40.0        PASS
+balance o1p/o1n to ground: 26.4 and 27.3, differ by 0.9 against 10.0  PASS
+balance outp/outn to ground: 136.3 and 124.9, differ by 11.4 against 20.0  PASS
+balance zp/zn to ground: 13.8 and 11.8, differ by 2.0 against 4.0  PASS
+balance zp/zn to output: 36.7 and 34.9, differ by 1.7 against 4.0  PASS
+```
+
+Most of the zp and zn wiring to the output is the Miller array's own: its
+met4 straps over the bottom plates give 36.7 and 34.9 fF in the array alone,
+so the block's wiring adds almost nothing to it.
+
+### OTA after extraction
+
+The OTA is extracted with `parasitics = "rc"`. Its netlist holds 17507 wire
+resistors, 82 % of them on vss. A loopgain point at tt and 27 C took 97 s
+with them and 8 s in a scratch copy with the pieces of vss and vdd merged
+into one node each, so the supply networks set the simulation time. The
+configuration therefore selects ngspice's KLU solver, which ran the same
+point in 38 s against 87 s with the default solver, the two started
+together, with the same figures to the last printed digit.
+
+Every OTA row is met on the extracted netlist at all 15 points and at both
+ends of the input common-mode range. The worst figures are given in the
+following table, from `signoff run signoff/integrator_1v8.toml`, beside the
+schematic's.
+
+| Row                    | Limit           | Worst after extraction               | On the schematic |
+|------------------------|-----------------|--------------------------------------|------------------|
+| dc_gain                | at least 60 dB  | 64.4 dB at sf, 125 C                 | 64.7 dB          |
+| ugf                    | at least 60 MHz | 65.2 MHz at ss, 125 C                | 65.9 MHz         |
+| phase_margin           | at least 60 deg | 71.1 deg at ff, 125 C                | 70.9 deg         |
+| cmfb_phase_margin      | at least 50 deg | 72.7 deg at ff, 125 C                | 75.7 deg         |
+| dc_gain_input_cm       | at least 60 dB  | 62.7 dB at sf, 125 C, vcm + 90 mV    | 62.7 dB          |
+| ugf_input_cm           | at least 60 MHz | 63.5 MHz at ss, 125 C, vcm - 160 mV  | 64.4 MHz         |
+| phase_margin_input_cm  | at least 60 deg | 71.1 deg at ff, 125 C, vcm + 90 mV   | 70.9 deg         |
+| supply_current         | at most 1.5 mA  | 0.788 mA at ff, 125 C                | 0.785 mA         |
+| tail_headroom          | at least 0.15 V | 0.182 V at fs, -40 C, vcm - 160 mV   | 0.180 V          |
+| startup_ota_vcm_out    | at most 50 mV   | 27.5 mV at sf, -40 C                 | 21.9 mV          |
+| startup_ota_tail_vds   | at least 0.15 V | 0.318 V at fs, -40 C                 | 0.316 V          |
+
+Of the stretch rows, offset_3sigma reads 7.8 mV against 5 mV and stays
+unmet, cmrr reads 76.5 dB at worst over 30 samples, psrr_dm reads 79.3 dB at
+ff (no longer the schematic's ceiling, because the layout is not exactly
+symmetric) and psrr_dm_mismatch 71.0 dB. cm_settle reads 105.3 ns at ss
+against 100 ns, up from 94.6 ns on the schematic, and stays unmet.
+
+The Miller faults open both Miller capacitors in the layout alone
+(tests/faults/miller_open.patch): the routing table gives each top plate a
+net of its own, so the nulling resistor and the plate are left unjoined.
+`miller_open_lvs` must fail lvs and `miller_open_pm` must fail
+spec:phase_margin.
 
 ## Integrator stage
 
@@ -667,7 +816,7 @@ never settles.
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, mos, guard_ring, diffpair, mirror, resistor, mim, geometry, values, flf, cells, probe, fft, noise |
+| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, probe, fft, noise, rejection, settle, picture |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table                                        |
