@@ -676,7 +676,13 @@ The Miller faults open both Miller capacitors in the layout alone
 (tests/faults/miller_open.patch): the routing table gives each top plate a
 net of its own, so the nulling resistor and the plate are left unjoined.
 `miller_open_lvs` must fail lvs and `miller_open_pm` must fail
-spec:phase_margin.
+spec:phase_margin. In the faults item of `signoff run
+signoff/integrator_1v8.toml`, lvs found 2 res_high_po devices where the
+schematic has 4, with the nulling ends and the plates on nets of their own,
+and the extracted loop read UGFs of 454 to 653 MHz with phase margins of
+-5.9 to -9.3 deg at all 15 points (548.6 MHz and -7.7 deg at tt and 27 C),
+while its DC gain stayed that of the clean OTA. That is the signature of lost
+compensation, with rshunt giving the open plates their DC path.
 
 ## Integrator stage
 
