@@ -9,7 +9,7 @@ import gdstk
 
 from . import guard_ring, route, spice, tech
 from .cell import Cell, Pin, above_pins
-from .draw import Shapes
+from .draw import Shapes, to_cell
 from .tech import rule
 
 
@@ -233,15 +233,9 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
                 block_pins.setdefault(net, []).append(Pin("met3", item.shapes[0][1], "edge"))
     for net, box in rail_boxes.items():
         block_pins[net] = above_pins(wires, "met2", box)
-    top = gdstk.Cell(name)
+    top = to_cell(name, wires)
     for placement in placements.values():
         top.add(placement.reference())
-    for layer, bx0, by0, bx1, by1 in wires.rects:
-        gl, gd = tech.LAYERS[layer]
-        top.add(gdstk.rectangle((bx0, by0), (bx1, by1), layer=gl, datatype=gd))
-    for text, layer, x, y in wires.labels:
-        gl, gd = tech.LABELS[layer]
-        top.add(gdstk.Label(text, (x, y), layer=gl, texttype=gd))
     return Block(name, wires, netlist, list(ports), "", outline, block_pins,
                  top=top, placements=placements, router=router)
 

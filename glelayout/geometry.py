@@ -558,13 +558,12 @@ def capacitor_arrays(layout, cell):
     return list(arrays.values())
 
 
-def plate_netlist(layout, cell):
-    flatten(cell)
+def metal_netlist(layout, cell):
+    """The metal nets of a cell, named by their labels. A via3 on capm lands
+    on the top plate; only one off capm reaches met3."""
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
               for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
-
-    # A via3 on capm lands on the top plate; only one off capm reaches met3.
     layers["via3_top"] = layers["via3"] & layers["capm"]
     layers["via3_met3"] = layers["via3"] - layers["capm"]
     l2n.register(layers["via3_top"], "via3_top")
@@ -578,6 +577,12 @@ def plate_netlist(layout, cell):
         label = l2n.make_text_layer(layout.layer(*tech.LABELS[name]), f"{name}_label")
         l2n.connect(layers[name], label)
     l2n.extract_netlist()
+    return l2n, layers
+
+
+def plate_netlist(layout, cell):
+    flatten(cell)
+    l2n, layers = metal_netlist(layout, cell)
 
     plates = []
     for polygon in region(layout, cell, "capm").each():
@@ -676,28 +681,11 @@ def check_cell(path, cell_name):
 # ------------------------------------------------------------------------------
 
 PIN_METALS = ("met1", "met2", "met3", "met4")
-PIN_CONNECTIONS = [("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
-                   ("met3", "via3_met3"), ("via3_met3", "met4"),
-                   ("capm", "via3_top"), ("via3_top", "met4")]
 
 
 def net_tracer(layout, top):
-    """The net at a point of a metal layer, traced on the metals as the
-    plates are traced: a via3 on capm lands on the top plate, one off it on
-    met3."""
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
-              for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
-    layers["via3_top"] = layers["via3"] & layers["capm"]
-    layers["via3_met3"] = layers["via3"] - layers["capm"]
-    l2n.register(layers["via3_top"], "via3_top")
-    l2n.register(layers["via3_met3"], "via3_met3")
-    for lower, upper in PIN_CONNECTIONS:
-        l2n.connect(layers[lower], layers[upper])
-    for name in PIN_METALS:
-        l2n.connect(layers[name])
-        l2n.connect(layers[name], l2n.make_text_layer(layout.layer(*tech.LABELS[name]), f"{name}_label"))
-    l2n.extract_netlist()
+    """The net at a point of a metal layer, traced as the plates are."""
+    l2n, layers = metal_netlist(layout, top)
 
     def net_at(layer, x, y):
         net = l2n.probe_net(layers[layer], kdb.DPoint(x, y))

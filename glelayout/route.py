@@ -225,6 +225,14 @@ def node_pad(layer, x, y):
     return (tech.snap(x - hx), tech.snap(y - hy), tech.snap(x + hx), tech.snap(y + hy))
 
 
+def past(lines, edge, half, backward):
+    """The two grid lines nearest an edge whose landing lies wholly past it,
+    below or left of it where `backward` is set."""
+    found = [k for k, value in enumerate(lines)
+             if (value + half <= edge + 1e-9 if backward else value - half >= edge - 1e-9)]
+    return sorted(found, key=lambda k: abs(lines[k] - edge))[:2]
+
+
 def edge_access(grid, pin, ring_box):
     """The nodes just past the end of a stub that leaves the ring, joined to
     it on its own layer."""
@@ -235,27 +243,15 @@ def edge_access(grid, pin, ring_box):
     hx, hy = NODE[pin.layer]
     if y1 <= ry0 + 1e-9 or y0 >= ry1 - 1e-9:
         down = y1 <= ry0 + 1e-9
-        edge = y0 if down else y1
         cx = (x0 + x1) / 2
         columns = {grid.column(cx - PITCH / 2), grid.column(cx + PITCH / 2)}
-        rows = []
-        for j in range(grid.ny):
-            y = grid.ys[j]
-            if (down and y + hy <= edge + 1e-9) or (not down and y - hy >= edge - 1e-9):
-                rows.append(j)
-        rows = sorted(rows, key=lambda j: abs(grid.ys[j] - edge))[:2]
+        rows = past(grid.ys, y0 if down else y1, hy, down)
         nodes = [(i, j) for i in columns for j in rows]
     else:
         left = x1 <= rx0 + 1e-9
-        edge = x0 if left else x1
         cy = (y0 + y1) / 2
         rows = {grid.row(cy - PITCH / 2), grid.row(cy + PITCH / 2)}
-        columns = []
-        for i in range(grid.nx):
-            x = grid.xs[i]
-            if (left and x + hx <= edge + 1e-9) or (not left and x - hx >= edge - 1e-9):
-                columns.append(i)
-        columns = sorted(columns, key=lambda i: abs(grid.xs[i] - edge))[:2]
+        columns = past(grid.xs, x0 if left else x1, hx, left)
         nodes = [(i, j) for i in columns for j in rows]
     found = []
     for i, j in nodes:
