@@ -161,7 +161,23 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
             mcon_pad(s, centre[k], y)
             ties.append((centre[k], y))
 
-    # ring with its clearances, then the dummy ties into it
+    runs = [("left" if x < centre[1] else "right", x, y) for x, y in ties]
+    outer = ring_and_ties(s, poly, runs)
+
+    # Each port leaves on a met3 stub past the ring at its own end. A port
+    # sits at the end of its chain, where no strap of the other group runs
+    # on the next track.
+    edge = port_stubs(s, outer, [(net, end == "bottom", x, y) for net, end, x, y in port_pads])
+
+    lines += [spice.device(f"XDUMMY_{k}", ["sub", "sub", "sub"], model, l=length) for k in range(2)]
+    ports.append("sub")
+    return cell.finish(name, s, spice.subckt(name, ports, lines), ports, "ptap", outer, "sub", edge)
+
+
+def ring_and_ties(s, poly, runs):
+    """A p-tap ring clear of the contents and of the poly by poly.9, psdm
+    filling it, and each dummy tie (side, x, y) run into it on met1; returns
+    the ring's outer box."""
     box = guard_ring.around("ptap", s)
     space = rule("poly.9")
     box = (min(box[0], tech.snap_down(poly[0] - space)), min(box[1], tech.snap_down(poly[1] - space)),
@@ -173,31 +189,30 @@ def resistor_array(width=0.69, length=10.0, count=2, groups=("1", "2"),
     s.rect("psdm", *box)
     s.extend(ring)
     middle = guard_ring.TAP_WIDTH / 2
-    for x, y in ties:
-        if x < centre[1]:
+    for side, x, y in runs:
+        if side == "left":
             s.rect("met1", box[0] - middle, y - STRAP / 2, x + STRAP_REACH, y + STRAP / 2)
         else:
             s.rect("met1", x - STRAP_REACH, y - STRAP / 2, box[2] + middle, y + STRAP / 2)
     s.label("sub", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
+    return outer
 
-    # Each port leaves on a met3 stub past the ring at its own end. A port
-    # sits at the end of its chain, where no strap of the other group runs
-    # on the next track.
+
+def port_stubs(s, outer, pads):
+    """A via2 on each port pad (net, down, x, y) and a met3 stub from it
+    past the ring, down or up; returns the edge pins."""
     half = mos.TRACK_WIDTH / 2
     edge = {}
-    for net, end, x, y in port_pads:
+    for net, down, x, y in pads:
         via2_pad(s, x, y)
-        if end == "bottom":
+        if down:
             s.rect("met3", x - half, outer[1] - mos.TRACK_WIDTH, x + half, y)
             box = (x - half, outer[1] - mos.TRACK_WIDTH, x + half, outer[1])
         else:
             s.rect("met3", x - half, y, x + half, outer[3] + mos.TRACK_WIDTH)
             box = (x - half, outer[3], x + half, outer[3] + mos.TRACK_WIDTH)
         edge[net] = [Pin("met3", box, "edge")]
-
-    lines += [spice.device(f"XDUMMY_{k}", ["sub", "sub", "sub"], model, l=length) for k in range(2)]
-    ports.append("sub")
-    return cell.finish(name, s, spice.subckt(name, ports, lines), ports, "ptap", outer, "sub", edge)
+    return edge
 
 
 def contact(s, x, y, layer):
@@ -471,34 +486,10 @@ def resistor_bank(width=0.69, length=10.0, groups=(("a", 2),), rows=1, name="res
             runs.append(("left", x_of(left), y))
             runs.append(("right", x_of(right), y))
 
-    # ring with its clearances, then the dummy runs into it
-    box = guard_ring.around("ptap", s)
-    space = rule("poly.9")
-    box = (min(box[0], tech.snap_down(poly[0] - space)), min(box[1], tech.snap_down(poly[1] - space)),
-           max(box[2], tech.snap_up(poly[2] + space)), max(box[3], tech.snap_up(poly[3] + space)))
-    ring, outer = guard_ring.draw_ring("ptap", box)
-    s.rect("psdm", *box)
-    s.extend(ring)
-    middle = guard_ring.TAP_WIDTH / 2
-    for side, x, y in runs:
-        if side == "left":
-            s.rect("met1", box[0] - middle, y - STRAP / 2, x + STRAP_REACH, y + STRAP / 2)
-        else:
-            s.rect("met1", x - STRAP_REACH, y - STRAP / 2, box[2] + middle, y + STRAP / 2)
-    s.label("sub", "met1", outer[0] + guard_ring.TAP_WIDTH / 2, (outer[1] + outer[3]) / 2)
+    outer = ring_and_ties(s, poly, runs)
 
     # met3 stubs from the pads, straight over the rows and past the ring
-    half = mos.TRACK_WIDTH / 2
-    edge = {}
-    for port, x, y in pads:
-        via2_pad(s, x, y)
-        if port.leaves == "down":
-            s.rect("met3", x - half, outer[1] - mos.TRACK_WIDTH, x + half, y)
-            pin = (x - half, outer[1] - mos.TRACK_WIDTH, x + half, outer[1])
-        else:
-            s.rect("met3", x - half, y, x + half, outer[3] + mos.TRACK_WIDTH)
-            pin = (x - half, outer[3], x + half, outer[3] + mos.TRACK_WIDTH)
-        edge[port.name] = [Pin("met3", pin, "edge")]
+    edge = port_stubs(s, outer, [(port.name, port.leaves == "down", x, y) for port, x, y in pads])
 
     # schematic: one line a unit
     model = units.model_name(width)
