@@ -80,9 +80,14 @@ class Placement:
         return self.box(self.cell.ring_box)
 
     def rects(self, layers):
+        """The cell's rectangles on `layers` where this placement puts them,
+        those of a block's own instances included."""
         for layer, x0, y0, x1, y1 in self.cell.shapes.rects:
             if layer in layers:
                 yield layer, self.box((x0, y0, x1, y1))
+        for inner in getattr(self.cell, "placements", {}).values():
+            for layer, box in inner.rects(layers):
+                yield layer, self.box(box)
 
     def reference(self):
         return gdstk.Reference(self.cell.gds, self.origin, rotation=math.radians(self.rotation),
@@ -158,12 +163,24 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
         for _, box in placement.rects(("capm",)):
             grid.obstacle("met3", box, capm_clear)
     # Only the body net may run over a keep-out instance's ring, to reach it.
+    # A block has no ring: nothing runs over it but a net to its rails.
     for instance in keepouts:
         if instance not in placements:
             continue
+        placement = placements[instance]
         nets = table[instance][1]
+        x0r, y0r, x1r, y1r = placement.ring_box
+        if not placement.cell.ring:
+            for port, found in placement.cell.pins.items():
+                for pin in found:
+                    if pin.access == "above":
+                        box = placement.box(pin.box)
+                        i0, i1, j0, j1 = grid.inside(pin.layer, box)
+                        grid.owner[:, i0:i1 + 1, j0:j1 + 1] = router.net_id(nets[port])
+            for layer in route.LAYERS:
+                grid.block(layer, (x0r, y0r, x1r, y1r))
+            continue
         body = router.net_id(nets.get("b", nets.get("sub")))
-        x0r, y0r, x1r, y1r = placements[instance].ring_box
         t = guard_ring.TAP_WIDTH
         for layer in route.LAYERS:
             grid.block(layer, (x0r + t, y0r + t, x1r - t, y1r - t))
@@ -197,8 +214,20 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
             pins.setdefault(net, []).append(found)
             names.setdefault(net, []).append(f"{instance}.{port}")
     for net, spot in where.items():
-        pins.setdefault(net, []).append(port_access(grid, outline, spot))
+        found = port_access(grid, outline, spot)
+        pins.setdefault(net, []).append(found)
         names.setdefault(net, []).append(f"port {net}")
+
+        # The three places nearest the one asked are kept for the port, with
+        # two nodes inward on met3, so a wire along the edge cannot wall it in.
+        middle = len(found) // 2
+        step = {"left": (1, 0), "right": (-1, 0), "bottom": (0, 1), "top": (0, -1)}[spot.side]
+        for item in found[max(middle - 1, 0):middle + 2]:
+            k, i, j = item.node
+            for n in range(3):
+                node = (k, i + n * step[0], j + n * step[1])
+                if grid.owner[node] == 0:
+                    grid.owner[node] = router.net_id(net)
 
     # Stubs at a cell's edge have few ways in: keep them for their own nets.
     for net, found in pins.items():
@@ -236,7 +265,11 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
     top = to_cell(name, wires)
     for placement in placements.values():
         top.add(placement.reference())
-    return Block(name, wires, netlist, list(ports), "", outline, block_pins,
+    # The ports' met3 reaches from the outermost nodes to the outline, so the
+    # box inside them stands for a cell's ring: every port pin lies past it.
+    reach = route.PITCH / 2 + route.HALF_WIRE["met3"]
+    inner = (outline[0] + reach, outline[1] + reach, outline[2] - reach, outline[3] - reach)
+    return Block(name, wires, netlist, list(ports), "", inner, block_pins,
                  top=top, placements=placements, router=router)
 
 

@@ -112,6 +112,57 @@ def schematic(record, ota_record=ota.RECORD):
 
 
 # ------------------------------------------------------------------------------
+#  Layout
+# ------------------------------------------------------------------------------
+
+# The OTA stands in the middle, the resistor bank at its left with the filter
+# inputs, and the integrating array at its right with the state outputs.
+GAP = 6.0
+BANK_RAISE = 24.0
+
+# port -> side, the instance it is placed by, and its height from that
+# instance's bottom; the filter inputs enter in the channel under the bank,
+# where the bank's pins leave
+WHERE = {
+    "inp": ("left", "bank", -2.0), "inn": ("left", "bank", -3.5),
+    "x2p": ("left", "bank", -5.0), "x2n": ("left", "bank", -6.5),
+    "x3p": ("left", "bank", -8.0), "x3n": ("left", "bank", -9.5),
+    "iip": ("left", "bank", -11.0), "iin": ("left", "bank", -12.5),
+    "vcm": ("left", "bank", -14.0), "ibias": ("left", "ota", 7.0),
+    "x1p": ("right", "integ", 140.0), "x1n": ("right", "integ", 90.0),
+}
+PAIRS = [("iip", "iin"), ("x1p", "x1n"), ("teep", "teen"), ("inp", "inn"), ("x2p", "x2n"),
+         ("x3p", "x3n")]
+ORDER = ["iip", "iin", "x1p", "x1n", "teep", "teen", "cm", "inp", "inn", "x2p", "x2n",
+         "x3p", "x3n", "vcm", "ibias", "vdd", "vss"]
+
+
+def floorplan(drawn):
+    ota_cell = block.Placement(drawn["ota"])
+    ox0, oy0, ox1, oy1 = ota_cell.bbox
+    bank = block.Placement(drawn["bank"])
+    bx0, by0, bx1, by1 = bank.bbox
+    integ = block.Placement(drawn["integ"])
+    ix0, iy0, ix1, iy1 = integ.bbox
+    return {
+        "ota": ota_cell,
+        "bank": block.Placement(drawn["bank"], (ox0 - GAP - bx1, oy0 + BANK_RAISE - by0)),
+        "integ": block.Placement(drawn["integ"], (ox1 + GAP - ix0, oy0 - iy0)),
+    }
+
+
+def layout(record, ota_record=ota.RECORD):
+    drawn = cells(record, ota_record)
+    netlist = block.schematic(NAME, PORTS, INSTANCES, drawn)
+    placements = floorplan(drawn)
+    where = {}
+    for port, (side, instance, height) in WHERE.items():
+        where[port] = block.Port(side, placements[instance].bbox[1] + height)
+    return block.layout(NAME, PORTS, INSTANCES, placements, where, ORDER, ("vss", "vdd"),
+                        ("ota", "integ"), netlist, PAIRS)
+
+
+# ------------------------------------------------------------------------------
 #  Command line
 # ------------------------------------------------------------------------------
 
