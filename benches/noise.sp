@@ -26,6 +26,9 @@ Cloadn x1n 0 1p
 * 100 kHz, then 1 kHz steps from 101 kHz. Both go to noise.dat, which
 * glelayout.noise integrates.
 .control
+* ngspice's KLU solver, which the configuration selects, has no noise
+* analysis, so this deck returns to the sparse solver
+option sparse
 set num_threads=1
 noise v(x1p,x1n) vdrive dec 100 10 100k
 noise v(x1p,x1n) vdrive lin 400 101k 500k
