@@ -42,7 +42,7 @@ cells: $(VENV)/.done
 	$(PYTHON) -m glelayout.cells --out build
 
 # centroid, dummies and rings on the built GDS, cells and blocks
-check-geometry: cells ota
+check-geometry: cells ota stage
 	$(PYTHON) -m glelayout.geometry
 
 # filter record

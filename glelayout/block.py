@@ -127,6 +127,7 @@ class Port:
 
 
 RAIL_HEIGHT = 2.0
+RAIL_STITCH = 5.0
 MARGIN = 3.0
 PORT_SPREAD = 8
 EDGE_OPTIONS = 4
@@ -194,6 +195,7 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
         box = (outline[0], tech.snap(ry0), outline[2], tech.snap(ry1))
         own.rect("met1", *box)
         own.rect("met2", *box)
+        stitch(own, box)
         rail_boxes[net] = box
         net_id = router.net_id(net)
         grid.block("met2", box, owner=net_id)
@@ -302,6 +304,20 @@ def port_access(grid, outline, spot):
 @dataclass
 class PortAccess(route.Access):
     port: bool = True
+
+
+def stitch(shapes, box):
+    """via1 cuts joining a rail's met1 to its met2, two across every
+    RAIL_STITCH um along it."""
+    x0, y0, x1, y1 = box
+    size, space = rule("via.1a"), rule("via.2")
+    inset = max(rule("via1.5a"), rule("m2.5"))
+    cy = (y0 + y1) / 2
+    x = x0 + inset + size / 2
+    while x + size / 2 + inset <= x1:
+        for dy in (-(size + space) / 2, (size + space) / 2):
+            shapes.rect("via", x - size / 2, cy + dy - size / 2, x + size / 2, cy + dy + size / 2)
+        x += RAIL_STITCH
 
 
 def label_rail(shapes, net, box):

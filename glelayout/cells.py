@@ -40,7 +40,7 @@ CELLS = {
 
 
 # blocks assembled from the cells, each written by a module of its own
-BLOCKS = ["ota_miller"]
+BLOCKS = ["ota_miller", "flf_stage1"]
 
 
 def draw(name, overrides=None):

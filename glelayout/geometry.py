@@ -182,9 +182,12 @@ def check_rings(layout, cell):
 #  Net trace
 # ------------------------------------------------------------------------------
 
+# A via3 on capm lands on a MIM top plate, so only one off capm joins met3 to
+# met4; without the split a capacitor would join its two plates.
 CONNECTIONS = [("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"),
                ("li", "mcon"), ("mcon", "met1"), ("met1", "via"), ("via", "met2"),
-               ("met2", "via2"), ("via2", "met3"), ("met3", "via3"), ("via3", "met4")]
+               ("met2", "via2"), ("via2", "met3"), ("met3", "via3_met3"), ("via3_met3", "met4"),
+               ("capm", "via3_top"), ("via3_top", "met4")]
 
 
 @dataclass(eq=False)
@@ -220,8 +223,18 @@ def trace(layout, cell):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {}
     for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
-                 "via2", "met3", "via3", "met4"):
+                 "via2", "met3", "via3", "capm", "met4"):
         layers[name] = l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
+    layers["via3_top"] = layers["via3"] & layers["capm"]
+    layers["via3_met3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_top"], "via3_top")
+    l2n.register(layers["via3_met3"], "via3_met3")
+
+    # The body of a res_high_po unit is poly too, but no wire: without this
+    # cut the resistors of a block join its nets into one.
+    body = l2n.make_layer(layout.layer(*tech.LAYERS["polyres"]), "polyres")
+    layers["poly"] = layers["poly"] - body
+    l2n.register(layers["poly"], "poly_wire")
     gate = layers["poly"] & layers["diff"]
     layers["sd"] = layers["diff"] - layers["poly"]
     l2n.register(gate, "gate")

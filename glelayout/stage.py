@@ -1,12 +1,12 @@
 # ==============================================================================
-#  stage.py    flf_stage1 instance table and schematic
+#  stage.py    flf_stage1 instance table, schematic and layout
 # ==============================================================================
 
 import argparse
 import os
 import sys
 
-from . import block, mim, ota, resistor
+from . import block, mim, ota, resistor, route
 from .draw import write_gds
 from .records import read_toml
 
@@ -175,17 +175,19 @@ def main(argv=None):
                         help="also write the resistor bank alone, GDS and SPICE")
     args = parser.parse_args(argv)
     try:
-        drawn = cells(read(args.record), args.ota_record)
-    except ValueError as error:
+        stage = layout(read(args.record), args.ota_record)
+    except (ValueError, route.RouteError) as error:
         print(f"glelayout.stage: {error}", file=sys.stderr)
         return 2
+    drawn = {instance: placement.cell for instance, placement in stage.placements.items()}
 
     path = os.path.join(args.out, "spice", f"{NAME}.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"* {NAME}: schematic written by glelayout.stage from {args.record} "
                      f"and {args.ota_record}\n")
-        handle.write(block.schematic(NAME, PORTS, INSTANCES, drawn))
+        handle.write(stage.netlist)
+    write_gds(os.path.join(args.out, "gds", f"{NAME}.gds"), stage.gds)
 
     if args.bank:
         bank = drawn["bank"]

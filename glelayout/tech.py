@@ -90,6 +90,7 @@ RULES = {
     "m1.4":       0.03,    # met1 enclosure of mcon
     "m1.5":       0.06,    # met1 enclosure of mcon, two opposite sides
     "via.1a":     0.15,    # via size
+    "via.2":      0.17,    # via spacing
     "via.4a":     0.055,   # met1 enclosure of via
     "via1.5a":    0.085,   # met1 enclosure of via, two opposite sides
     "m2.2":       0.14,    # met2 spacing

@@ -8,7 +8,7 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from . import cells, mim, resistor, units
+from . import cells, mim, records, resistor, units
 
 TOLERANCE = 1e-3
 NETLISTS = "build/signoff/integrator_1v8/netlists"
@@ -110,9 +110,11 @@ def unit_ohms(entry, corner="tt"):
     return units.res_high_po_ohms(width, params["l"], corner)
 
 
-def group_ohms(netlist, a, b, corner="tt"):
-    """Resistance from port a to port b: a chain in series or a parallel set."""
-    bodies = [d for d in netlist.devices if RESISTOR_MODEL.match(d[2]) and d[1][0] != d[1][1]]
+def group_ohms(netlist, a, b, corner="tt", length=None):
+    """Resistance from port a to port b: a chain in series or a parallel set,
+    of units `length` long where it is given."""
+    bodies = [d for d in netlist.devices if RESISTOR_MODEL.match(d[2]) and d[1][0] != d[1][1]
+              and (length is None or abs(d[3].get("l", -1) - length) < 1e-6)]
     touching = [d for d in bodies if a in d[1][:2] or b in d[1][:2]]
     if touching and all(set(d[1][:2]) == {a, b} for d in touching):
         return 1 / sum(1 / unit_ohms(d, corner) for d in touching)
@@ -136,9 +138,10 @@ def group_ohms(netlist, a, b, corner="tt"):
 #  Capacitors
 # ------------------------------------------------------------------------------
 
-def capacitor_farads(netlist, top, bottom, corner="tt"):
+def capacitor_farads(netlist, top, bottom, corner="tt", alone=True):
     """(devices, wiring) between two plates: cap_mim_m3_1 units, then the
-    extracted wiring capacitance between the same nets."""
+    extracted wiring capacitance between the same nets. Where `alone` is
+    set, no other capacitor may touch either net."""
     found = 0.0
     for name, nodes, model, params in netlist.devices:
         if model != mim.MODEL:
@@ -147,7 +150,7 @@ def capacitor_farads(netlist, top, bottom, corner="tt"):
             if "w" not in params or "l" not in params:
                 raise ValuesError(f"device {name} has no w and l")
             found += units.mim_farads(params["w"], params["l"], corner)
-        elif nodes[0] != nodes[1] and (top in nodes or bottom in nodes):
+        elif alone and nodes[0] != nodes[1] and (top in nodes or bottom in nodes):
             raise ValuesError(f"device {name} joins {nodes[0]} and {nodes[1]}, not {top} and {bottom}")
     if not found:
         raise ValuesError(f"no {mim.MODEL} joins {top} and {bottom}")
@@ -182,6 +185,29 @@ def rows(folder):
     return found
 
 
+STAGE = "flf_stage1"
+STAGE_RECORD = os.path.join("design", "flf_stage1.toml")
+
+
+def time_constants(folder, record):
+    """(side, R, C of the units, C of the wiring, error of R C against 1/k)
+    of each side of the extracted stage: R is the feedback chain from x1 to
+    the summing node, and C the integrating capacitor between them with the
+    wiring that joins the same two nets."""
+    netlist = read(os.path.join(folder, f"{STAGE}.spice"), STAGE)
+    try:
+        k = record["flf"]["k_rad_s"]
+        length = record["resistor_unit"]["length_um"]
+    except (KeyError, TypeError):
+        raise ValuesError("the filter record has no k_rad_s in [flf] or length_um in [resistor_unit]")
+    found = []
+    for side in ("p", "n"):
+        ohms = group_ohms(netlist, f"x1{side}", f"ii{side}", length=length)
+        devices, wiring = capacitor_farads(netlist, f"ii{side}", f"x1{side}", alone=False)
+        found.append((side, ohms, devices, wiring, ohms * (devices + wiring) * k - 1))
+    return found
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = argv[0] if argv else NETLISTS
@@ -199,6 +225,20 @@ def main(argv=None):
         print(f"{item:34} {stated:12.6g} {extracted:12.6g} {extra}  {'PASS' if ok else 'FAIL'}")
     print(f"stated and extracted device values agree within {TOLERANCE:.1%}" if not failed
           else f"FAIL a device value is off by more than {TOLERANCE:.1%}")
+
+    # the stage's time constant, printed and judged by nothing
+    try:
+        record = records.read_toml(STAGE_RECORD, "filter record")
+        found = time_constants(folder, record)
+        error = record["stage"]["time_constant_error_pct"]
+    except (ValuesError, KeyError, TypeError) as problem:
+        print(f"FAIL {problem}")
+        return 1
+    print(f"\n{STAGE}: R C against 1/k = {1e6 / record['flf']['k_rad_s']:.5f} us, "
+          f"by the kit's models at tt; the record gives {error:+.4f} % without wiring")
+    print(f"{'side':6} {'R (ohm)':>12} {'C units (F)':>14} {'C wiring (F)':>14} {'error':>9}")
+    for side, ohms, devices, wiring, off in found:
+        print(f"{side:6} {ohms:12.6g} {devices:14.6g} {wiring:14.4g} {off:+9.3%}")
     return 1 if failed else 0
 
 

@@ -11,7 +11,7 @@ import gdstk
 import pytest
 
 import blocks
-from glelayout import geometry
+from glelayout import geometry, stage
 from glelayout.draw import to_cell, write_gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -240,3 +240,16 @@ def test_fault_fails_the_blocks(tmp_path, fault, rule):
     assert run.returncode == 1
     for name in ("ota_miller", "flf_stage1"):
         assert f"FAIL {name}: {rule}" in run.stdout, run.stdout
+
+
+def test_built_stage_is_judged_on_the_ota_pair(tmp_path):
+    # flf_stage1 joins its nets through resistor bodies and capacitor plates;
+    # read as wires, they made one net of inp and inn, and the check refused
+    # the stage with "inp and inn label one gate net"
+    cell = stage.layout(stage.read())
+    path = str(tmp_path / "flf_stage1.gds")
+    write_gds(path, cell.gds)
+    failures, judged = geometry.check_cell(path, "flf_stage1")
+    assert failures == []
+    assert "input pair on inp/inn" in judged
+    assert sum(item.startswith("capacitor pair") for item in judged) == 3

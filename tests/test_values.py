@@ -110,3 +110,43 @@ def test_main_fails_just_past_the_tolerance(capsys):
     assert values.main([case("off")]) == 1
     out = capsys.readouterr().out
     assert "resistor_array a1-b1 (ohm)" in out and "FAIL a device value is off" in out
+
+
+# ------------------------------------------------------------------------------
+#  Time constant of the stage
+# ------------------------------------------------------------------------------
+
+RECORD = {"flf": {"k_rad_s": 770863.0}, "resistor_unit": {"length_um": 7.375}}
+
+
+def test_time_constant_by_hand():
+    # three feedback units and two integrating units a side; the 51.9 um
+    # sense unit on x1p and the Miller unit on x1n are left out
+    found = {side: rest for side, *rest in values.time_constants(case("good"), RECORD)}
+    unit_ohms = units.res_high_po_ohms(0.69, 7.375)
+    unit_farads = units.mim_farads(8.855, 8.855)
+    for side, wiring in (("p", 15e-15), ("n", 20e-15)):
+        ohms, devices, extra, error = found[side]
+        assert ohms == pytest.approx(3 * unit_ohms, rel=1e-9, abs=0)
+        assert devices == pytest.approx(2 * unit_farads, rel=1e-9, abs=0)
+        assert extra == pytest.approx(wiring, rel=1e-9, abs=0)
+        hand = 3 * unit_ohms * (2 * unit_farads + wiring) * 770863.0 - 1
+        assert error == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+def test_time_constant_of_the_record():
+    # 40 units of 3999.14 ohm and 50 of 162.18 fF give the record's -0.0066 %
+    k = 770863.0
+    ohms = 40 * units.res_high_po_ohms(0.69, 7.375)
+    farads = 50 * units.mim_farads(8.855, 8.855)
+    assert (ohms * farads * k - 1) * 100 == pytest.approx(-0.0066, abs=0.0005)
+
+
+@pytest.mark.parametrize("folder, record, message", [
+    ("stage_broken", RECORD, "net fp_9 from x1p to iip has 0 unvisited resistors"),
+    ("none", RECORD, "no such netlist"),
+    ("good", {"flf": {}}, "no k_rad_s"),
+])
+def test_time_constant_refused(folder, record, message):
+    with pytest.raises(values.ValuesError, match=message):
+        values.time_constants(case(folder), record)
