@@ -17,7 +17,7 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic picture clean
+.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 picture clean
 
 all: gmid cells flf sizing ota stage
 
@@ -67,6 +67,7 @@ test: all
 	$(PYTHON) -m glelayout.geometry
 	signoff run $(CONFIG)
 	$(PYTHON) -m glelayout.balance
+	$(PYTHON) -m glelayout.balance --block flf_stage1
 	$(PYTHON) -m glelayout.values
 
 # array values against the netlists of the last signoff run
@@ -81,6 +82,13 @@ corners-schematic: all
 	signoff sim $(CONFIG) $(BENCHES) --schematic --corner $(CORNERS) \
 	    --at temp=$(TEMPS) --samples 0 -j $(CORES) \
 	    --out build/signoff/corners-schematic
+
+# 500 mismatch samples of op and hd3 at tt on the extracted netlists, and the
+# yield of every binding row they read
+mc500: all
+	signoff sim $(CONFIG) op hd3 --corner tt --at temp=27 --samples 500 -j $(CORES) \
+	    --out build/signoff/mc500
+	$(PYTHON) -m glelayout.yields build/signoff/mc500
 
 # a picture of the OTA's layout, never committed
 picture: ota

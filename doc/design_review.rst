@@ -71,8 +71,9 @@ table gives the state of each part once the current work has landed.
      - drc, lvs and pex (with wire resistance) pass, and every OTA row is met
        on the extracted netlist in the same run
    * - ``flf_stage1``
-     - schematic built, layout not built yet
-     - its rows run on the schematic
+     - built
+     - drc, lvs and pex (capacitance only) pass, and every row of the stage
+       is met on the extracted netlist in the same run
    * - geometry checker (``make check-geometry``)
      - built
      - runs on every built cell in ``make test``; its three faults are caught
@@ -727,5 +728,5 @@ following table.
        shortest that keeps the start-up residue 30 dB below HD3 at the worst
        point. The extracted OTA is solved with KLU.
      - the CI time stated in each closing note
-     - open until the integrator stage is extracted; its hd3 runs are on the
-       schematic today.
+     - in place. The stage is extracted without wire resistance: with it, one
+       hd3 run had not finished after 12 minutes against about 22 s without.

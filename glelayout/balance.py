@@ -8,6 +8,7 @@ import sys
 from typing import NamedTuple, Optional
 
 from . import values
+from .records import read_toml
 
 FEMTO = 1e-15
 PIECE = "__"
@@ -66,6 +67,41 @@ PAIRS = {
         Pair("zp",   "zn",   "output",   4.0),
     ],
 }
+
+
+STAGE_RECORD = os.path.join("design", "flf_stage1.toml")
+
+
+def stage_budget(path=STAGE_RECORD):
+    """The allowances and balances of flf_stage1 in fF, as its filter record
+    states them: each summing node with its x1 as output, and each x1 with
+    its summing node, which is printed and not judged from that side."""
+    try:
+        record = read_toml(path, "filter record")
+        found = {key: record["parasitics"][key] / FEMTO for key in (
+            "summing_to_ground_f", "summing_to_partner_f", "summing_to_x1_f", "summing_balance_f",
+            "x1_to_ground_f", "x1_to_partner_f", "x1_balance_f")}
+    except ValueError as error:
+        raise BalanceError(str(error))
+    except (KeyError, TypeError) as error:
+        raise BalanceError(f"{path}: the filter record has no [parasitics] {error}")
+    allowances, pairs = [], []
+    for side, other in (("p", "n"), ("n", "p")):
+        allowances.append(Allowance(f"ii{side}", f"ii{other}", f"x1{side}", found["summing_to_ground_f"],
+                                    found["summing_to_partner_f"], found["summing_to_x1_f"]))
+    for side, other in (("p", "n"), ("n", "p")):
+        allowances.append(Allowance(f"x1{side}", f"x1{other}", f"ii{side}", found["x1_to_ground_f"],
+                                    found["x1_to_partner_f"], None))
+    pairs = [Pair("iip", "iin", "ground", found["summing_to_ground_f"] / 10),
+             Pair("iip", "iin", "output", found["summing_balance_f"]),
+             Pair("x1p", "x1n", "ground", found["x1_balance_f"])]
+    return allowances, pairs
+
+
+def budget(block):
+    if block == "flf_stage1":
+        return stage_budget()
+    return ALLOWANCES[block], PAIRS.get(block, [])
 
 
 # ------------------------------------------------------------------------------
@@ -183,20 +219,21 @@ def report(block, path, found, allowances, pairs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glelayout.balance")
-    parser.add_argument("--block", default="ota_miller", choices=sorted(ALLOWANCES))
+    parser.add_argument("--block", default="ota_miller", choices=sorted(ALLOWANCES) + ["flf_stage1"])
     parser.add_argument("netlist", nargs="?",
                         help="extracted netlist (default: the block's in the last signoff run)")
     args = parser.parse_args(argv)
     path = args.netlist or os.path.join(values.NETLISTS, f"{args.block}.spice")
 
     try:
+        allowances, pairs = budget(args.block)
         netlist = values.read(path, args.block, parasitics="rc")
-        found = figures(netlist, ALLOWANCES[args.block])
+        found = figures(netlist, allowances)
     except (values.ValuesError, BalanceError) as error:
         print(f"FAIL {error}")
         return 1
 
-    lines, failures = report(args.block, path, found, ALLOWANCES[args.block], PAIRS.get(args.block, []))
+    lines, failures = report(args.block, path, found, allowances, pairs)
     print("\n".join(lines + failures))
     if failures:
         return 1

@@ -251,6 +251,26 @@ AREA_METHOD = ("OTA budget plus both arrays at their unit pitches, resistor rows
 NOISE_SCOPE = ("Resistor noise only, with every source driving the summing node "
                "ideal. The OTA's own noise is not included.")
 
+# Wiring that the extracted stage may carry on each side, the instances' own
+# included: a summing node to ground as a share of C, which lowers the
+# feedback factor by about as much, and to x1 of its side, which adds to C
+# and so to R C; x1 to ground as a share of the load at which the OTA's rows
+# are specified.
+SUMMING_TO_GROUND = 0.02
+SUMMING_TO_PARTNER = 0.005
+SUMMING_TO_OUTPUT = 0.03
+SUMMING_BALANCE = 0.0025
+X1_TO_GROUND = 0.5
+X1_TO_PARTNER = 0.1
+X1_BALANCE = 0.05
+PARASITIC_REASON = ("A summing node's wiring to ground lowers the feedback factor by its "
+                    "share of C, 2 % at most. Its wiring to x1 of its side adds to C, so "
+                    "R C may move by 3 %, well inside the spread of R C over the corners. "
+                    "x1 may carry half the 1 pF load at which the OTA's rows hold. The two "
+                    "sides agree within a tenth of the allowance to ground, and within "
+                    "0.25 % of C between each summing node and its x1, so both sides keep "
+                    "one time constant.")
+
 LABELS = {"k1": "K1", "f2": "F2'", "f3": "F3'"}
 
 Tee = namedtuple("Tee", "top bottom series thevenin error")
@@ -478,6 +498,14 @@ def stage1(c_farads=C_PER_SIDE, coefficients="thesis", unit_ohms=UNIT_OHMS,
         "feedback": {"beta_500khz": beta, "r_summing_ohm": 1 / (1 / r_fb + y_other),
                      "c_load_f": LOAD_C,
                      "note": "OTA input capacitance and layout parasitics are not included"},
+        "parasitics": {"summing_to_ground_f": SUMMING_TO_GROUND * c,
+                       "summing_to_partner_f": SUMMING_TO_PARTNER * c,
+                       "summing_to_x1_f": SUMMING_TO_OUTPUT * c,
+                       "summing_balance_f": SUMMING_BALANCE * c,
+                       "x1_to_ground_f": X1_TO_GROUND * LOAD_C,
+                       "x1_to_partner_f": X1_TO_PARTNER * LOAD_C,
+                       "x1_balance_f": X1_BALANCE * LOAD_C,
+                       "reason": PARASITIC_REASON},
         "noise": {"temperature_k": TEMPERATURE, "weight": weight, "kt_over_c_v2": kt / c,
                   "side_total_v2": side_total, "in_band_fraction": in_band,
                   "vn_uv": vn * 1e6, "full_scale_v": FULL_SCALE, "dr_db": dr,

@@ -233,3 +233,53 @@ def test_drawn_wire_against_the_hand_value():
     hand = balance_wire.hand_farads() / balance.FEMTO
     assert hand == pytest.approx(14.84, rel=0.01, abs=0)
     assert added == pytest.approx(hand, rel=0.15, abs=0)
+
+
+# ------------------------------------------------------------------------------
+#  The integrator stage, from its filter record
+# ------------------------------------------------------------------------------
+
+STAGE = os.path.join(CASES, "flf_stage1.spice")
+
+
+def stage(path, record=balance.STAGE_RECORD):
+    allowances, pairs = balance.stage_budget(record)
+    found = balance.figures(values.read(path, "flf_stage1", parasitics="rc"), allowances)
+    return balance.report("flf_stage1", path, found, allowances, pairs)
+
+
+def test_stage_budget_from_the_record():
+    # the record states shares of C = 8.109 pF and of the 1 pF load
+    allowances, pairs = balance.stage_budget()
+    by_net = {a.net: a for a in allowances}
+    assert by_net["iip"].ground == pytest.approx(0.02 * 8109, rel=1e-6, abs=0)
+    assert by_net["iip"].to_output == pytest.approx(0.03 * 8109, rel=1e-6, abs=0)
+    assert by_net["iin"].output == "x1n" and by_net["x1p"].output == "iip"
+    assert by_net["x1n"].ground == pytest.approx(500.0, rel=1e-9, abs=0)
+    assert by_net["x1p"].to_output is None
+
+
+def test_stage_passes():
+    _, failures = stage(STAGE)
+    assert failures == []
+
+
+@pytest.mark.parametrize("line, message", [
+    ("C9 iip x1p 4.34e-14", "iip to output 243.4 fF is over its allowance of 243.3 fF"),
+    ("C9 x1n vdd 2.31e-13", "x1n to ground 501.0 fF is over its allowance of 500.0 fF"),
+    ("C9 iip vss 1.84e-14", "iip and iin to ground differ by 16.4 fF, over 16.2 fF"),
+    ("C9 iin vss 1.44e-14", "iip and iin to ground differ by 16.4 fF, over 16.2 fF"),
+])
+def test_stage_just_past(tmp_path, line, message):
+    path = tmp_path / "flf_stage1.spice"
+    text = open(STAGE).read().replace(".ends", f"{line}\n.ends")
+    path.write_text(text)
+    _, failures = stage(str(path))
+    assert any(message in failure for failure in failures), failures
+
+
+def test_stage_record_without_budget_fails(tmp_path):
+    record = tmp_path / "flf_stage1.toml"
+    record.write_text("[stage]\nc_f = 8e-12\n")
+    with pytest.raises(balance.BalanceError, match="no \\[parasitics\\]"):
+        balance.stage_budget(str(record))

@@ -1,0 +1,140 @@
+# ==============================================================================
+#  yields.py    Yield of every binding row over mismatch samples
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import sys
+
+from .records import read_toml
+
+CONFIG = os.path.join("signoff", "integrator_1v8.toml")
+RUN = os.path.join("build", "signoff", "mc500")
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+
+
+class YieldError(Exception):
+    """The run or the configuration does not hold what the report needs."""
+
+
+def rows(config=CONFIG):
+    """Every binding row of the configuration and the files it includes:
+    name -> (bench, figure, min, max)."""
+    found = {}
+    seen = set()
+
+    def load(path):
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            data = read_toml(path, "configuration")
+        except ValueError as error:
+            raise YieldError(str(error))
+        included = data.get("include", [])
+        for item in [included] if isinstance(included, str) else included:
+            load(item)
+        for row in data.get("spec", []):
+            if row.get("stretch"):
+                continue
+            name, figure = row.get("name"), str(row.get("figure", ""))
+            if "." not in figure:
+                continue
+            if row.get("min") is None and row.get("max") is None:
+                raise YieldError(f"{path}: row {name!r} has no min or max")
+            bench, _, value = figure.partition(".")
+            found[name] = (bench, value, row.get("min"), row.get("max"))
+    load(config)
+    return found
+
+
+def figures(folder):
+    """name -> value of every figure that a run printed, deck and post
+    script alike; a figure printed twice keeps its last value."""
+    found = {}
+    for log in ("run.log", "post.log"):
+        path = os.path.join(folder, log)
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                match = FIGURE.match(line)
+                if not match:
+                    continue
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    continue
+    return found
+
+
+def samples(run, bench):
+    """The figures of every mismatch sample of a bench, in sample order."""
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        return []
+    named = [(int(m.group(2)), name) for name in os.listdir(folder)
+             if (m := SAMPLE.match(name))]
+    return [figures(os.path.join(folder, name)) for _, name in sorted(named)]
+
+
+def meets(value, low, high):
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def tally(limits, run, count):
+    """row -> (met, runs, worst) for every binding row whose bench ran
+    `count` samples. A sample that printed no value of the figure, or a value
+    that is not finite, fails the report."""
+    result = {}
+    for name, (bench, figure, low, high) in limits.items():
+        found = samples(run, bench)
+        if not found:
+            continue
+        if len(found) != count:
+            raise YieldError(f"bench {bench} ran {len(found)} samples, not {count}")
+        values = []
+        for number, printed in enumerate(found, 1):
+            value = printed.get(figure)
+            if value is None or not math.isfinite(value):
+                raise YieldError(f"{bench} sample {number} printed no value of {figure}")
+            values.append(value)
+        met = sum(meets(v, low, high) for v in values)
+        worst = min(values) if low is not None else max(values)
+        result[name] = (met, len(values), worst)
+    if not result:
+        raise YieldError(f"{run}: no binding row has samples in the run")
+    return result
+
+
+def report(result, limits):
+    lines = [f"{'row':22} {'figure':20} {'limit':>10} {'runs':>6} {'met':>6} {'yield':>8} {'worst':>10}"]
+    for name, (met, runs, worst) in sorted(result.items()):
+        bench, figure, low, high = limits[name]
+        limit = f">= {low:g}" if low is not None else f"<= {high:g}"
+        lines.append(f"{name:22} {bench + '.' + figure:20} {limit:>10} {runs:6d} {met:6d} "
+                     f"{met / runs:8.1%} {worst:10.5g}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m glelayout.yields")
+    parser.add_argument("run", nargs="?", default=RUN, help="the signoff sim output folder")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--samples", type=int, default=500)
+    args = parser.parse_args(argv)
+    try:
+        limits = rows(args.config)
+        result = tally(limits, args.run, args.samples)
+    except YieldError as error:
+        print(f"FAIL {error}")
+        return 1
+    print("\n".join(report(result, limits)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,93 @@
+# ==============================================================================
+#  test_yields.py    Yields of the binding rows over mismatch samples
+# ==============================================================================
+
+import os
+
+import pytest
+
+from glelayout import yields
+
+CONFIG = os.path.join("tests", "cases", "yields", "config.toml")
+
+
+def run_folder(tmp_path, op=(), hd3=()):
+    """A signoff run folder with one sample folder a run: each op run a dict
+    of figures in run.log, each hd3 run one hd3_dbc in post.log."""
+    for number, printed in enumerate(op, 1):
+        folder = tmp_path / "spec" / "op" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in printed.items()))
+    for number, value in enumerate(hd3, 1):
+        folder = tmp_path / "spec" / "hd3" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("Note: transient done\n")
+        (folder / "post.log").write_text(f"hd3_dbc = {value}\nvout_vpp = 1.0\n")
+    return str(tmp_path)
+
+
+def op(idd, tail):
+    return {"idd_ma": idd, "tail_vds_v": tail, "vos_mv": 9.0}
+
+
+def test_binding_rows_of_the_configuration():
+    found = yields.rows(CONFIG)
+    assert found == {"supply": ("op", "idd_ma", None, 1.5),
+                     "headroom": ("op", "tail_vds_v", 0.15, None),
+                     "area": ("flf_stage1", "area_um2", None, 20000),
+                     "distortion": ("hd3", "hd3_dbc", None, -66)}
+
+
+def test_yields_by_hand(tmp_path):
+    # one supply current just past 1.5 mA, one tail just under 0.15 V
+    run = run_folder(tmp_path, op=[op(0.8, 0.2), op(1.5001, 0.3), op(0.9, 0.1499), op(1.5, 0.15)],
+                     hd3=[-80.0, -66.0, -65.99, -90.0])
+    result = yields.tally(yields.rows(CONFIG), run, 4)
+    assert result["supply"] == (3, 4, 1.5001)
+    assert result["headroom"] == (3, 4, 0.1499)
+    assert result["distortion"] == (3, 4, -65.99)
+    assert "area" not in result
+
+
+@pytest.mark.parametrize("order", [(0.2, 0.3), (0.3, 0.2)])
+def test_worst_in_both_orders(tmp_path, order):
+    run = run_folder(tmp_path, op=[op(1.0, order[0]), op(1.2, order[1])])
+    result = yields.tally(yields.rows(CONFIG), run, 2)
+    assert result["headroom"][2] == 0.2
+    run = run_folder(tmp_path / "again", op=[op(order[0], 0.2), op(order[1], 0.2)])
+    assert yields.tally(yields.rows(CONFIG), run, 2)["supply"][2] == 0.3
+
+
+def test_missing_figure_fails(tmp_path):
+    run = run_folder(tmp_path, op=[op(1.0, 0.2), {"idd_ma": 1.0}])
+    with pytest.raises(yields.YieldError, match="op sample 2 printed no value of tail_vds_v"):
+        yields.tally(yields.rows(CONFIG), run, 2)
+
+
+def test_garbled_figure_fails(tmp_path):
+    run = run_folder(tmp_path, op=[op(1.0, 0.2), {"idd_ma": 1.0, "tail_vds_v": "0.2x"}])
+    with pytest.raises(yields.YieldError, match="printed no value of tail_vds_v"):
+        yields.tally(yields.rows(CONFIG), run, 2)
+
+
+def test_short_run_fails(tmp_path):
+    run = run_folder(tmp_path, op=[op(1.0, 0.2)] * 3)
+    with pytest.raises(yields.YieldError, match="ran 3 samples, not 500"):
+        yields.tally(yields.rows(CONFIG), run, 500)
+
+
+def test_empty_run_fails(tmp_path):
+    with pytest.raises(yields.YieldError, match="no binding row has samples"):
+        yields.tally(yields.rows(CONFIG), str(tmp_path), 500)
+
+
+def test_missing_configuration_fails(tmp_path, capsys):
+    assert yields.main([str(tmp_path), "--config", str(tmp_path / "none.toml")]) == 1
+    assert "FAIL" in capsys.readouterr().out
+
+
+def test_report(tmp_path, capsys):
+    run = run_folder(tmp_path, op=[op(0.8, 0.2), op(1.6, 0.3)], hd3=[-80.0, -70.0])
+    assert yields.main([run, "--config", CONFIG, "--samples", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "supply                 op.idd_ma" in out and "50.0%" in out

@@ -690,9 +690,10 @@ compensation, with rshunt giving the open plates their DC path.
 summing integrator. It is built from `ota_miller`, one `mim_array` for the two
 integrating capacitors and one `resistor_bank` for every resistor of both
 sides, and it holds no ideal element. `python -m glelayout.stage` writes its
-schematic to `build/spice/flf_stage1.spice` from the filter record and the
-OTA's sizing record, and `make` runs it. The stage has no layout yet, so
-signoff judges its rows on this schematic.
+schematic to `build/spice/flf_stage1.spice` and its layout to
+`build/gds/flf_stage1.gds` from the filter record and the OTA's sizing
+record, and `make` runs it. signoff judges its rows on the netlist that Magic
+extracts from the layout.
 
 The ports are listed in the following table, in subcircuit order.
 
@@ -746,6 +747,77 @@ capacitor for its ABBA order. The record's grid of 10 by 10 units for both
 capacitors is therefore drawn as 20 rows of 5, which needs 54 dummy units
 against 62 for 4 rows of 25. With its dummy ring the array holds 154 units,
 against the 144 of the record's area estimate.
+
+### Layout of the stage
+
+`glelayout.stage.layout` places the three instances of the table and routes
+the stage with the same router as the OTA. The OTA, a block of its own, is a
+keep-out: nothing of the stage runs over it but a wire to its rails, and its
+ports are reached at its outline. The bank stands at the OTA's left with the
+filter inputs, and the integrating array at its right with the state
+outputs. The floorplan is given in the following table, from the layout that
+`make` writes.
+
+| Instance | x (um)             | y (um)          | Size (um)      |
+|----------|--------------------|-----------------|----------------|
+| `bank`   | -126.7 to -59.6    | 18.5 to 92.5    | 67.1 x 74.1    |
+| `ota`    | -53.6 to 44.5      | -5.5 to 230.4   | 98.2 x 236.0   |
+| `integ`  | 50.5 to 125.2      | -5.5 to 223.5   | 74.6 x 229.0   |
+
+The outline is 259.35 um x 247.65 um, 64228 um2, against 20000 um2 for the
+stretch row area. The instance boxes alone add up to 45219 um2. The filter
+inputs, the summing nodes and vcm enter on the left in the channel under the
+bank, where the bank's pins leave, ibias enters on the left at the OTA's
+pull-down pair, and x1p and x1n leave on the right beside the array.
+
+The stage is extracted without wire resistance (`parasitics = "c"`). With
+"rc" its netlist held 41646 wire resistors, 37783 of them on vss, most in
+the integrating array's dummy frame, and one hd3 run on it had not finished
+after 12 minutes, against about 22 s with "c". The 105 hd3 runs of a
+`signoff run` would not fit CI's 60 minutes, so the stage's wire resistance
+is left out. The OTA keeps its own extraction with wire resistance, on which
+its rows are judged.
+
+Every row of the stage is met on the extracted netlist in `signoff run
+signoff/integrator_1v8.toml`. The worst figures are given in the following
+table, beside the schematic's from the same benches.
+
+| Row           | Limit            | Worst after extraction                       | On the schematic |
+|---------------|------------------|----------------------------------------------|------------------|
+| hd3           | at most -66 dBc  | -86.9 dBc at ff, 125 C                       | -86.9 dBc        |
+| hd3_mismatch  | at most -66 dBc  | -88.8 dBc, sample 13 of 30                   | -89.9 dBc        |
+| hd3_input_cm  | at most -66 dBc  | -85.7 dBc at ff, 125 C, input +100 mV, no DAC current | -85.6 dBc |
+| startup       | at most 5 us     | 0.994 us at ff, 125 C                        | 0.999 us         |
+| dynamic_range (stretch) | at least 80 dB | 52.7 dB at ff, 125 C, unmet          | 52.6 dB          |
+| area (stretch) | at most 20000 um2 | 64228 um2, unmet                           |                  |
+
+`python -m glelayout.values` prints the stage's R C after extraction against
+1/k = 1.29725 us, with the kit's models at tt. The feedback chain reads
+159966 ohm a side and the integrating units 8.109 pF, which alone give the
+record's -0.0066 %. The wiring between each summing node and its x1 adds
+215.2 fF on the p side and 218.8 fF on the n side, so R C reads 2.65 % and
+2.69 % long. Most of that wiring is the array's own: Magic counts the met4
+straps over the capacitors as met4 to met3 overlap, as it does in the Miller
+array (section "Layout of the OTA").
+
+`python -m glelayout.balance --block flf_stage1` judges the summing nodes and
+x1 against the allowances that the filter record states in its
+`[parasitics]` table, and gives the following report after the same run.
+
+```
+net      ground  partner   output   allowance g/p/o    verdict
+iip        92.2     17.0    215.2   162.2/40.5/243.3   PASS
+iin        92.9     17.0    218.8   162.2/40.5/243.3   PASS
+x1p       270.0     43.9    215.2   500.0/100.0/-      PASS
+x1n       270.7     43.9    218.8   500.0/100.0/-      PASS
+balance iip/iin to ground: 92.2 and 92.9, differ by 0.6 against 16.2  PASS
+balance iip/iin to output: 215.2 and 218.8, differ by 3.6 against 20.3  PASS
+balance x1p/x1n to ground: 270.0 and 270.7, differ by 0.8 against 50.0  PASS
+```
+
+The geometry check judges the stage on the OTA's `inp` and `inn` pair one
+level down, and the Miller, bypass and integrating arrays as three capacitor
+pairs.
 
 ### Resistor bank
 
@@ -822,10 +894,10 @@ never settles.
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, probe, fft, noise, rejection, settle, picture |
+| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, yields, probe, fft, noise, rejection, settle, picture |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
-| doc/          | design review table                                        |
+| doc/          | design review table, the stage's area and the 500-sample yields |
 | benches/      | ngspice testbenches, one deck a bench, named as in the configuration |
 | design/       | committed records; flf_stage1.toml is written by `python -m glelayout.flf` |
 | doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
