@@ -211,7 +211,7 @@ def test_command_line(tmp_path, capsys):
     written = (tmp_path / "spice" / "flf_stage1.spice").read_text()
     assert written.startswith("* flf_stage1")
     assert ".subckt flf_stage1 inp inn" in written
-    assert not (tmp_path / "gds").exists()
+    assert (tmp_path / "gds" / "flf_stage1.gds").stat().st_size > 0
     assert stage.main(["--out", str(tmp_path / "b"), "--record", str(tmp_path / "none.toml")]) == 2
     assert "no filter record" in capsys.readouterr().err
     assert not (tmp_path / "b").exists()
