@@ -105,9 +105,12 @@ of each capacitor beside them. `make test` runs it after the sign-off.
 
 ## Geometry check
 
-`make check-geometry` reads every built GDS with KLayout, flattens the named
-cell through the transform of every instance below it, and traces the gate,
-source and drain nets from the drawn layers. A net carries every label that
+`make check-geometry` reads every built GDS with KLayout, cells and blocks
+alike, flattens the named cell through the transform of every instance below
+it, and traces the gate, source and drain nets from the drawn layers. The
+body of a res_high_po unit (poly under the polyres marker) is no wire, and a
+via3 that lands on capm joins a MIM top plate to met4 and not met3, so the
+resistors and capacitors of a block keep its nets apart. A net carries every label that
 lies on it, at any level of the hierarchy, so a block works as a cell does.
 
 The input pair is chosen by the labels on gate nets. Where gate nets carry
