@@ -13,7 +13,7 @@ from .records import read_toml
 CONFIG = os.path.join("signoff", "integrator_1v8.toml")
 RUN = os.path.join("build", "signoff", "mc500")
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-SAMPLE = re.compile(r"^(\w+)_sample_(\d+)$")
+SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 
 class YieldError(Exception):

@@ -11,15 +11,15 @@ from glelayout import yields
 CONFIG = os.path.join("tests", "cases", "yields", "config.toml")
 
 
-def run_folder(tmp_path, op=(), hd3=()):
+def run_folder(tmp_path, op=(), hd3=(), where="tt"):
     """A signoff run folder with one sample folder a run: each op run a dict
     of figures in run.log, each hd3 run one hd3_dbc in post.log."""
     for number, printed in enumerate(op, 1):
-        folder = tmp_path / "spec" / "op" / f"tt_sample_{number}"
+        folder = tmp_path / "spec" / "op" / f"{where}_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("".join(f"{k} = {v}\n" for k, v in printed.items()))
     for number, value in enumerate(hd3, 1):
-        folder = tmp_path / "spec" / "hd3" / f"tt_sample_{number}"
+        folder = tmp_path / "spec" / "hd3" / f"{where}_sample_{number}"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("Note: transient done\n")
         (folder / "post.log").write_text(f"hd3_dbc = {value}\nvout_vpp = 1.0\n")
@@ -56,6 +56,12 @@ def test_worst_in_both_orders(tmp_path, order):
     assert result["headroom"][2] == 0.2
     run = run_folder(tmp_path / "again", op=[op(order[0], 0.2), op(order[1], 0.2)])
     assert yields.tally(yields.rows(CONFIG), run, 2)["supply"][2] == 0.3
+
+
+def test_samples_named_with_a_temperature(tmp_path):
+    # signoff names a sample folder tt_temp_27.0_sample_N where --at sets one
+    run = run_folder(tmp_path, op=[op(0.8, 0.2), op(0.9, 0.3)], where="tt_temp_27.0")
+    assert yields.tally(yields.rows(CONFIG), run, 2)["supply"] == (2, 2, 0.9)
 
 
 def test_missing_figure_fails(tmp_path):
