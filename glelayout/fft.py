@@ -10,6 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import post
+
 FIGURES = ("hd3_dbc", "hd2_dbc", "vout_vpp")
 DATA = "hd3.dat"
 SETUP = "hd3_setup.txt"
@@ -212,18 +214,8 @@ def main(argv=None):
                                      description="HD3 and HD2 from the hd3 bench's capture")
     parser.add_argument("folder", nargs="?", help=f"folder of {DATA} and {SETUP}; default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("glelayout.fft: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
-        return 2
-    try:
-        result = measure(folder)
-    except FftError as error:
-        print(f"glelayout.fft: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {getattr(result, name):.6g}")
-    return 0
+    return post.run("glelayout.fft", args.folder,
+                    lambda folder: {name: getattr(measure(folder), name) for name in FIGURES}, FftError)
 
 
 if __name__ == "__main__":

@@ -10,6 +10,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from . import post
+
 FIGURES = ("vn_uv", "dr_db")
 DATA = "noise.dat"
 HEADER = ["frequency", "onoise_spectrum"]
@@ -96,20 +98,9 @@ def main(argv=None):
                                      description="output noise and dynamic range from the noise bench's spectrum")
     parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}")
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("glelayout.noise: SIGNOFF_DIR is not set and no data file was given", file=sys.stderr)
-            return 2
-        path = os.path.join(os.environ["SIGNOFF_DIR"], DATA)
-    try:
-        result = measure(path)
-    except NoiseError as error:
-        print(f"glelayout.noise: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {getattr(result, name):.6g}")
-    return 0
+    return post.run("glelayout.noise", args.data,
+                    lambda data: {name: getattr(measure(data), name) for name in FIGURES},
+                    NoiseError, DATA)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,10 @@ import cmath
 import math
 import os
 import sys
+
 from dataclasses import dataclass
+
+from . import post
 
 FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "gm_db")
 DATA = "loop.dat"
@@ -184,20 +187,9 @@ def main(argv=None):
                                      description="loop figures from a loop bench's AC data")
     parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}")
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("glelayout.probe: SIGNOFF_DIR is not set and no data file was given", file=sys.stderr)
-            return 2
-        path = os.path.join(os.environ["SIGNOFF_DIR"], DATA)
-    try:
-        loop = measure(path)
-    except ProbeError as error:
-        print(f"glelayout.probe: {error}", file=sys.stderr)
-        return 1
-    for name in FIGURES:
-        print(f"{name} = {getattr(loop, name):.6g}")
-    return 0
+    return post.run("glelayout.probe", args.data,
+                    lambda data: {name: getattr(measure(data), name) for name in FIGURES},
+                    ProbeError, DATA)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import math
 import os
 import sys
 
+from . import post
+
 # A gain under 1e-10 of the reference prints as this ceiling. The symmetric
 # schematic gives no common-mode or supply path to the differential output
 # at all, and a zero gain must still print a finite figure.
@@ -111,18 +113,8 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", help="default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    folder = args.folder or os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("glelayout.rejection: SIGNOFF_DIR is not set and no folder was given", file=sys.stderr)
-        return 2
-    try:
-        found = measure(args.bench, folder)
-    except RejectionError as error:
-        print(f"glelayout.rejection: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("glelayout.rejection", args.folder,
+                    lambda folder: measure(args.bench, folder), RejectionError)
 
 
 if __name__ == "__main__":

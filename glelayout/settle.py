@@ -8,6 +8,8 @@ import os
 import sys
 from dataclasses import dataclass
 
+from . import post
+
 DATA = "cm_step.dat"
 HEADER = ["time", "out_cm", "ref"]
 
@@ -157,20 +159,8 @@ def main(argv=None):
                                      description="common-mode settling from the cm_step bench's data")
     parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}")
     args = parser.parse_args(argv)
-    path = args.data
-    if path is None:
-        if not os.environ.get("SIGNOFF_DIR"):
-            print("glelayout.settle: SIGNOFF_DIR is not set and no data file was given", file=sys.stderr)
-            return 2
-        path = os.path.join(os.environ["SIGNOFF_DIR"], DATA)
-    try:
-        found = figures(*read(path))
-    except SettleError as error:
-        print(f"glelayout.settle: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("glelayout.settle", args.data, lambda data: figures(*read(data)),
+                    SettleError, DATA)
 
 
 if __name__ == "__main__":
