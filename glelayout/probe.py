@@ -7,7 +7,6 @@ import cmath
 import math
 import os
 import sys
-
 from dataclasses import dataclass
 
 from . import post
