@@ -47,7 +47,7 @@ def test_pair_off_origin(tmp_path, origin, rotation, mirror):
 @pytest.mark.parametrize("origin, rotation, mirror", PLACEMENTS)
 def test_centroid_follows_the_instance(tmp_path, origin, rotation, mirror):
     # A's centroid in the primitive's own frame, taken through the
-    # reference by hand (y negated for x_reflection, then both negated for
+    # reference's transform (y negated for x_reflection, then both negated for
     # 180 degrees, then shifted), is where the flattened trace finds it
     path = str(tmp_path / "pair.gds")
     write_gds(path, to_cell("pair", blocks.input_pair()))

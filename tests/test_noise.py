@@ -35,7 +35,7 @@ def refused(path, words):
 
 
 # ------------------------------------------------------------------------------
-#  Integration by hand
+#  Integration against the formula
 # ------------------------------------------------------------------------------
 
 def test_white_noise():

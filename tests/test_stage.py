@@ -394,7 +394,7 @@ def startup(tmp_path, case, edit=None):
 
 
 # The figure is the first sample after the last one outside the band, so it
-# lies at most one 10 ns step past the crossing worked out by hand.
+# lies at most one 10 ns step past the crossing worked out from the formula.
 @pytest.mark.parametrize("case, crossing_us", [
     ("stage_ramp.spice", 1.98),
     ("stage_from_above.spice", 2.76),

@@ -1,4 +1,4 @@
-* ota_miller in the form of an rc extraction, written by hand: every net of
+* ota_miller in the form of an rc extraction, a hand-written case: every net of
 * the budget in pieces, each figure below its allowance and each pair even
 * (fF)      ground  partner  output
 *   o1p      80.0     15.0

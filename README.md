@@ -364,7 +364,7 @@ garbled file.
 `tests/test_fft.py` and `tests/test_noise.py` run both decks on stand-in
 stages (`tests/cases/benches/stage_*.spice`). An OTA of y = a1 e + a3 e^3 in
 the stage's resistors without C reads HD3 as -100.09 dBc against -100.03 dBc
-by hand. The record's R and C around a noiseless ideal OTA read
+from the closed-loop formula. The record's R and C around a noiseless ideal OTA read
 139.965 uV against the 139.971 uV of the resistor formula and the filter
 record, and ngspice's own integration of the same spectrum agrees within
 0.001 %.
@@ -884,7 +884,7 @@ at all 15 points, from 0.991 to 0.999 us (worst at sf, -40 C) against 5 us.
 The final common mode was 1.169 to 1.181 V, 9 to 21 mV above vcm. The common
 mode follows vcm up the ramp, so the figure is the moment that vcm plus
 this offset comes within 1 % of the final value. At tt and 27 C that gives
-0.990 us by hand from the final 1.1752 V, against 0.994 us simulated. The 15
+0.990 us from the final 1.1752 V, against 0.994 us simulated. The 15
 runs took 73 s with 3 jobs.
 
 `tests/test_stage.py` checks the schematic against both records, the bank's
