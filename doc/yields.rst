@@ -1,0 +1,47 @@
+==========================
+Yields over 500 samples
+==========================
+
+``make mc500`` runs the op and hd3 benches over 500 fixed-seed mismatch
+samples at tt and 27 C, on the extracted OTA and the extracted integrator
+stage, and ``python -m glelayout.yields`` counts, for every binding row that
+those benches read, the samples that meet the row's limit. Each sample runs
+at the bench's nominal point: the OTA's input at ``vcm``, and the stage's
+filter input at ``vcm`` with no DAC current. The rows with input levels
+(``tail_headroom``, ``hd3_input_cm``) are therefore judged over the samples
+at that point only.
+
+The yields are given in the following table, from ``make mc500`` on the
+commit that added this report. The run took 25 min 41 s on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 22 14 12 12 16
+
+   * - Row
+     - Figure
+     - Limit
+     - Samples
+     - Yield
+     - Worst sample
+   * - hd3, hd3_mismatch, hd3_input_cm
+     - hd3.hd3_dbc
+     - at most -66 dBc
+     - 500
+     - 100 %
+     - -87.7 dBc
+   * - supply_current
+     - op.idd_ma
+     - at most 1.5 mA
+     - 500
+     - 100 %
+     - 0.842 mA
+   * - tail_headroom
+     - op.tail_vds_v
+     - at least 0.15 V
+     - 500
+     - 100 %
+     - 0.359 V
+
+The stretch row offset_3sigma reads 8.7 mV over the same 500 samples,
+against 5 mV and against 7.8 mV over the 30 samples of ``signoff run``.

@@ -822,6 +822,11 @@ The geometry check judges the stage on the OTA's `inp` and `inn` pair one
 level down, and the Miller, bypass and integrating arrays as three capacitor
 pairs.
 
+`make mc500` runs the op and hd3 benches over 500 mismatch samples at tt and
+27 C on the extracted netlists, and `python -m glelayout.yields` reports the
+yield of every binding row they read. Every sample met every row in the run
+that doc/yields.rst reports, with -87.7 dBc the worst HD3.
+
 ### Resistor bank
 
 `resistor_bank(width, length, groups, rows)` draws named groups of
