@@ -11,8 +11,9 @@ filter input at ``vcm`` with no DAC current. The rows with input levels
 (``tail_headroom``, ``hd3_input_cm``) are therefore judged over the samples
 at that point only.
 
-The yields are given in the following table, from ``make mc500`` on the
-commit that added this report. The run took 25 min 41 s on 8 cores.
+The yields are given in the following table, from ``make mc500`` at commit
+4af1765, whose layouts and benches this report's commit keeps. The run took
+25 min 41 s on 8 cores.
 
 .. list-table::
    :header-rows: 1

@@ -825,7 +825,8 @@ pairs.
 `make mc500` runs the op and hd3 benches over 500 mismatch samples at tt and
 27 C on the extracted netlists, and `python -m glelayout.yields` reports the
 yield of every binding row they read. Every sample met every row in the run
-that doc/yields.rst reports, with -87.7 dBc the worst HD3.
+that the report "Yields over 500 samples" gives, with -87.7 dBc the worst
+HD3.
 
 ### Resistor bank
 
