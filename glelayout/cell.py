@@ -112,6 +112,15 @@ def largest_under(shapes, layer, x, y):
     return max(found, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
 
 
+def outward(box, ring):
+    """The side of the ring that a box lies wholly beyond, or None."""
+    for side, beyond in (("top", box[1] >= ring[3] - 1e-9), ("bottom", box[3] <= ring[1] + 1e-9),
+                         ("right", box[0] >= ring[2] - 1e-9), ("left", box[2] <= ring[0] + 1e-9)):
+        if beyond:
+            return side
+    return None
+
+
 def ring_pins(shapes, outer):
     """The four sides of a tap ring's met1, each reached from met2 above."""
     from .guard_ring import TAP_WIDTH

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from . import guard_ring, tech
+from .cell import ABOVE, outward
 
 # one message per rule; a failure adds its detail in parentheses
 CENTROID = "centroid: A and B are not symmetric about a common centroid"
@@ -215,6 +216,15 @@ def net_labels(l2n, texts_by_layer, net):
     return frozenset(found)
 
 
+def split_via3(l2n, layers):
+    """via3 on capm, which lands on a MIM top plate, and via3 off it, which
+    lands on met3."""
+    layers["via3_top"] = layers["via3"] & layers["capm"]
+    layers["via3_met3"] = layers["via3"] - layers["capm"]
+    l2n.register(layers["via3_top"], "via3_top")
+    l2n.register(layers["via3_met3"], "via3_met3")
+
+
 def trace(layout, cell):
     """Every gate finger of the flattened cell with its gate, source and drain
     nets, traced from the drawn layers and named by the labels on li and
@@ -225,10 +235,7 @@ def trace(layout, cell):
     for name in ("diff", "tap", "poly", "licon", "li", "mcon", "met1", "via", "met2",
                  "via2", "met3", "via3", "capm", "met4"):
         layers[name] = l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
-    layers["via3_top"] = layers["via3"] & layers["capm"]
-    layers["via3_met3"] = layers["via3"] - layers["capm"]
-    l2n.register(layers["via3_top"], "via3_top")
-    l2n.register(layers["via3_met3"], "via3_met3")
+    split_via3(l2n, layers)
 
     # The body of a res_high_po unit is poly too, but no wire: without this
     # cut the resistors of a block join its nets into one.
@@ -577,10 +584,7 @@ def metal_netlist(layout, cell):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     layers = {name: l2n.make_layer(layout.layer(*tech.LAYERS[name]), name)
               for name in ("met1", "via", "met2", "via2", "met3", "via3", "capm", "met4")}
-    layers["via3_top"] = layers["via3"] & layers["capm"]
-    layers["via3_met3"] = layers["via3"] - layers["capm"]
-    l2n.register(layers["via3_top"], "via3_top")
-    l2n.register(layers["via3_met3"], "via3_met3")
+    split_via3(l2n, layers)
     for lower, upper in (("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
                          ("met3", "via3_met3"), ("via3_met3", "met4"),
                          ("capm", "via3_top"), ("via3_top", "met4")):
@@ -712,22 +716,12 @@ def point_in(polygon, dbu):
     return (sum(p.x for p in points) / len(points) * dbu, sum(p.y for p in points) / len(points) * dbu)
 
 
-def outward(box, ring):
-    """The side of the ring that a box lies wholly beyond, or None."""
-    for side, beyond in (("top", box[1] >= ring[3]), ("bottom", box[3] <= ring[1]),
-                         ("right", box[0] >= ring[2]), ("left", box[2] <= ring[0])):
-        if beyond:
-            return side
-    return None
-
-
 def pin_faults(drawn, path):
     """(port, fault) for each port of a drawn cell without a pin, and each
     pin that a wire from outside could not use: off its metal or its port's
     net, an edge pin on or inside the ring or with metal of another net on
     its way out, and an above pin under metal of the layer above. `path` is
     the cell's GDS."""
-    from .cell import ABOVE
     layout, top = load(path, drawn.name)
     net_at = net_tracer(layout, top)
     dbu = layout.dbu

@@ -9,7 +9,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import tech
-from .cell import VIA_UP
+from .cell import VIA_UP, outward
 from .draw import Shapes
 from .tech import rule
 
@@ -237,18 +237,20 @@ def edge_access(grid, pin, ring_box):
     """The nodes just past the end of a stub that leaves the ring, joined to
     it on its own layer."""
     x0, y0, x1, y1 = pin.box
-    rx0, ry0, rx1, ry1 = ring_box
+    side = outward(pin.box, ring_box)
+    if side is None:
+        raise RouteError(f"edge pin {pin.box} lies on or inside the ring {ring_box}")
     k = LAYERS.index(pin.layer)
     half = HALF_WIRE[pin.layer]
     hx, hy = NODE[pin.layer]
-    if y1 <= ry0 + 1e-9 or y0 >= ry1 - 1e-9:
-        down = y1 <= ry0 + 1e-9
+    if side in ("top", "bottom"):
+        down = side == "bottom"
         cx = (x0 + x1) / 2
         columns = {grid.column(cx - PITCH / 2), grid.column(cx + PITCH / 2)}
         rows = past(grid.ys, y0 if down else y1, hy, down)
         nodes = [(i, j) for i in columns for j in rows]
     else:
-        left = x1 <= rx0 + 1e-9
+        left = side == "left"
         cy = (y0 + y1) / 2
         rows = {grid.row(cy - PITCH / 2), grid.row(cy + PITCH / 2)}
         columns = past(grid.xs, x0 if left else x1, hx, left)
@@ -259,24 +261,21 @@ def edge_access(grid, pin, ring_box):
             continue
         x, y = grid.xy(i, j)
         pad = (x - half, y - half, x + half, y + half)
-        joint = bbox(end_of(pin.box, ring_box), pad)
+        joint = bbox(end_of(pin.box, side), pad)
         if grid.clear(pin.layer, joint, ignore=pin.box):
             found.append(Access((k, i, j), [(pin.layer, joint)]))
     return found
 
 
-def end_of(box, ring_box):
-    """The outer end of a stub that leaves the ring, one wire width long."""
+def end_of(box, side):
+    """The outer end of a stub that leaves the ring on `side`, one wire
+    width long."""
     x0, y0, x1, y1 = box
-    rx0, ry0, rx1, ry1 = ring_box
     length = 2 * HALF_WIRE["met3"]
-    if y1 <= ry0 + 1e-9:
-        return (x0, y0, x1, min(y1, y0 + length))
-    if y0 >= ry1 - 1e-9:
-        return (x0, max(y0, y1 - length), x1, y1)
-    if x1 <= rx0 + 1e-9:
-        return (x0, y0, min(x1, x0 + length), y1)
-    return (max(x0, x1 - length), y0, x1, y1)
+    return {"bottom": (x0, y0, x1, min(y1, y0 + length)),
+            "top": (x0, max(y0, y1 - length), x1, y1),
+            "left": (x0, y0, min(x1, x0 + length), y1),
+            "right": (max(x0, x1 - length), y0, x1, y1)}[side]
 
 
 def access(grid, pin, ring_box):

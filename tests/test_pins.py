@@ -4,7 +4,7 @@
 
 import pytest
 
-from glelayout import block, cells, geometry, ota
+from glelayout import block, cells, geometry, ota, route
 from glelayout.cell import Pin
 
 
@@ -59,3 +59,13 @@ def test_missing_gds_fails(tmp_path):
     drawn = cells.draw("mos_nfet")
     with pytest.raises(geometry.GeometryError, match="no such GDS file"):
         geometry.pin_faults(drawn, str(tmp_path / "none.gds"))
+
+
+def test_router_refuses_an_edge_pin_inside_the_ring():
+    # a stub that does not leave the ring has no side to be reached from
+    grid = route.Grid((0.0, 0.0, 20.0, 20.0))
+    inside = Pin("met3", (5.0, 5.0, 5.33, 6.0), "edge")
+    with pytest.raises(route.RouteError, match="lies on or inside the ring"):
+        route.edge_access(grid, inside, (4.0, 4.0, 10.0, 10.0))
+    below = Pin("met3", (5.0, 3.0, 5.33, 4.0), "edge")
+    assert route.edge_access(grid, below, (4.0, 4.0, 10.0, 10.0))
