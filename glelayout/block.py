@@ -155,8 +155,8 @@ def layout(name, ports, table, placements, where, order, rails, keepouts, netlis
     for p, n in pairs:
         router.partners[p], router.partners[n] = n, p
 
-    # obstacles: every instance's own metal, and the keep-out instances whole
-    # met3 keeps Magic's capm.11 spacing from every MIM plate
+    # Every instance's metal is an obstacle, and met3 keeps Magic's capm.11
+    # spacing from every MIM plate.
     capm_clear = max(rule("capm.2b_a"), rule("capm.11m"))
     for placement in placements.values():
         for layer, box in placement.rects(route.LAYERS):
