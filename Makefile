@@ -17,7 +17,7 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 picture clean
+.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 stacked picture clean
 
 all: gmid cells flf sizing ota stage
 
@@ -89,6 +89,17 @@ mc500: all
 	signoff sim $(CONFIG) op hd3 --corner tt --at temp=27 --samples 500 -j $(CORES) \
 	    --out build/signoff/mc500
 	$(PYTHON) -m glelayout.yields build/signoff/mc500
+
+# The area study's second drawing, the resistor bank under the integrating
+# array: drawn, checked for DRC, LVS and extraction, and its hd3 and noise
+# benches run after extraction at every corner point, in runs of their own.
+STACKED := -D stage_layout=build/stacked/gds/flf_stage1.gds
+
+stacked: all
+	$(PYTHON) -m glelayout.stage --drawing stacked --out build/stacked
+	signoff run $(CONFIG) $(STACKED) --only drc,lvs,pex --out build/signoff/stacked
+	signoff sim $(CONFIG) $(STACKED) hd3 noise --samples 0 -j $(CORES) \
+	    --out build/signoff/stacked-sim
 
 # a picture of the OTA's layout, never committed
 picture: ota

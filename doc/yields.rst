@@ -11,9 +11,11 @@ filter input at ``vcm`` with no DAC current. The rows with input levels
 (``tail_headroom``, ``hd3_input_cm``) are therefore judged over the samples
 at that point only.
 
-The yields are given in the following table, from ``make mc500`` at commit
-4af1765, whose layouts and benches this report's commit keeps. The run took
-25 min 41 s on 8 cores.
+The yields are given in the following table, from ``make mc500`` on the
+layouts and benches of this report's commit. The run took 30 min 11 s on 8
+cores. An earlier run at commit 4af1765, before the router widened its met2
+wires that step along y and re-routed some of the stage's wires, gave the
+same figures to the printed digit in 25 min 41 s.
 
 .. list-table::
    :header-rows: 1

@@ -135,12 +135,12 @@ def ring_pins(shapes, outer):
 
 
 def finish(name, shapes, netlist, ports, ring, ring_box, body, edge=None):
-    """A Cell whose pins are the ring's met1 for the body port, the pins
-    given in `edge` for the ports named there, and for every other port the
-    free stretches of its labelled met2 wire."""
+    """A Cell whose pins are the pins given in `edge` for the ports named
+    there, the ring's met1 as well for the body port, and for every other
+    port the free stretches of its labelled met2 wire."""
     edge = edge or {}
     pins = {port: list(edge.get(port, [])) for port in ports}
-    pins[body] = ring_pins(shapes, ring_box)
+    pins[body] += ring_pins(shapes, ring_box)
     for text, layer, x, y in shapes.labels:
         if text == body or text in edge or text not in pins or layer != "met2":
             continue

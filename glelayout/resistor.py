@@ -2,10 +2,11 @@
 #  resistor.py    Unit res_high_po arrays with interleaved groups
 # ==============================================================================
 
+import math
 import re
 from dataclasses import dataclass
 
-from . import cell, guard_ring, mos, spice, tech, units
+from . import cell, guard_ring, mos, route, spice, tech, units
 from .cell import Pin
 from .draw import Shapes, cut_positions, mcon_pad, via1_pad, via2_pad
 from .tech import rule
@@ -408,12 +409,98 @@ def bank_port_names(groups):
     return [f"{group}_{side}_{end}" for group, _ in groups for side in SIDES for end in "ab"] + ["sub"]
 
 
-def resistor_bank(width=0.69, length=10.0, groups=(("a", 2),), rows=1, name="resistor_bank"):
+# A bank drawn under a MIM array cannot bring its ports out on met3, which
+# the array's plates fill. Its ports leave instead on met2 channels that run
+# along the inner side of their heads to one end of the rows. The channels
+# lie on the router's grid, counted from the bank's origin, so a block that
+# places the bank at a multiple of the pitch reaches each one on its own track.
+EXITS = ("left", "right")
+CHANNEL_PITCH = route.PITCH
+CHANNEL_HALF = route.HALF_WIRE["met2"]
+
+
+def channel_heights(plan, length, row_pitch, exit):
+    """Each port's channel height. On one head the port nearest the exit
+    takes the channel nearest the head, so every hop inward from a pad to its
+    channel passes only channels that end before its column."""
+    heads = {}
+    for port in plan.ports:
+        heads.setdefault((port.slot.row, port.end), []).append(port)
+    clear = STRAP / 2 + rule("m2.2") + CHANNEL_HALF
+    found, taken = {}, {}
+    for (row, end), ports in sorted(heads.items()):
+        ports.sort(key=lambda port: port.slot.column if exit == "left" else -port.slot.column)
+        head = row * row_pitch + track_y(length, end, 1)
+        if end == "bottom":
+            first = math.ceil((head + clear) / CHANNEL_PITCH - 1e-9)
+            steps = [first + k for k in range(len(ports))]
+        else:
+            first = math.floor((head - clear) / CHANNEL_PITCH + 1e-9)
+            steps = [first - k for k in range(len(ports))]
+        for port, step in zip(ports, steps):
+            found[port.name] = tech.snap(step * CHANNEL_PITCH)
+        taken[(row, end)] = [tech.snap(step * CHANNEL_PITCH) for step in steps]
+    for row in range(plan.rows):
+        low, high = taken.get((row, "bottom")), taken.get((row, "top"))
+        if low and high and max(low) + CHANNEL_PITCH > min(high) + 1e-9:
+            raise ValueError(f"row {row} holds {len(low) + len(high)} ports; their channels "
+                             f"on its two heads would meet")
+    return found
+
+
+def channel_stubs(s, outer, pads, channels, exit, reach):
+    """A hop from each port pad (port, x, y) inward to its channel, met1 on
+    side p past the n straps and met2 on side n, and the channel on met2 to
+    `reach` past the ring at the exit end; returns the edge pins."""
+    edge = {}
+    end = tech.snap(outer[0] - reach if exit == "left" else outer[2] + reach)
+
+    def stub(net, yc, x0, x1):
+        s.rect("met2", min(x0, x1), yc - CHANNEL_HALF, max(x0, x1), yc + CHANNEL_HALF)
+        box = (end, yc - CHANNEL_HALF, outer[0], yc + CHANNEL_HALF) if exit == "left" else \
+            (outer[2], yc - CHANNEL_HALF, end, yc + CHANNEL_HALF)
+        edge[net] = [Pin("met2", box, "edge")]
+
+    for port, x, y in pads:
+        yc = channels[port.name]
+        lo, hi = min(y, yc - CHANNEL_HALF), max(y, yc + CHANNEL_HALF)
+        if port.slot.side == "p":
+            contact(s, x, y, "met1")
+            s.rect("met1", x - STRAP / 2, lo, x + STRAP / 2, hi)
+            via1_pad(s, x, yc)
+        else:
+            contact(s, x, y, "met2")
+            s.rect("met2", x - STRAP / 2, lo, x + STRAP / 2, hi)
+        stub(port.name, yc, end, x + (STRAP / 2 if exit == "left" else -STRAP / 2))
+        s.label(port.name, "met2", x, yc)
+
+    # sub: a via1 on the ring's side at the exit end, on the first channel
+    # line clear of the ring's bottom side, and a met2 stub out
+    yc = tech.snap(math.ceil((outer[1] + guard_ring.TAP_WIDTH + STRAP) / CHANNEL_PITCH - 1e-9)
+                   * CHANNEL_PITCH)
+    xr = tech.snap(outer[0] + guard_ring.TAP_WIDTH / 2 if exit == "left"
+                   else outer[2] - guard_ring.TAP_WIDTH / 2)
+    via1_pad(s, xr, yc)
+    stub("sub", yc, end, xr)
+    return edge
+
+
+def resistor_bank(width=0.69, length=10.0, groups=(("a", 2),), rows=1, name="resistor_bank",
+                  exit=None, reach=mos.TRACK_WIDTH):
     """Rows of res_high_po units holding named groups, each drawn as a series
     chain on side p and one on side n, interleaved p n n p. Every row ends in
     a dummy unit at each end, tied to the p-tap ring. Ports are
-    <group>_<side>_a and <group>_<side>_b for each chain, and sub."""
+    <group>_<side>_a and <group>_<side>_b for each chain, and sub.
+
+    With no exit, each port leaves on a met3 stub along its column past the
+    ring. With exit "left" or "right", each port and sub leave on met2 at
+    that end of the rows, `reach` past the ring, and the bank holds no via2
+    and no met3, so it can be drawn under a MIM array."""
     check_bank(width, length, groups, rows)
+    if exit is not None and exit not in EXITS:
+        raise ValueError(f"exit {exit!r} is unknown; use left or right")
+    if reach < mos.TRACK_WIDTH:
+        raise ValueError(f"stub reach {reach} um is below the limit of {mos.TRACK_WIDTH} um")
     groups = tuple((group, count) for group, count in groups)
     plan = bank_plan(groups, rows)
     pitch, _ = units.resistor_unit_pitch(width, length)
@@ -467,8 +554,9 @@ def resistor_bank(width=0.69, length=10.0, groups=(("a", 2),), rows=1, name="res
     for port in plan.ports:
         x = x_of(port.slot.column)
         y = y_of(port.slot.row, port.end, SIDE_TRACK[port.slot.side])
-        contact(s, x, y, "met2")
-        s.label(port.name, "met2", x, y)
+        if exit is None:
+            contact(s, x, y, "met2")
+            s.label(port.name, "met2", x, y)
         pads.append((port, x, y))
 
     # dummies: both heads on met1, joined along each run at a row end
@@ -488,8 +576,12 @@ def resistor_bank(width=0.69, length=10.0, groups=(("a", 2),), rows=1, name="res
 
     outer = ring_and_ties(s, poly, runs)
 
-    # met3 stubs from the pads, straight over the rows and past the ring
-    edge = port_stubs(s, outer, [(port.name, port.leaves == "down", x, y) for port, x, y in pads])
+    if exit is None:
+        # met3 stubs from the pads, straight over the rows and past the ring
+        edge = port_stubs(s, outer, [(port.name, port.leaves == "down", x, y) for port, x, y in pads])
+    else:
+        channels = channel_heights(plan, length, row_pitch, exit)
+        edge = channel_stubs(s, outer, pads, channels, exit, reach)
 
     # schematic: one line a unit
     model = units.model_name(width)

@@ -233,6 +233,16 @@ def past(lines, edge, half, backward):
     return sorted(found, key=lambda k: abs(lines[k] - edge))[:2]
 
 
+def tracks(lines, centre):
+    """The tracks a stub may turn onto: the two either side of its centre,
+    or, for a stub centred on a track, that track and its two neighbours."""
+    at = (centre - lines[0]) / PITCH
+    k = int(round(at))
+    if abs(at - k) < 1e-6:
+        return {k - 1, k, k + 1}
+    return {math.floor(at), math.ceil(at)}
+
+
 def edge_access(grid, pin, ring_box):
     """The nodes just past the end of a stub that leaves the ring, joined to
     it on its own layer."""
@@ -245,14 +255,12 @@ def edge_access(grid, pin, ring_box):
     hx, hy = NODE[pin.layer]
     if side in ("top", "bottom"):
         down = side == "bottom"
-        cx = (x0 + x1) / 2
-        columns = {grid.column(cx - PITCH / 2), grid.column(cx + PITCH / 2)}
+        columns = tracks(grid.xs, (x0 + x1) / 2)
         rows = past(grid.ys, y0 if down else y1, hy, down)
         nodes = [(i, j) for i in columns for j in rows]
     else:
         left = side == "left"
-        cy = (y0 + y1) / 2
-        rows = {grid.row(cy - PITCH / 2), grid.row(cy + PITCH / 2)}
+        rows = tracks(grid.ys, (y0 + y1) / 2)
         columns = past(grid.xs, x0 if left else x1, hx, left)
         nodes = [(i, j) for i in columns for j in rows]
     found = []
@@ -455,9 +463,11 @@ class Router:
                     if len(run) == 1:
                         continue
                     layer = LAYERS[k]
-                    h = HALF_WIRE[layer]
                     (xa, ya), (xb, yb) = grid.xy(i0, j0), grid.xy(i1, j1)
-                    s.rect(layer, min(xa, xb) - h, min(ya, yb) - h, max(xa, xb) + h, max(ya, yb) + h)
+                    # across its run a wire is as wide as the landings it
+                    # joins, so a landing beside it leaves no notch
+                    hx, hy = NODE[layer] if xa == xb else (HALF_WIRE[layer],) * 2
+                    s.rect(layer, min(xa, xb) - hx, min(ya, yb) - hy, max(xa, xb) + hx, max(ya, yb) + hy)
                 for a, b in zip(path, path[1:]):
                     if a[0] != b[0]:
                         via_pad(s, *grid.xy(a[1], a[2]))

@@ -3,10 +3,11 @@
 # ==============================================================================
 
 import argparse
+import math
 import os
 import sys
 
-from . import block, mim, ota, resistor, route
+from . import block, guard_ring, mim, ota, resistor, route, tech
 from .draw import write_gds
 from .records import read_toml
 
@@ -86,7 +87,7 @@ def unit_count(resistors, role):
     return entry["units"]
 
 
-def params(record, ota_record=ota.RECORD):
+def params(record, ota_record=ota.RECORD, drawing="planned"):
     resistors = record.get("resistors")
     if not isinstance(resistors, dict) or not resistors:
         raise ValueError("the filter record has no [resistors] tables")
@@ -98,12 +99,19 @@ def params(record, ota_record=ota.RECORD):
                       height=value(record, "mim_unit", "height_um"), columns=columns, rows=rows),
         "bank":  dict(width=value(record, "resistor_unit", "width_um"),
                       length=value(record, "resistor_unit", "length_um"),
-                      groups=groups, rows=value(record, "area", "resistor_rows")),
+                      groups=groups, rows=value(record, "area", "resistor_rows"),
+                      **BANK_EXIT[check_drawing(drawing)]),
     }
 
 
-def cells(record, ota_record=ota.RECORD):
-    return block.instances(NAME, INSTANCES, params(record, ota_record))
+def check_drawing(drawing):
+    if drawing not in DRAWINGS:
+        raise ValueError(f"drawing {drawing!r} is unknown; use {' or '.join(DRAWINGS)}")
+    return drawing
+
+
+def cells(record, ota_record=ota.RECORD, drawing="planned"):
+    return block.instances(NAME, INSTANCES, params(record, ota_record, drawing))
 
 
 def schematic(record, ota_record=ota.RECORD):
@@ -114,6 +122,21 @@ def schematic(record, ota_record=ota.RECORD):
 # ------------------------------------------------------------------------------
 #  Layout
 # ------------------------------------------------------------------------------
+
+# Two drawings of one schematic. "planned" follows the plan; "stacked" puts
+# the resistor bank under the integrating array, for the area study.
+DRAWINGS = ("planned", "stacked")
+
+# Under the array the bank's ports leave on met2 at the left ends of its
+# rows, across the array's ring, to the channel between the OTA and the
+# array. The bank's ring keeps RING_CLEAR inside the array's, and its stubs
+# end STUB_OUT past the array's ring.
+RING_CLEAR = 1.0
+STUB_OUT = 1.0
+BANK_EXIT = {
+    "planned": {},
+    "stacked": dict(exit="left", reach=tech.snap(guard_ring.TAP_WIDTH + RING_CLEAR + STUB_OUT)),
+}
 
 # The OTA stands in the middle, the resistor bank at its left with the filter
 # inputs, and the integrating array at its right with the state outputs.
@@ -151,14 +174,61 @@ def floorplan(drawn):
     }
 
 
-def layout(record, ota_record=ota.RECORD):
-    drawn = cells(record, ota_record)
-    netlist = block.schematic(NAME, PORTS, INSTANCES, drawn)
-    placements = floorplan(drawn)
+# The stacked drawing: the array at the OTA's right with the bank inside its
+# ring at the bottom left, by the array's top-plate ports. The filter inputs,
+# the summing nodes and vcm enter at the bottom edge under the channel
+# between the OTA and the array; ibias and the state outputs stay where they
+# are.
+STACKED_GAP = 12.0
+STACKED_BOTTOM = ["inp", "inn", "iip", "iin", "x2p", "x2n", "x3p", "x3n", "vcm"]
+STACKED_WHERE = {"ibias": ("left", "ota", 7.0), "x1p": ("right", "integ", 140.0),
+                 "x1n": ("right", "integ", 90.0)}
+# The tee nodes join three of the bank's pins and nothing else. Routed first,
+# they close at the bank's edge; routed after the summing nodes, they left
+# vcm no path to its two pins between theirs.
+STACKED_ORDER = ["teep", "teen"] + [net for net in ORDER if net not in ("teep", "teen")]
+
+
+def floorplan_stacked(drawn):
+    ota_cell = block.Placement(drawn["ota"])
+    ox0, oy0, ox1, oy1 = ota_cell.bbox
+    ix0, iy0, _, _ = drawn["integ"].bbox
+    integ = block.Placement(drawn["integ"], (ox1 + STACKED_GAP - ix0, oy0 - iy0))
+    rx0, ry0, _, _ = integ.ring_box
+    bx0, by0, _, _ = drawn["bank"].ring_box
+    inset = guard_ring.TAP_WIDTH + RING_CLEAR
+    # on the router's grid, so each of the bank's channels is a track
+    pitch = resistor.CHANNEL_PITCH
+    y = tech.snap(math.ceil((ry0 + inset - by0) / pitch - 1e-9) * pitch)
+    bank = block.Placement(drawn["bank"], (tech.snap(rx0 + inset - bx0), y))
+    return {"ota": ota_cell, "integ": integ, "bank": bank}
+
+
+def ports_stacked(placements):
     where = {}
-    for port, (side, instance, height) in WHERE.items():
+    for port, (side, instance, height) in STACKED_WHERE.items():
         where[port] = block.Port(side, placements[instance].bbox[1] + height)
-    return block.layout(NAME, PORTS, INSTANCES, placements, where, ORDER, ("vss", "vdd"),
+    left = placements["ota"].bbox[2]
+    right = placements["integ"].ring_box[0]
+    step = 2 * route.PITCH
+    start = (left + right) / 2 - step * (len(STACKED_BOTTOM) - 1) / 2
+    for k, port in enumerate(STACKED_BOTTOM):
+        where[port] = block.Port("bottom", start + k * step)
+    return where
+
+
+def layout(record, ota_record=ota.RECORD, drawing="planned"):
+    drawn = cells(record, ota_record, drawing)
+    netlist = block.schematic(NAME, PORTS, INSTANCES, drawn)
+    if drawing == "stacked":
+        placements = floorplan_stacked(drawn)
+        where, order = ports_stacked(placements), STACKED_ORDER
+    else:
+        placements = floorplan(drawn)
+        where, order = {}, ORDER
+        for port, (side, instance, height) in WHERE.items():
+            where[port] = block.Port(side, placements[instance].bbox[1] + height)
+    return block.layout(NAME, PORTS, INSTANCES, placements, where, order, ("vss", "vdd"),
                         ("ota", "integ"), netlist, PAIRS)
 
 
@@ -171,11 +241,13 @@ def main(argv=None):
     parser.add_argument("--out", default="build")
     parser.add_argument("--record", default=RECORD)
     parser.add_argument("--ota-record", default=ota.RECORD)
+    parser.add_argument("--drawing", default="planned", choices=DRAWINGS,
+                        help="planned: arrays beside the OTA; stacked: the bank under the array")
     parser.add_argument("--bank", action="store_true",
                         help="also write the resistor bank alone, GDS and SPICE")
     args = parser.parse_args(argv)
     try:
-        stage = layout(read(args.record), args.ota_record)
+        stage = layout(read(args.record), args.ota_record, args.drawing)
     except (ValueError, route.RouteError) as error:
         print(f"glelayout.stage: {error}", file=sys.stderr)
         return 2
@@ -185,7 +257,7 @@ def main(argv=None):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
         handle.write(f"* {NAME}: schematic written by glelayout.stage from {args.record} "
-                     f"and {args.ota_record}\n")
+                     f"and {args.ota_record}, {args.drawing} drawing\n")
         handle.write(stage.netlist)
     write_gds(os.path.join(args.out, "gds", f"{NAME}.gds"), stage.gds)
 

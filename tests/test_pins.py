@@ -69,3 +69,24 @@ def test_router_refuses_an_edge_pin_inside_the_ring():
         route.edge_access(grid, inside, (4.0, 4.0, 10.0, 10.0))
     below = Pin("met3", (5.0, 3.0, 5.33, 4.0), "edge")
     assert route.edge_access(grid, below, (4.0, 4.0, 10.0, 10.0))
+
+
+@pytest.mark.parametrize("centre, found", [
+    (3.25, {4, 5, 6}),              # on track 5: it and both neighbours
+    (3.0, {4, 5}),                  # between tracks 4 and 5
+    (3.3, {5, 6}),
+    (0.0, {-1, 0, 1}),
+])
+def test_tracks_of_a_stub(centre, found):
+    lines = [round(k * route.PITCH, 3) for k in range(10)]
+    assert route.tracks(lines, centre) == found
+
+
+def test_edge_pin_on_a_track_goes_straight():
+    # a met2 stub centred on a track is reached on that track; its
+    # neighbours either side are offered too
+    grid = route.Grid((0.0, 0.0, 20.0, 20.0))
+    y = 13 * route.PITCH
+    stub = Pin("met2", (1.0, y - 0.14, 3.0, y + 0.14), "edge")
+    rows = {item.node[2] for item in route.edge_access(grid, stub, (3.0, 2.0, 10.0, 15.0))}
+    assert rows == {12, 13, 14}

@@ -446,3 +446,125 @@ def test_missing_stage_prints_nothing(tmp_path):
     found, result = startup(tmp_path, "op_fixed.spice")
     assert "settle_us" not in found
     assert "error" in (result.stdout + result.stderr).lower()
+
+
+# ------------------------------------------------------------------------------
+#  Bank under a MIM array, and the stacked drawing
+# ------------------------------------------------------------------------------
+
+def left_bank(**kwargs):
+    unit = RECORD["resistor_unit"]
+    return resistor.resistor_bank(unit["width_um"], unit["length_um"], STAGE_GROUPS, STAGE_ROWS,
+                                  name="bank", exit="left", **kwargs)
+
+
+@pytest.mark.parametrize("exit", resistor.EXITS)
+def test_bank_exit_on_met2(tmp_path, exit):
+    unit = RECORD["resistor_unit"]
+    bank = resistor.resistor_bank(unit["width_um"], unit["length_um"], STAGE_GROUPS, STAGE_ROWS,
+                                  name="bank", exit=exit, reach=3.0)
+    layers = {r[0] for r in bank.shapes.rects}
+    assert not layers & {"via2", "met3", "via3", "met4"}
+
+    # every port, sub too, leaves on met2 3 um past the ring at the exit
+    # end, one channel a port, each on the router's grid
+    x0, y0, x1, y1 = bank.ring_box
+    heights = []
+    for port in bank.ports:
+        edge = [pin for pin in bank.pins[port] if pin.access == "edge"]
+        assert len(edge) == 1, port
+        (pin,) = edge
+        assert pin.layer == "met2"
+        if exit == "left":
+            assert pin.box[2] == x0 and pin.box[0] == pytest.approx(x0 - 3.0)
+        else:
+            assert pin.box[0] == x1 and pin.box[2] == pytest.approx(x1 + 3.0)
+        centre = (pin.box[1] + pin.box[3]) / 2
+        assert centre / resistor.CHANNEL_PITCH == pytest.approx(round(centre / resistor.CHANNEL_PITCH))
+        heights.append(centre)
+    assert len(set(heights)) == len(heights)
+
+    from glelayout import cells, geometry
+    cells.write(str(tmp_path), bank)
+    assert geometry.pin_faults(bank, str(tmp_path / "gds" / "bank.gds")) == []
+
+
+def test_bank_channel_order():
+    # on one head the port nearest the exit takes the channel nearest the
+    # head, in both exits and on both ends
+    plan = resistor.bank_plan(STAGE_GROUPS, STAGE_ROWS)
+    unit = RECORD["resistor_unit"]
+    pitch = units.resistor_unit_pitch(unit["width_um"], unit["length_um"])[1] + resistor.ROW_GAP
+    for exit in resistor.EXITS:
+        heights = resistor.channel_heights(plan, unit["length_um"], pitch, exit)
+        heads = {}
+        for port in plan.ports:
+            heads.setdefault((port.slot.row, port.end), []).append(port)
+        for (row, end), ports in heads.items():
+            ports.sort(key=lambda port: port.slot.column if exit == "left" else -port.slot.column)
+            found = [heights[port.name] for port in ports]
+            assert found == sorted(found, reverse=end == "top"), (row, end, exit)
+
+
+def test_bank_channels_that_meet_are_refused():
+    # 4 units a side in one row of short units: the channels of its two
+    # heads would meet
+    with pytest.raises(ValueError, match="row 0 holds 16 ports; their channels on its two heads"):
+        resistor.resistor_bank(0.69, 1.0, (("a", 1), ("b", 1), ("c", 1), ("d", 1)), 1,
+                               exit="left")
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    (dict(exit="up"), "exit 'up' is unknown; use left or right"),
+    (dict(exit="left", reach=0.3), r"stub reach 0.3 um is below the limit of 0.33 um"),
+])
+def test_bank_exit_refused(kwargs, message):
+    with pytest.raises(ValueError, match=message):
+        resistor.resistor_bank(0.69, 3.0, (("a", 2),), 1, **kwargs)
+
+
+@pytest.fixture(scope="module")
+def stacked():
+    return stage.layout(RECORD, drawing="stacked")
+
+
+def test_stacked_bank_under_the_array(stacked):
+    # the bank lies inside the array's ring, and its pins end past it
+    bank, integ = stacked.placements["bank"], stacked.placements["integ"]
+    bx0, by0, bx1, by1 = bank.ring_box
+    ix0, iy0, ix1, iy1 = integ.ring_box
+    t = stage.guard_ring.TAP_WIDTH
+    assert ix0 + t + stage.RING_CLEAR <= bx0 + 1e-9 and bx1 <= ix1 - t - stage.RING_CLEAR
+    assert iy0 + t + stage.RING_CLEAR <= by0 + 1e-9 and by1 <= iy1 - t - stage.RING_CLEAR
+    for pins in bank.cell.pins.values():
+        for pin in pins:
+            if pin.access == "edge":
+                assert bank.pin(pin).box[0] == pytest.approx(ix0 - stage.STUB_OUT)
+    # on the grid, so every channel is a track
+    assert bank.origin[1] / resistor.CHANNEL_PITCH == pytest.approx(
+        round(bank.origin[1] / resistor.CHANNEL_PITCH))
+
+
+def test_stacked_is_smaller(stacked):
+    planned = stage.layout(RECORD)
+    area = [(x1 - x0) * (y1 - y0) for x0, y0, x1, y1 in (stacked.bbox, planned.bbox)]
+    assert area[0] < 0.8 * area[1]
+    assert stacked.netlist == planned.netlist
+
+
+def test_stacked_ports(stacked):
+    for port in stage.STACKED_BOTTOM:
+        (pin,) = stacked.pins[port]
+        assert pin.box[1] == pytest.approx(stacked.bbox[1])
+    (pin,) = stacked.pins["x1p"]
+    assert pin.box[2] == pytest.approx(stacked.bbox[2])
+
+
+def test_drawing_unknown():
+    with pytest.raises(ValueError, match="drawing 'tall' is unknown; use planned or stacked"):
+        stage.layout(RECORD, drawing="tall")
+
+
+def test_command_line_stacked(tmp_path):
+    assert stage.main(["--out", str(tmp_path), "--drawing", "stacked"]) == 0
+    assert "stacked drawing" in (tmp_path / "spice" / "flf_stage1.spice").read_text().splitlines()[0]

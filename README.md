@@ -573,6 +573,11 @@ blocks the nodes within spacing of it, met3 keeps 1.34 um from every capm
 body net may run, on the ring, to reach it. The nodes at a pin that can be
 reached only from the cell's edge are kept for their own net, and a net of a
 differential pair pays more for a node within two tracks of its partner.
+An edge stub is offered the two grid lines either side of its centre, or,
+where its centre lies on a grid line, that line and its two neighbours. A
+met2 wire that steps along y is as wide as the via landings it joins, so a
+landing beside the rail that the wire reaches leaves no notch under the
+spacing.
 
 Every instance that carries both halves of a differential signal is centred
 on x = 0, one above the other. The tail mirror, which carries none, is turned
@@ -660,7 +665,7 @@ schematic's.
 | dc_gain                | at least 60 dB  | 64.4 dB at sf, 125 C                 | 64.7 dB          |
 | ugf                    | at least 60 MHz | 65.2 MHz at ss, 125 C                | 65.9 MHz         |
 | phase_margin           | at least 60 deg | 71.1 deg at ff, 125 C                | 70.9 deg         |
-| cmfb_phase_margin      | at least 50 deg | 72.7 deg at ff, 125 C                | 75.7 deg         |
+| cmfb_phase_margin      | at least 50 deg | 72.8 deg at ff, 125 C                | 75.7 deg         |
 | dc_gain_input_cm       | at least 60 dB  | 62.7 dB at sf, 125 C, vcm + 90 mV    | 62.7 dB          |
 | ugf_input_cm           | at least 60 MHz | 63.5 MHz at ss, 125 C, vcm - 160 mV  | 64.4 MHz         |
 | phase_margin_input_cm  | at least 60 deg | 71.1 deg at ff, 125 C, vcm + 90 mV   | 70.9 deg         |
@@ -670,7 +675,7 @@ schematic's.
 | startup_ota_tail_vds   | at least 0.15 V | 0.318 V at fs, -40 C                 | 0.316 V          |
 
 Of the stretch rows, offset_3sigma reads 7.8 mV against 5 mV and stays
-unmet, cmrr reads 76.5 dB at worst over 30 samples, psrr_dm reads 79.3 dB at
+unmet, cmrr reads 76.5 dB at worst over 30 samples, psrr_dm reads 79.4 dB at
 ff (no longer the schematic's ceiling, because the layout is not exactly
 symmetric) and psrr_dm_mismatch 71.0 dB. cm_settle reads 105.3 ns at ss
 against 100 ns, up from 94.6 ns on the schematic, and stays unmet.
@@ -680,9 +685,10 @@ The Miller faults open both Miller capacitors in the layout alone
 net of its own, so the nulling resistor and the plate are left unjoined.
 `miller_open_lvs` must fail lvs and `miller_open_pm` must fail
 spec:phase_margin. In the faults item of `signoff run
-signoff/integrator_1v8.toml`, lvs found 2 res_high_po devices where the
-schematic has 4, with the nulling ends and the plates on nets of their own,
-and the extracted loop read UGFs of 454 to 653 MHz with phase margins of
+signoff/integrator_1v8.toml`, lvs caught the open plates on flf_stage1,
+which holds the OTA: 14 res_high_po devices in the layout against 16 in the
+schematic (parallel ones counted as one), with the nulling ends and the
+plates on nets of their own. The extracted loop read UGFs of 454 to 653 MHz with phase margins of
 -5.9 to -9.3 deg at all 15 points (548.6 MHz and -7.7 deg at tt and 27 C),
 while its DC gain stayed that of the clean OTA. That is the signature of lost
 compensation, with rshunt giving the open plates their DC path.
@@ -810,17 +816,28 @@ x1 against the allowances that the filter record states in its
 ```
 net      ground  partner   output   allowance g/p/o    verdict
 iip        92.2     17.0    215.2   162.2/40.5/243.3   PASS
-iin        92.9     17.0    218.8   162.2/40.5/243.3   PASS
-x1p       270.0     43.9    215.2   500.0/100.0/-      PASS
-x1n       270.7     43.9    218.8   500.0/100.0/-      PASS
-balance iip/iin to ground: 92.2 and 92.9, differ by 0.6 against 16.2  PASS
+iin        93.1     17.0    218.8   162.2/40.5/243.3   PASS
+x1p       269.9     43.9    215.2   500.0/100.0/-      PASS
+x1n       270.6     43.9    218.8   500.0/100.0/-      PASS
+balance iip/iin to ground: 92.2 and 93.1, differ by 0.9 against 16.2  PASS
 balance iip/iin to output: 215.2 and 218.8, differ by 3.6 against 20.3  PASS
-balance x1p/x1n to ground: 270.0 and 270.7, differ by 0.8 against 50.0  PASS
+balance x1p/x1n to ground: 269.9 and 270.6, differ by 0.8 against 50.0  PASS
 ```
 
 The geometry check judges the stage on the OTA's `inp` and `inn` pair one
 level down, and the Miller, bypass and integrating arrays as three capacitor
 pairs.
+
+`python -m glelayout.stage --drawing stacked` draws the same schematic a
+second way, with the bank under the integrating array and its ports leaving
+on met2 at the left ends of its rows (above), for the area study. `make
+stacked` writes it to `build/stacked/` and runs `signoff run --only
+drc,lvs,pex` and `signoff sim hd3 noise --samples 0` on it, with the stage's
+layout set by `-D stage_layout=...` and the logs in `build/signoff/stacked`
+and `build/signoff/stacked-sim`. It is 47648 um2 against 64228 um2, with the
+same worst hd3 and dynamic range to the printed digit; the report "flf_stage1
+area" gives the comparison, and the one allowance of the balance report that
+the stacked drawing misses.
 
 `make mc500` runs the op and hd3 benches over 500 mismatch samples at tt and
 27 C on the extracted netlists, and `python -m glelayout.yields` reports the
@@ -860,6 +877,19 @@ along its column, over the other rows, to the nearer edge and past the
 ring. A column can carry two ports, one leaving at each edge, and a bank
 that puts three ports in one column is refused. Every refusal is one line
 that names the value and its limit, before any shape is drawn.
+
+A bank drawn under a MIM array cannot use met3 stubs, because the array's
+bottom plates and dummy frame fill its footprint on met3 and Magic's capm.8
+keeps via2 away from capm. With `exit = "left"` or `"right"`, `resistor_bank`
+brings every port out on met2 at that end of the rows instead. Each port
+drops from its pad to the inner side of its head, on met1 for side p, under
+the n straps, and on met2 for side n, and runs on a met2 channel of its own
+to `reach` past the ring. `sub` leaves the same way from a via1 on the ring.
+The channels lie 0.65 um apart on the router's grid, counted from the
+bank's origin, and on one head the port nearest the exit takes the channel
+nearest the head, so no drop crosses a channel that reaches its column. A
+row whose channels from its two heads would meet is refused. Such a bank
+holds no via2 and no metal above met2.
 
 `python -m glelayout.stage --out build/bank --bank` also writes the bank
 alone to `build/bank/gds/flf_stage1_bank.gds` and its schematic. A scratch
