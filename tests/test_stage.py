@@ -8,7 +8,7 @@ import re
 import pytest
 
 from decks import CASES, figures, run_bench
-from glelayout import resistor, stage, units
+from glelayout import cells, geometry, resistor, stage, units
 from glelayout.cell import unreachable
 
 RECORD = stage.read()
@@ -452,12 +452,6 @@ def test_missing_stage_prints_nothing(tmp_path):
 #  Bank under a MIM array, and the stacked drawing
 # ------------------------------------------------------------------------------
 
-def left_bank(**kwargs):
-    unit = RECORD["resistor_unit"]
-    return resistor.resistor_bank(unit["width_um"], unit["length_um"], STAGE_GROUPS, STAGE_ROWS,
-                                  name="bank", exit="left", **kwargs)
-
-
 @pytest.mark.parametrize("exit", resistor.EXITS)
 def test_bank_exit_on_met2(tmp_path, exit):
     unit = RECORD["resistor_unit"]
@@ -484,7 +478,6 @@ def test_bank_exit_on_met2(tmp_path, exit):
         heights.append(centre)
     assert len(set(heights)) == len(heights)
 
-    from glelayout import cells, geometry
     cells.write(str(tmp_path), bank)
     assert geometry.pin_faults(bank, str(tmp_path / "gds" / "bank.gds")) == []
 
@@ -507,11 +500,12 @@ def test_bank_channel_order():
 
 
 def test_bank_channels_that_meet_are_refused():
-    # 4 units a side in one row of short units: the channels of its two
-    # heads would meet
+    # four groups of one unit a side in one row put 8 ports on each head:
+    # their channels fit from a unit length of 8.12 um and meet at 8.115 um
+    groups = (("a", 1), ("b", 1), ("c", 1), ("d", 1))
+    assert resistor.resistor_bank(0.69, 8.12, groups, 1, exit="left")
     with pytest.raises(ValueError, match="row 0 holds 16 ports; their channels on its two heads"):
-        resistor.resistor_bank(0.69, 1.0, (("a", 1), ("b", 1), ("c", 1), ("d", 1)), 1,
-                               exit="left")
+        resistor.resistor_bank(0.69, 8.115, groups, 1, exit="left")
 
 
 @pytest.mark.parametrize("kwargs, message", [

@@ -688,9 +688,9 @@ spec:phase_margin. In the faults item of `signoff run
 signoff/integrator_1v8.toml`, lvs caught the open plates on flf_stage1,
 which holds the OTA: 14 res_high_po devices in the layout against 16 in the
 schematic (parallel ones counted as one), with the nulling ends and the
-plates on nets of their own. The extracted loop read UGFs of 454 to 653 MHz with phase margins of
--5.9 to -9.3 deg at all 15 points (548.6 MHz and -7.7 deg at tt and 27 C),
-while its DC gain stayed that of the clean OTA. That is the signature of lost
+plates on nets of their own. The extracted loop read UGFs of 454 to 653 MHz
+with phase margins of -5.9 to -9.3 deg at all 15 points (548.6 MHz and
+-7.7 deg at tt and 27 C), while its DC gain stayed that of the clean OTA. That is the signature of lost
 compensation, with rshunt giving the open plates their DC path.
 
 ## Integrator stage
