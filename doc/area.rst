@@ -64,11 +64,11 @@ tee nodes are routed first: they join three of the bank's pins and nothing
 else, and with the summing nodes routed before them the router found no
 path for vcm to its two pins between theirs.
 
-The stretch row area
-====================
+The row area
+============
 
-The stretch row area asks for at most 20000 um2, and neither drawing meets
-it. The three instances alone take 45219 um2: the OTA 23158 um2, the
+The row area asks for at most 20000 um2, and neither drawing meets it, so it
+is unmet and pending. The three instances alone take 45219 um2: the OTA 23158 um2, the
 integrating array 17094 um2 and the resistor bank 4967 um2. Stacked, the
 OTA and the array alone take 40252 um2, so the row is out of reach with
 this OTA and this capacitor, with no routing at all. The OTA is large

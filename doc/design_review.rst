@@ -5,8 +5,9 @@ glelayout design review
 The design review of the architecture found twelve ways in which the plan for
 ``ota_miller`` and ``flf_stage1`` would fail sign-off or let a fault pass,
 ten more (R13 to R22) were found while the first cells were built and by later
-readings of the plan, and five (R23 to R27) by the review of the block
-assembly. These tables tie each finding to its fix and to the test
+readings of the plan, five (R23 to R27) by the review of the block
+assembly, and five (R28 to R32) by the review of the noise sizing, the
+compact drawing and the views. These tables tie each finding to its fix and to the test
 or run that catches it, so that a finding stays closed while the parts are
 built.
 
@@ -730,3 +731,95 @@ following table.
      - the CI time stated in each closing note
      - in place. The stage is extracted without wire resistance: with it, one
        hd3 run had not finished after 12 minutes against about 22 s without.
+
+
+5 Review of the noise sizing, the compact drawing and the views
+================================================================
+
+Findings R28 to R32 were made by one reviewer who worked the changed plan
+through single-device ngspice runs, an OSDI noise model and a timing run of
+ngspice's .noise ("Design review of the architecture", section 6). Each
+finding is listed below with its failing case and its severity in the words
+of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 70 22
+
+   * - ID
+     - Failing case
+     - Severity
+   * - R28
+     - The locked limits dropped ``stretch = true`` while the locked pending
+       list held no row for dynamic_range, offset_3sigma, area,
+       ota_noise_share or cm_settle, so the next run would end SIGNOFF FAIL.
+     - blocks sign-off
+   * - R29
+     - An input pair of about 500 um2 a side gives a MOS share of 0.52 of
+       the output noise at tt and 27 C and 0.60 at ss and -40 C, and the
+       loads and pull-downs add 3.75 and 1.17 times the resistors' noise, so
+       the pair fails the row it was sized for. The OTA's area target lay
+       under its own instance boxes.
+     - wrong figure
+   * - R30
+     - Noise on the full gm/ID grid, 1.22 million points at about 45 ms
+       each, would take some 15 CPU hours.
+     - loses margin
+   * - R31
+     - Scaling C alone by 1, 2 and 4 gives 66.7, 67.9 and 68.7 dB, because
+       the OTA's noise does not fall with C, so the planned attempts for
+       the dynamic-range row could not show what they claim.
+     - wrong figure
+   * - R32
+     - The Verilog-A parameters and the datasheet were to come from the run
+       of the same CI job, whose build folder is empty before it, and a
+       datasheet that names its commit can never equal a fresh build.
+     - blocks sign-off
+
+The fix for each finding and the test or run that covers it are given in the
+following table. Issues 24, 26 and 27 of the project's tracker carry the
+parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 30 22
+
+   * - ID
+     - Fix
+     - Test or run
+     - State
+   * - R28
+     - Every row gates the run. ``signoff/pending`` holds each row that
+       fails with its best figure, its worst point and the run that gave
+       it, and the project's own rows (psrr_dm, psrr_dm_mismatch,
+       cm_settle) lost ``stretch = true`` as well.
+     - ``signoff lock`` in the working copy, and ``signoff run
+       signoff/integrator_1v8.toml`` on a clean clone ending SIGNOFF OPEN
+       with those rows printed
+     - in place. dynamic_range, offset_3sigma, area and cm_settle stand in
+       the pending list.
+   * - R29
+     - The noise budget is held at 27 C and 125 C, the pair is sized near
+       600 to 700 um2 a side with the loads and pull-downs held to a fifth
+       of the budget, and the area targets come from instance box sums.
+     - the row ota_noise_share at every corner at 27 C and 125 C, and the
+       area study
+     - open, issue 24 (noise sizing) and issue 27 (compact drawing)
+   * - R30
+     - Noise is taken on a subgrid of every L, corner and temperature,
+       VDS 0.9 V, VSB 0 and 0.3 V and VGS in 50 mV steps.
+     - the build time of the noise tables, stated with the CI time
+     - open, issue 24
+   * - R31
+     - Each attempt scales the pair's area, and its current where the
+       thermal floor needs it, with C, and states its supply current and
+       area.
+     - the trade study with its runs
+     - open, issue 27
+   * - R32
+     - A committed record of the measured figures, written by ``make
+       datasheet`` from a named run, feeds the model and the datasheet, and
+       after ``signoff run`` the test command compares the record with the
+       fresh report and runs the model check on the fresh extraction.
+     - that comparison in ``make test``
+     - open, issue 26

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  yields.py    Yield of every binding row over mismatch samples
+#  yields.py    Yield of every row over mismatch samples
 # ==============================================================================
 
 import argparse
@@ -20,9 +20,13 @@ class YieldError(Exception):
     """The run or the configuration does not hold what the report needs."""
 
 
+STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
+
+
 def rows(config=CONFIG):
-    """Every binding row of the configuration and the files it includes:
-    name -> (bench, figure, min, max)."""
+    """Every row of the configuration and the files it includes that gates
+    the run: name -> (bench, figure, min, max, statistic). A row with no
+    statistic holds every sample."""
     found = {}
     seen = set()
 
@@ -45,8 +49,11 @@ def rows(config=CONFIG):
                 continue
             if row.get("min") is None and row.get("max") is None:
                 raise YieldError(f"{path}: row {name!r} has no min or max")
+            statistic = row.get("statistic")
+            if statistic is not None and statistic not in STATISTICS:
+                raise YieldError(f"{path}: row {name!r} has an unknown statistic {statistic!r}")
             bench, _, value = figure.partition(".")
-            found[name] = (bench, value, row.get("min"), row.get("max"))
+            found[name] = (bench, value, row.get("min"), row.get("max"), statistic)
     load(config)
     return found
 
@@ -85,12 +92,33 @@ def meets(value, low, high):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
+def statistic_of(values, statistic, low, high):
+    """The figure that a statistic row judges, as signoff reads it: 3sigma
+    is the mean plus three sample standard deviations against a max, and
+    the mean less them against a min."""
+    count = len(values)
+    mean = sum(values) / count
+    if statistic == "mean":
+        return mean
+    if count < 2:
+        raise YieldError(f"a {statistic} needs at least two samples, not {count}")
+    sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (count - 1))
+    if statistic == "sigma":
+        return sigma
+    if statistic == "sigma/mean":
+        if mean == 0:
+            raise YieldError("sigma/mean of samples whose mean is 0")
+        return sigma / mean
+    return mean + 3 * sigma if high is not None else mean - 3 * sigma
+
+
 def tally(limits, run, count):
-    """row -> (met, runs, worst) for every binding row whose bench ran
-    `count` samples. A sample that printed no value of the figure, or a value
-    that is not finite, fails the report."""
+    """row -> (met, runs, worst) for every row whose bench ran `count`
+    samples. A row with a statistic gives met as 1 or 0 and, as worst, the
+    statistic over the samples. A sample that printed no value of the
+    figure, or a value that is not finite, fails the report."""
     result = {}
-    for name, (bench, figure, low, high) in limits.items():
+    for name, (bench, figure, low, high, statistic) in limits.items():
         found = samples(run, bench)
         if not found:
             continue
@@ -102,19 +130,28 @@ def tally(limits, run, count):
             if value is None or not math.isfinite(value):
                 raise YieldError(f"{bench} sample {number} printed no value of {figure}")
             values.append(value)
+        if statistic:
+            value = statistic_of(values, statistic, low, high)
+            result[name] = (int(meets(value, low, high)), len(values), value)
+            continue
         met = sum(meets(v, low, high) for v in values)
         worst = min(values) if low is not None else max(values)
         result[name] = (met, len(values), worst)
     if not result:
-        raise YieldError(f"{run}: no binding row has samples in the run")
+        raise YieldError(f"{run}: no row has samples in the run")
     return result
 
 
 def report(result, limits):
     lines = [f"{'row':22} {'figure':20} {'limit':>10} {'runs':>6} {'met':>6} {'yield':>8} {'worst':>10}"]
     for name, (met, runs, worst) in sorted(result.items()):
-        bench, figure, low, high = limits[name]
+        bench, figure, low, high, statistic = limits[name]
         limit = f">= {low:g}" if low is not None else f"<= {high:g}"
+        if statistic:
+            verdict = "met" if met else "unmet"
+            lines.append(f"{name:22} {bench + '.' + figure:20} {limit:>10} {runs:6d} "
+                         f"{statistic:>6} {verdict:>8} {worst:10.5g}")
+            continue
         lines.append(f"{name:22} {bench + '.' + figure:20} {limit:>10} {runs:6d} {met:6d} "
                      f"{met / runs:8.1%} {worst:10.5g}")
     return lines

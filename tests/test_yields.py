@@ -32,10 +32,11 @@ def op(idd, tail):
 
 def test_binding_rows_of_the_configuration():
     found = yields.rows(CONFIG)
-    assert found == {"supply": ("op", "idd_ma", None, 1.5),
-                     "headroom": ("op", "tail_vds_v", 0.15, None),
-                     "area": ("flf_stage1", "area_um2", None, 20000),
-                     "distortion": ("hd3", "hd3_dbc", None, -66)}
+    assert found == {"supply": ("op", "idd_ma", None, 1.5, None),
+                     "headroom": ("op", "tail_vds_v", 0.15, None, None),
+                     "area": ("flf_stage1", "area_um2", None, 20000, None),
+                     "distortion": ("hd3", "hd3_dbc", None, -66, None),
+                     "offset_spread": ("op", "vos_mv", None, 5, "3sigma")}
 
 
 def test_yields_by_hand(tmp_path):
@@ -83,7 +84,7 @@ def test_short_run_fails(tmp_path):
 
 
 def test_empty_run_fails(tmp_path):
-    with pytest.raises(yields.YieldError, match="no binding row has samples"):
+    with pytest.raises(yields.YieldError, match="no row has samples"):
         yields.tally(yields.rows(CONFIG), str(tmp_path), 500)
 
 
@@ -97,3 +98,63 @@ def test_report(tmp_path, capsys):
     assert yields.main([run, "--config", CONFIG, "--samples", "2"]) == 0
     out = capsys.readouterr().out
     assert "supply                 op.idd_ma" in out and "50.0%" in out
+
+
+# ------------------------------------------------------------------------------
+#  Rows judged on a statistic of the samples
+# ------------------------------------------------------------------------------
+
+def offsets(tmp_path, values):
+    return run_folder(tmp_path, op=[dict(op(1.0, 0.2), vos_mv=v) for v in values])
+
+
+@pytest.mark.parametrize("half, met", [(1.178, 1), (1.179, 0)])
+def test_three_sigma_either_side_of_the_limit(tmp_path, half, met):
+    # two samples at -half and +half have a sample sigma of half times
+    # sqrt 2, so 3 sigma is 4.998 or 5.003 mV
+    run = offsets(tmp_path, [-half, half])
+    result = yields.tally(yields.rows(CONFIG), run, 2)["offset_spread"]
+    assert result[:2] == (met, 2)
+    assert result[2] == pytest.approx(3 * half * 2 ** 0.5)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0, 4.0], [4.0, 2.0, 1.0]])
+def test_three_sigma_in_both_orders(tmp_path, values):
+    run = offsets(tmp_path, values)
+    mean, sigma = 7 / 3, (7 / 3) ** 0.5
+    value = yields.tally(yields.rows(CONFIG), run, 3)["offset_spread"][2]
+    assert value == pytest.approx(mean + 3 * sigma)
+
+
+def test_three_sigma_against_a_minimum():
+    assert yields.statistic_of([1.0, 2.0, 4.0], "3sigma", 0.0, None) == \
+        pytest.approx(7 / 3 - 3 * (7 / 3) ** 0.5)
+
+
+def test_three_sigma_as_signoff_judged_it():
+    # vos_mv of 30 samples and the figure that signoff printed for them
+    path = os.path.join("tests", "fixtures", "offset_samples.txt")
+    with open(path) as handle:
+        values = [float(line.split()[1]) for line in handle if not line.startswith("#")]
+    assert len(values) == 30
+    assert yields.statistic_of(values, "3sigma", None, 5) == pytest.approx(8.099113, abs=1e-6)
+    assert yields.statistic_of(values, "3sigma", -5, None) == pytest.approx(-8.2229, abs=1e-4)
+
+
+def test_one_sample_has_no_sigma():
+    with pytest.raises(yields.YieldError, match="needs at least two samples"):
+        yields.statistic_of([1.0], "3sigma", None, 5)
+
+
+def test_unknown_statistic_fails(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[spec]]\nname = "x"\nfigure = "op.vos_mv"\nmax = 5\nstatistic = "median"\n')
+    with pytest.raises(yields.YieldError, match="unknown statistic 'median'"):
+        yields.rows(str(config))
+
+
+def test_report_of_a_statistic(tmp_path, capsys):
+    run = offsets(tmp_path, [-2.0, 2.0])
+    assert yields.main([run, "--config", CONFIG, "--samples", "2"]) == 0
+    line = [text for text in capsys.readouterr().out.splitlines() if text.startswith("offset_spread")]
+    assert "3sigma" in line[0] and "unmet" in line[0]

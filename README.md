@@ -22,7 +22,10 @@ installs the Debian packages it uses, runs `make test` and prints
 
 `signoff` is the project's sign-off. Only a run whose last line is SIGNOFF PASS
 is signed off. A run that ends SIGNOFF OPEN has every failing item on a row of
-`signoff/pending`, the list of what is not met or not built yet.
+`signoff/pending`, the list of what is not met or not built yet. Every row of
+the specification gates the run, the stretch rows and the project's own rows
+included, so a row that is not met is unmet and pending, with its best figure,
+its worst point and the run that gave it. The tables below mark such rows.
 
 ## Cells
 
@@ -273,7 +276,7 @@ least 282 dB below the reference at all 15 points. A gain under 1e-10 of
 the reference prints 200 dB, so cmrr_db and psrr_dm_db print 200 at every
 corner point and mean something only over mismatch samples. The cmrr row is
 judged over 30 samples at tt. The project row psrr_dm has no samples and
-reads 200 dB, so the stretch row psrr_dm_mismatch holds the same 60 dB over
+reads 200 dB, so the project row psrr_dm_mismatch holds the same 60 dB over
 30 samples.
 
 The worst figures on the schematic are given in the following table, from
@@ -377,7 +380,7 @@ signoff/integrator_1v8.toml hd3 noise --schematic -j 3`.
 | hd3           | at most -66 dBc | -86.9 dBc at ff, 125 C                             |
 | hd3_mismatch  | at most -66 dBc | -89.9 dBc, sample 22 of 30 at tt                   |
 | hd3_input_cm  | at most -66 dBc | -85.6 dBc at ff, 125 C, vin_cm_mv 100, idac_ua 0   |
-| dynamic_range | at least 80 dB  | 52.6 dB at ff, 125 C (stretch, not met)            |
+| dynamic_range | at least 80 dB  | 52.6 dB at ff, 125 C, unmet and pending            |
 
 The output noise is 916 to 989 uV against the 140 uV of the resistors
 alone, so the dynamic range is about 17 dB short of the record's 69.6 dB.
@@ -552,7 +555,7 @@ corners and three temperatures, with the configuration's `rshunt = 1e12`.
 | startup_ota_vcm_out    | at most 50 mV   | 21.9 mV at sf, -40 C                |
 | startup_ota_tail_vds   | at least 0.15 V | 0.316 V at fs, -40 C                |
 
-The stretch row offset_3sigma is not met. It reads 8.4 mV over 30 mismatch
+The row offset_3sigma is unmet and pending. It reads 8.4 mV over 30 mismatch
 samples at tt against 5 mV (`signoff sim signoff/integrator_1v8.toml op
 --schematic --corner tt --samples 30`). The schematic writes every finger as
 a device of its own, because the kit's models draw one mismatch sample for a
@@ -674,11 +677,12 @@ schematic's.
 | startup_ota_vcm_out    | at most 50 mV   | 27.5 mV at sf, -40 C                 | 21.9 mV          |
 | startup_ota_tail_vds   | at least 0.15 V | 0.318 V at fs, -40 C                 | 0.316 V          |
 
-Of the stretch rows, offset_3sigma reads 7.8 mV against 5 mV and stays
-unmet, cmrr reads 76.5 dB at worst over 30 samples, psrr_dm reads 79.4 dB at
-ff (no longer the schematic's ceiling, because the layout is not exactly
-symmetric) and psrr_dm_mismatch 71.0 dB. cm_settle reads 105.3 ns at ss
-against 100 ns, up from 94.6 ns on the schematic, and stays unmet.
+The remaining rows of the OTA read as follows after extraction. offset_3sigma
+reads 7.8 mV against 5 mV, unmet and pending. cmrr reads 76.5 dB at worst
+over 30 samples, psrr_dm reads 79.4 dB at ff (no longer the schematic's
+ceiling, because the layout is not exactly symmetric) and psrr_dm_mismatch
+71.0 dB, all met. cm_settle reads 105.3 ns at ss, 27 C against 100 ns, up
+from 94.6 ns on the schematic, unmet and pending.
 
 The Miller faults open both Miller capacitors in the layout alone
 (tests/faults/miller_open.patch): the routing table gives each top plate a
@@ -774,7 +778,7 @@ outputs. The floorplan is given in the following table, from the layout that
 | `integ`  | 50.5 to 125.2      | -5.5 to 223.5   | 74.6 x 229.0   |
 
 The outline is 259.35 um x 247.65 um, 64228 um2, against 20000 um2 for the
-stretch row area. The instance boxes alone add up to 45219 um2. The filter
+row area, which is unmet and pending. The instance boxes alone add up to 45219 um2. The filter
 inputs, the summing nodes and vcm enter on the left in the channel under the
 bank, where the bank's pins leave, ibias enters on the left at the OTA's
 pull-down pair, and x1p and x1n leave on the right beside the array.
@@ -787,9 +791,10 @@ after 12 minutes, against about 22 s with "c". The 105 hd3 runs of a
 is left out. The OTA keeps its own extraction with wire resistance, on which
 its rows are judged.
 
-Every row of the stage is met on the extracted netlist in `signoff run
-signoff/integrator_1v8.toml`. The worst figures are given in the following
-table, beside the schematic's from the same benches.
+Every binding row and every project row of the stage is met on the
+extracted netlist in `signoff run signoff/integrator_1v8.toml`, and
+dynamic_range and area are unmet and pending. The worst figures are given in
+the following table, beside the schematic's from the same benches.
 
 | Row           | Limit            | Worst after extraction                       | On the schematic |
 |---------------|------------------|----------------------------------------------|------------------|
@@ -797,8 +802,8 @@ table, beside the schematic's from the same benches.
 | hd3_mismatch  | at most -66 dBc  | -88.8 dBc, sample 13 of 30                   | -89.9 dBc        |
 | hd3_input_cm  | at most -66 dBc  | -85.7 dBc at ff, 125 C, input +100 mV, no DAC current | -85.6 dBc |
 | startup       | at most 5 us     | 0.994 us at ff, 125 C                        | 0.999 us         |
-| dynamic_range (stretch) | at least 80 dB | 52.7 dB at ff, 125 C, unmet          | 52.6 dB          |
-| area (stretch) | at most 20000 um2 | 64228 um2, unmet                           |                  |
+| dynamic_range | at least 80 dB   | 52.7 dB at ff, 125 C, unmet and pending      | 52.6 dB          |
+| area          | at most 20000 um2 | 64228 um2, unmet and pending                |                  |
 
 `python -m glelayout.values` prints the stage's R C after extraction against
 1/k = 1.29725 us, with the kit's models at tt. The feedback chain reads
