@@ -225,6 +225,15 @@ def split_via3(l2n, layers):
     l2n.register(layers["via3_met3"], "via3_met3")
 
 
+def top_devices(l2n):
+    """The devices of the extracted top cell. The netlist numbers its circuits
+    by the cells of the extractor's own copy of the layout, not those of the
+    layout read, so the circuit is found from that copy's top cell."""
+    top = l2n.internal_top_cell().cell_index()
+    circuit = l2n.netlist().circuit_by_cell_index(top)
+    return circuit.each_device() if circuit else []
+
+
 def trace(layout, cell):
     """Every gate finger of the flattened cell with its gate, source and drain
     nets, traced from the drawn layers and named by the labels on li and
@@ -267,10 +276,13 @@ def trace(layout, cell):
         box = polygon.bbox()
         by_centre[(box.center().x, box.center().y)] = polygon
 
+    devices = list(top_devices(l2n))
+    if len(devices) != len(by_centre):
+        raise GeometryError(f"{len(by_centre)} gates are drawn but {len(devices)} devices are traced")
+
     fingers = []
     labels = {}
-    circuit = l2n.netlist().circuit_by_cell_index(cell.cell_index())
-    for device in circuit.each_device() if circuit else []:
+    for device in devices:
         centre = device.trans.disp
         key = (round(centre.x / layout.dbu), round(centre.y / layout.dbu))
         polygon = by_centre.get(key)

@@ -8,10 +8,11 @@ import subprocess
 import sys
 
 import gdstk
+import klayout.db as kdb
 import pytest
 
 import blocks
-from glelayout import geometry, stage
+from glelayout import geometry, ota, stage
 from glelayout.draw import to_cell, write_gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -214,6 +215,53 @@ def test_command_line_on_blocks(tmp_path, capsys):
     out = capsys.readouterr().out
     assert out == ("PASS ota_miller: tap rings, input pair on inp/inn\n"
                    "PASS flf_stage1: tap rings, input pair on inp/inn\n")
+
+
+# ------------------------------------------------------------------------------
+#  Cell order in the file
+# ------------------------------------------------------------------------------
+
+def first_cell(path):
+    layout = kdb.Layout()
+    layout.read(path)
+    return layout.cell(0).name
+
+
+def test_pair_written_after_its_instance(tmp_path):
+    path = blocks.write_placed_first(blocks.pair_off_origin(), str(tmp_path / "block.gds"))
+    assert first_cell(path) == "block_pair"
+    assert geometry.check_cell(path, "block") == ([], ["tap rings", "input pair on ga/gb"])
+
+
+def test_ota_rewritten_by_klayout(tmp_path):
+    source = str(tmp_path / "drawn.gds")
+    write_gds(source, ota.ota_miller().gds)
+    path = blocks.rewritten(source, "ota_miller", str(tmp_path / "ota_miller.gds"))
+    assert first_cell(source) == "ota_miller" and first_cell(path) != "ota_miller"
+
+    failures, judged = geometry.check_cell(path, "ota_miller")
+    assert failures == []
+    assert judged[:2] == ["tap rings", "input pair on inp/inn"]
+    assert sum(item.startswith("capacitor pair") for item in judged) == 2
+
+    _, drawn = traced(source, "ota_miller")
+    _, read = traced(path, "ota_miller")
+    assert sorted(f.box.center().to_s() for f in read) == sorted(f.box.center().to_s() for f in drawn)
+
+
+@pytest.mark.parametrize("kept", [0, -1])
+def test_gates_without_devices_fail(tmp_path, monkeypatch, capsys, kept):
+    # a trace that finds no circuit, or a circuit short of one device, for
+    # the drawn gates must fail and not read as a pair without fingers
+    path = written(tmp_path, blocks.pair_off_origin())
+    count = len(traced(path, "block")[1])
+    found = geometry.top_devices
+    monkeypatch.setattr(geometry, "top_devices", lambda l2n: list(found(l2n))[:kept])
+    message = f"{count} gates are drawn but {count + kept if kept else 0} devices are traced"
+    with pytest.raises(geometry.GeometryError, match=message):
+        geometry.check_cell(path, "block")
+    assert geometry.main([path]) == 1
+    assert f"FAIL block: {message}" in capsys.readouterr().out
 
 
 # ------------------------------------------------------------------------------

@@ -2,8 +2,10 @@
 #  test_pins.py    Every pin of every built cell reachable from outside
 # ==============================================================================
 
+import klayout.db as kdb
 import pytest
 
+import blocks
 from glelayout import block, cells, geometry, ota, route
 from glelayout.cell import Pin
 
@@ -23,6 +25,15 @@ def test_built_cells(tmp_path, name):
 def test_ota_instances(tmp_path, instance):
     drawn = block.instances("ota_miller", ota.INSTANCES, ota.read()["cells"])[instance]
     assert geometry.pin_faults(drawn, written(tmp_path, drawn)) == []
+
+
+def test_cell_not_first_in_the_file(tmp_path):
+    drawn = cells.draw("diffpair_centroid")
+    path = blocks.rewritten(written(tmp_path, drawn), drawn.name, str(tmp_path / "rewritten.gds"))
+    layout = kdb.Layout()
+    layout.read(path)
+    assert layout.cell(0).name == "other"
+    assert geometry.pin_faults(drawn, path) == []
 
 
 def test_pin_under_a_track_fails(tmp_path):

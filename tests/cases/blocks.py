@@ -7,6 +7,7 @@ import os
 from contextlib import contextmanager
 
 import gdstk
+import klayout.db as kdb
 
 from glelayout import diffpair, guard_ring, mim, ota, resistor, tech
 from glelayout.draw import Shapes, to_cell, via2_pad
@@ -255,4 +256,33 @@ def capacitor_block(skew=None):
 
 def write(block, path):
     block.library().write_gds(path)
+    return path
+
+
+# ------------------------------------------------------------------------------
+#  Cell order in the file
+# ------------------------------------------------------------------------------
+
+def write_placed_first(block, path):
+    """The block with every cell it places written ahead of its top cell."""
+    top = block.cell()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(*top.dependencies(True), top)
+    library.write_gds(path)
+    return path
+
+
+def rewritten(source, name, path):
+    """The cell `name` of a GDS file and its tree copied by KLayout into a new
+    layout together with another cell, then written to `path`. KLayout writes
+    a cell after the cells it places and top cells in the reverse of their
+    creation, so `name` is not the first cell read back."""
+    drawn = kdb.Layout()
+    drawn.read(source)
+    layout = kdb.Layout()
+    layout.dbu = drawn.dbu
+    layout.create_cell(name).copy_tree(drawn.cell(name))
+    other = layout.create_cell("other")
+    other.shapes(layout.layer(*tech.LAYERS["met1"])).insert(kdb.Box(-200000, -200000, -199000, -199000))
+    layout.write(path)
     return path

@@ -112,6 +112,11 @@ body of a res_high_po unit (poly under the polyres marker) is no wire, and a
 via3 that lands on capm joins a MIM top plate to met4 and not met3, so the
 resistors and capacitors of a block keep its nets apart. A net carries every label that
 lies on it, at any level of the hierarchy, so a block works as a cell does.
+The named cell is found in the extracted netlist through the extractor's own
+top cell, so it need not be the first cell of the file. A GDS written by
+KLayout, which writes every cell after the cells it places, is judged as the
+drawn one. Where the number of traced devices differs from the number of drawn
+gates, the check cannot run and fails.
 
 The input pair is chosen by the labels on gate nets. Where gate nets carry
 `inp` and `inn`, the pair is the fingers on those two nets, A on `inp` and B
