@@ -161,9 +161,9 @@ def diffpair_centroid(kind="nfet_01v8", w=2.0, l=0.5, fingers=8,
         s.rect("met3", x - mos.TRACK_WIDTH / 2, y_low, x + mos.TRACK_WIDTH / 2, y_high)
 
     # dummy rows below row one and above row two
-    count = len(row1.gate_x)
+    count = len(row1.gate_left)
     dummy_row = mos.draw_row(kind, w, l, [dummy_island(count)], {}, {}, {})
-    shift = tech.snap(row1.gate_x[0][0] - dummy_row.gate_x[0][0])
+    shift = tech.snap(row1.gate_left[0][0] - dummy_row.gate_left[0][0])
     low = stack_below(dummy_row.shapes.moved(dx=shift), s)
     s.extend(low[0])
     high = stack_below(dummy_row.shapes.moved(dx=shift), s.moved(mirror_y=True))

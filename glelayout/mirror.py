@@ -251,7 +251,7 @@ def mirror_cascode(kind="nfet_01v8", w=2.0, l=1.0, ratios=(1, 1, 4), cascode=Tru
         upper = mos.draw_row(kind, w_casc, l_casc, islands,
                              gate_level={"casc": 0}, bus_level=casc_levels,
                              pad_at={"casc": "first"})
-        dx = tech.snap((bottom.width - upper.width) / 2)
+        dx = tech.snap_down((bottom.width - upper.width) / 2)
         dy = tech.snap(mos.bus_y(w, len(bottom_levels) - 1) + mos.BUS_PITCH
                        + mos.bus_y(w_casc, len(casc_levels) - 1))
         s.extend(upper.shapes.moved(dx=dx, dy=dy, mirror_y=True))

@@ -5,7 +5,7 @@
 from dataclasses import dataclass, field
 
 from . import cell, guard_ring, spice, tech
-from .draw import Shapes, cut_positions, cuts, mcon_pad, via1_pad, via2_landing, via2_pad
+from .draw import Shapes, cut_positions, mcon_pad, via1_pad, via2_landing, via2_pad
 from .tech import rule
 
 # ------------------------------------------------------------------------------
@@ -91,8 +91,8 @@ class Island:
 @dataclass
 class Row:
     shapes: Shapes = field(default_factory=Shapes)
-    gate_x: list = field(default_factory=list)     # (centre, net, dummy)
-    sd_x: list = field(default_factory=list)       # (centre, net, dummy)
+    gate_left: list = field(default_factory=list)  # (left edge, net, dummy)
+    sd_x: list = field(default_factory=list)       # (contact centre, net, dummy)
     pads: dict = field(default_factory=dict)       # net -> (x, y) of its met2 pad
     ties: list = field(default_factory=list)       # met1 boxes to join to the body
     width: float = 0.0
@@ -100,6 +100,27 @@ class Row:
 
 def island_width(l, count):
     return sd_length(l) * (count + 1) + l * count
+
+
+@dataclass(frozen=True)
+class Frame:
+    """Offsets from the left edge of a gate or a source/drain region."""
+    sd_contact: float      # centre of the licon column
+    pad_left: float        # gate pad
+    pad_width: float
+    licon_x: tuple         # centres of the gate pad's licons
+
+
+def frame(l):
+    # An odd count of grid steps has no centre on the grid. Each offset is
+    # rounded down once here and shared by every finger, so fingers never
+    # differ by the way one centre rounds.
+    sd = sd_length(l)
+    pad_w = pad_width(l)
+    pad_left = tech.snap_down((l - pad_w) / 2)
+    licon_x = cut_positions(pad_left + rule("licon.8"), pad_left + pad_w - rule("licon.8"),
+                            rule("licon.1"), rule("licon.2"))
+    return Frame(tech.snap_down(sd / 2), pad_left, pad_w, tuple(licon_x))
 
 
 def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False):
@@ -116,47 +137,49 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
     row = Row()
     s = row.shapes
     sd = sd_length(l)
+    offsets = frame(l)
     gap = rule("difftap.3")
     half_licon = rule("licon.1") / 2
 
+    # fingers placed by their left edges
     x = 0.0
     for island in islands:
         if len(island.sd) != len(island.gates) + 1:
             raise ValueError("an island needs one more source/drain than gates")
-        x1 = x + island_width(l, len(island.gates))
+        x1 = tech.snap(x + island_width(l, len(island.gates)))
         s.rect("diff", x, 0, x1, w)
         for k, net in enumerate(island.sd):
-            row.sd_x.append((tech.snap(x + sd / 2 + k * (l + sd)), net, island.dummy))
+            left = tech.snap(x + k * (l + sd))
+            row.sd_x.append((left + offsets.sd_contact, net, island.dummy))
         for k, net in enumerate(island.gates):
-            row.gate_x.append((tech.snap(x + sd + k * (l + sd) + l / 2), net, island.dummy))
-        x = x1 + gap
+            row.gate_left.append((tech.snap(x + sd + k * (l + sd)), net, island.dummy))
+        x = tech.snap(x1 + gap)
     row.width = tech.snap(x - gap)
     grow = rule("n/psdm.5a")
     s.rect(tech.MOS[kind]["diff_implant"], -grow, -grow, row.width + grow, w + grow)
 
     # poly gates and their contact pads
-    pad_w = pad_width(l)
-    inner = pad_w / 2 - rule("licon.8")
-    licon_reach = half_licon + max(
-        abs(c) for c in cut_positions(-inner, inner, rule("licon.1"), rule("licon.2")))
+    licon_lo = offsets.licon_x[0] - half_licon
+    licon_hi = offsets.licon_x[-1] + half_licon
     pad_half_h = half_licon + rule("licon.8a")
     endcap = rule("poly.8")
-    used_levels = {}
-    for gx, net, dummy in row.gate_x:
+    used_levels = set()
+    for gx, net, dummy in row.gate_left:
         level = 0 if dummy else gate_level[net]
         cy = level_y(level)
-        s.rect("poly", gx - l / 2, cy - pad_half_h, gx + l / 2, w + endcap)
-        s.rect("poly", gx - pad_w / 2, cy - pad_half_h, gx + pad_w / 2, cy + pad_half_h)
-        cuts(s, "licon", gx - inner, cy - half_licon, gx + inner, cy + half_licon,
-             rule("licon.1"), rule("licon.2"))
-        used_levels.setdefault(level, []).append(gx)
+        pad_x = gx + offsets.pad_left
+        s.rect("poly", gx, cy - pad_half_h, gx + l, w + endcap)
+        s.rect("poly", pad_x, cy - pad_half_h, pad_x + offsets.pad_width, cy + pad_half_h)
+        for cx in offsets.licon_x:
+            s.rect("licon", gx + cx - half_licon, cy - half_licon,
+                   gx + cx + half_licon, cy + half_licon)
+        used_levels.add(level)
 
-    if row.gate_x:
-        deepest = max(used_levels)
-        xs = [g[0] for g in row.gate_x]
-        npc_x0 = min(xs) - licon_reach - rule("licon.15")
-        npc_x1 = max(xs) + licon_reach + rule("licon.15")
-        npc_y0 = level_y(deepest) - half_licon - rule("licon.15")
+    if row.gate_left:
+        xs = [g[0] for g in row.gate_left]
+        npc_x0 = min(xs) + licon_lo - rule("licon.15")
+        npc_x1 = max(xs) + licon_hi + rule("licon.15")
+        npc_y0 = level_y(max(used_levels)) - half_licon - rule("licon.15")
         npc_y1 = level_y(0) + half_licon + rule("licon.15")
         s.rect("npc", npc_x0, npc_y0, npc_x1, npc_y1)
 
@@ -189,14 +212,13 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
     # gate buses on li, one contact level per net
     real_sd = [x for x, _, dummy in row.sd_x if not dummy]
     for net, level in gate_level.items():
-        xs = [gx for gx, n, dummy in row.gate_x if n == net and not dummy]
+        xs = [gx for gx, n, dummy in row.gate_left if n == net and not dummy]
         if not xs:
             continue
         px = real_sd[0] if pad_at[net] == "first" else real_sd[-1]
         cy = level_y(level)
-        reach = licon_reach + rule("li.5")
-        x0 = min(min(xs) - reach, px - rule("ct.1") / 2)
-        x1 = max(max(xs) + reach, px + rule("ct.1") / 2)
+        x0 = min(min(xs) + licon_lo - rule("li.5"), px - rule("ct.1") / 2)
+        x1 = max(max(xs) + licon_hi + rule("li.5"), px + rule("ct.1") / 2)
         s.rect("li", x0, cy - half_licon, x1, cy + half_licon)
         mcon_pad(s, px, cy)
         via1_pad(s, px, cy)
@@ -206,7 +228,6 @@ def draw_row(kind, w, l, islands, gate_level, bus_level, pad_at, met3_pads=False
         row.pads[net] = (px, cy)
 
     # dummy islands: one li comb on contact level 0, met1 on the outer strips
-    x = 0.0
     index_sd = 0
     for island in islands:
         count = len(island.sd)

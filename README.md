@@ -90,6 +90,20 @@ no pin and a missing GDS).
 the named cells, with any parameter replaced. A refused value prints one line
 naming the value and its limit and exits with status 2, and nothing is written.
 
+The MOS primitives take any gate length on the 5 nm grid. Each finger is
+placed by the left edge of its gate and drawn exactly L long. Where L or the
+source/drain length is an odd number of grid steps, its centre lies off the
+grid, so the gate pad, its licons and the source/drain contact column are
+placed at offsets from the finger's edge that are rounded down once for the
+whole row. Every finger of a row is therefore drawn alike. At an even number
+of grid steps the offsets are exact and the layout is the same as with the
+gates placed by their centres. `tests/test_odd_lengths.py` draws seven cells
+at odd lengths, six of them from a seeded random draw that failed LVS while
+the gates were placed by their centres, and checks that their fingers are
+alike. It then runs `signoff run tests/cases/odd_lengths.toml --only drc,lvs`
+on all seven in one run. In three runs of `pytest -q tests/test_odd_lengths.py`
+the sign-off test took 13.5 to 15.3 s and the whole file 16 to 17 s.
+
 The two arrays state their values from the kit's models, without wiring. The
 following table gives them at tt and 27 C, from `glelayout.resistor.group_ohms`
 and `glelayout.mim.capacitor_farads`.
