@@ -24,21 +24,29 @@ Cloadn x1n 0 1p
 * A decade sweep from 10 Hz cannot end on 500 kHz, so the band is swept in
 * two parts that each end exactly on their bound: 100 points a decade to
 * 100 kHz, then 1 kHz steps from 101 kHz. Both go to noise.dat, which
-* glelayout.noise integrates.
+* glelayout.noise integrates. A summary at every point makes ngspice keep
+* each device's and each generator's output density, and noise_parts.dat
+* holds them all, with its header written again before the second sweep.
 .control
 * ngspice's KLU solver, which the configuration selects, has no noise
 * analysis, so this deck returns to the sparse solver
 option sparse
 set num_threads=1
-noise v(x1p,x1n) vdrive dec 100 10 100k
-noise v(x1p,x1n) vdrive lin 400 101k 500k
+noise v(x1p,x1n) vdrive dec 100 10 100k 1
+noise v(x1p,x1n) vdrive lin 400 101k 500k 1
 set wr_singlescale
 set wr_vecnames
+
+* first sweep
 setplot noise1
 wrdata noise.dat onoise_spectrum
+wrdata noise_parts.dat all
+
+* second sweep
 set appendwrite
-unset wr_vecnames
 setplot noise3
+wrdata noise_parts.dat all
+unset wr_vecnames
 wrdata noise.dat onoise_spectrum
 .endc
 

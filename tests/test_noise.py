@@ -1,5 +1,5 @@
 # ==============================================================================
-#  test_noise.py    Noise integration and the noise deck
+#  test_noise.py    Noise integration, MOS share and the noise deck
 # ==============================================================================
 
 import math
@@ -18,14 +18,35 @@ from glelayout import noise
 BOLTZMANN = 1.380649e-23
 RECORD = os.path.join(ROOT, "design", "flf_stage1.toml")
 
+# contributions as ngspice names them in the bench's stage
+NFET = "onoise.m.xdut.x27.msky130_fd_pr__nfet_01v8"
+PFET = "onoise.m.xdut.x6.msky130_fd_pr__pfet_01v8"
+RESISTOR = "onoise_r.xdut.x5.x0.rbody"
+
 
 def dense_hz(low=noise.LOW_HZ, high=noise.HIGH_HZ, per_decade=100):
     count = int(round(per_decade * math.log10(high / low)))
     return np.geomspace(low, high, count + 1)
 
 
-def write_spectrum(path, hz, density, header="frequency onoise_spectrum"):
+def write_spectrum(path, hz, density, header="frequency onoise_spectrum", parts=True):
+    """The output spectrum and, unless parts is false, one resistor beside
+    it that makes all of its noise."""
     lines = [" " + header] + [f" {f:.10e} {d:.10e}" for f, d in zip(hz, density)]
+    path.write_text("\n".join(lines) + "\n")
+    if parts:
+        write_parts(path.parent / noise.PARTS, hz, {RESISTOR: density})
+
+
+def write_parts(path, hz, columns, split_hz=100e3):
+    """Contributions as the deck writes them, the header again at the
+    second sweep."""
+    header = " frequency " + " ".join(columns)
+    lines = [header]
+    for row, f in enumerate(hz):
+        if f > split_hz and hz[row - 1] <= split_hz:
+            lines.append(header)
+        lines.append(" " + " ".join(f"{value:.10e}" for value in [f] + [column[row] for column in columns.values()]))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -120,14 +141,128 @@ def test_missing_spectrum(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+#  MOS share from the contributions
+# ------------------------------------------------------------------------------
+
+def measure_parts(tmp_path, columns, total=None):
+    """The figures of a flat spectrum whose contributions are flat densities
+    in V/sqrt(Hz); the total is their sum in power unless given."""
+    hz = dense_hz()
+    if total is None:
+        total = math.sqrt(sum(value ** 2 for value in columns.values()))
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), total), parts=False)
+    write_parts(tmp_path / noise.PARTS, hz, {name: np.full(len(hz), value) for name, value in columns.items()})
+    return noise.measure(str(tmp_path / "noise.dat"))
+
+
+@pytest.mark.parametrize("columns, mos", [
+    ({NFET: 3e-7, RESISTOR: 1e-7}, 0.9),
+    ({RESISTOR: 1e-7, NFET: 3e-7}, 0.9),
+    ({NFET: 1e-7, RESISTOR: 3e-7}, 0.1),
+    ({RESISTOR: 3e-7, NFET: 1e-7}, 0.1)])
+def test_share_of_two_kinds_in_both_orders(tmp_path, columns, mos):
+    found = measure_parts(tmp_path, columns)
+    assert found.mos_noise_share == pytest.approx(mos, rel=1e-6)
+    assert found.power_v2["resistor"] / found.power_v2["mos"] == pytest.approx((1 - mos) / mos, rel=1e-6)
+
+
+def test_share_of_both_fets(tmp_path):
+    found = measure_parts(tmp_path, {NFET: 2e-7, PFET: 1e-7, RESISTOR: 2e-7})
+    assert found.mos_noise_share == pytest.approx(5 / 9, rel=1e-6)
+
+
+def test_share_without_mos(tmp_path):
+    assert measure_parts(tmp_path, {RESISTOR: 2e-7, "onoise_r.xdut.x7.x0.rhead": 1e-7}).mos_noise_share == 0
+
+
+def test_generators_inside_their_device(tmp_path):
+    # each device's generators add up to its own sum, which alone counts
+    columns = {NFET: 5e-7, NFET + ".1overf": 4e-7, NFET + ".id": 3e-7,
+               RESISTOR: 5e-7, RESISTOR + "_thermal": 5e-7, RESISTOR + "_1overf": 0.0}
+    found = measure_parts(tmp_path, columns, total=math.sqrt(5e-7 ** 2 + 5e-7 ** 2))
+    assert found.mos_noise_share == pytest.approx(0.5, rel=1e-6)
+
+
+def test_generator_of_a_missing_device_counts_once(tmp_path):
+    found = measure_parts(tmp_path, {NFET + ".1overf": 3e-7, RESISTOR: 1e-7})
+    assert found.mos_noise_share == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("power, accepted", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_sum_against_total_at_the_limit(tmp_path, power, accepted):
+    # the parts carry the given multiple of the total's noise power
+    columns = {NFET: 2e-7 * math.sqrt(power), RESISTOR: 1e-7 * math.sqrt(power)}
+    total = math.sqrt(2e-7 ** 2 + 1e-7 ** 2)
+    if accepted:
+        assert measure_parts(tmp_path, columns, total).mos_noise_share == pytest.approx(0.8 * power, rel=1e-6)
+    else:
+        with pytest.raises(noise.NoiseError, match=f"add up to {100 * power:.3f} % of ngspice's total"):
+            measure_parts(tmp_path, columns, total)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("onoise_d.xdut.x40.d0", "a device of element d, neither mos nor resistor"),
+    ("onoise.q.xdut.x41.q0", "a device of element q, neither mos nor resistor"),
+    ("onoise_c1", "a device of element c, neither mos nor resistor"),
+    ("vout", "not a noise contribution"),
+    ("onoise", "not a noise contribution"),
+    ("onoise-m.xdut.x27", "not a noise contribution")])
+def test_contribution_that_cannot_be_classed(tmp_path, name, words):
+    with pytest.raises(noise.NoiseError, match=words):
+        measure_parts(tmp_path, {NFET: 2e-7, name: 1e-7, RESISTOR: 1e-7})
+
+
+def test_no_device_among_the_columns(tmp_path):
+    with pytest.raises(noise.NoiseError, match="no device's noise contribution"):
+        measure_parts(tmp_path, {"onoise_spectrum": 1e-7}, total=1e-7)
+
+
+def parts_lines(tmp_path):
+    measure_parts(tmp_path, {NFET: 2e-7, RESISTOR: 1e-7})
+    return (tmp_path / noise.PARTS).read_text().splitlines()
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: [line.replace(" frequency ", " freq ", 1) for line in lines], "not a header that begins"),
+    (lambda lines: [lines[0].replace("x27", "x28")] + lines[1:], "differs from the first one"),
+    (lambda lines: lines[:100] + [lines[100] + " 1.0e-07"] + lines[101:], "4 columns, 3 expected"),
+    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0]] + lines[101:], "2 columns, 3 expected"),
+    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0] + " 1.0e-0x7"] + lines[101:], "not a number"),
+    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0] + " nan"] + lines[101:], "negative or not a number"),
+    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0] + " -1.0e-07"] + lines[101:], "negative or not a number"),
+    (lambda lines: lines[:100] + lines[101:], "not on the frequencies of the output spectrum"),
+    (lambda lines: lines[:1], "no data under the header"),
+    (lambda lines: [], "not a header that begins")])
+def test_garbled_contributions(tmp_path, edit, words):
+    lines = parts_lines(tmp_path)
+    (tmp_path / noise.PARTS).write_text("\n".join(edit(lines)) + "\n")
+    refused(tmp_path / "noise.dat", words)
+
+
+def test_contributions_on_other_frequencies(tmp_path):
+    parts_lines(tmp_path)
+    hz = dense_hz()
+    hz[200] *= 1.001
+    write_parts(tmp_path / noise.PARTS, hz, {NFET: np.full(len(hz), 2e-7), RESISTOR: np.full(len(hz), 1e-7)})
+    refused(tmp_path / "noise.dat", "not on the frequencies of the output spectrum")
+
+
+def test_missing_contributions(tmp_path):
+    hz = dense_hz()
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), 1e-7), parts=False)
+    refused(tmp_path / "noise.dat", "no noise contributions")
+
+
+# ------------------------------------------------------------------------------
 #  noise deck on a stand-in stage
 # ------------------------------------------------------------------------------
 
 STAND_IN = ".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n.include {path}\n"
 
 
-def run(tmp_path, edit=None):
-    header = STAND_IN.format(path=os.path.join(CASES, "stage_linear.spice"))
+def run(tmp_path, edit=None, case="stage_linear.spice", header=None):
+    if header is None:
+        header = STAND_IN.format(path=os.path.join(CASES, case))
     spice = run_bench(tmp_path, "noise", header, edit=edit)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     post = subprocess.run([sys.executable, "-m", "glelayout.noise"], capture_output=True, text=True,
@@ -179,3 +314,73 @@ def test_deck_without_spectrum(tmp_path):
     found, _, post = run(tmp_path, edit=lambda body: body.replace("wrdata noise.dat", "* "))
     assert post.returncode != 0 and found == {}
     assert "no noise data" in post.stderr
+
+
+def test_stand_in_with_noiseless_ota(tmp_path):
+    found, spice, post = run(tmp_path)
+    assert found["mos_noise_share"] == 0, spice.stdout[-2000:] + post.stderr
+
+
+def test_stand_in_with_known_mos_noise(tmp_path):
+    # 8/3 kT gm of the nfet and 4 kT / R of each resistor, at x1p or x1n
+    # through the same R and load: gm R / (3 + gm R) with gm R = 1
+    found, spice, post = run(tmp_path, case="stage_mos_noise.spice")
+    assert found["mos_noise_share"] == pytest.approx(0.25, rel=1e-3), spice.stdout[-2000:] + post.stderr
+
+
+def test_deck_without_contributions(tmp_path):
+    found, _, post = run(tmp_path, edit=lambda body: body.replace("wrdata noise_parts.dat", "* "))
+    assert post.returncode != 0 and found == {}
+    assert "no noise contributions" in post.stderr
+
+
+def test_deck_without_summary(tmp_path):
+    # without a summary at every point ngspice keeps no device's density
+    found, _, post = run(tmp_path, edit=lambda body: body.replace(" 100k 1\n", " 100k\n").replace(" 500k 1\n", " 500k\n"))
+    assert post.returncode != 0 and found == {}
+    assert "no device's noise contribution" in post.stderr
+
+
+# ------------------------------------------------------------------------------
+#  flf_stage1 at tt against the resistor formula and ngspice's total
+# ------------------------------------------------------------------------------
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LIBRARY = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+STAGE = os.path.join(ROOT, "build", "spice", "flf_stage1.spice")
+
+KIT = """.lib {library} tt
+.temp 27
+.param vdd=1.8
+.include {root}/design/ota_miller.param
+.include {stage}
+"""
+
+
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory):
+    """One noise run of the schematic at tt and 27 C, the post script's
+    figures and the run's own reading of its files."""
+    for path, what in ((STAGE, "is not built; run make first"), (KIT_LIBRARY, "is missing")):
+        if not os.path.isfile(path):
+            pytest.fail(f"{path} {what}")
+    folder = tmp_path_factory.mktemp("schematic")
+    found, spice, post = run(folder, header=KIT.format(library=KIT_LIBRARY, root=ROOT, stage=STAGE))
+    assert list(found) == list(noise.FIGURES), spice.stdout[-2000:] + spice.stderr[-2000:] + post.stderr
+    return found, noise.measure(str(folder / "noise.dat")), folder
+
+
+def test_schematic_resistor_part_against_the_formula(schematic_run):
+    with open(RECORD, "rb") as handle:
+        record = tomllib.load(handle)
+    _, result, _ = schematic_run
+    resistor_uv = math.sqrt(result.power_v2["resistor"]) * 1e6
+    assert 20 * math.log10(resistor_uv / record["noise"]["vn_uv"]) == pytest.approx(0, abs=0.5)
+
+
+def test_schematic_parts_against_the_total(schematic_run):
+    found, result, folder = schematic_run
+    hz, density = noise.read(str(folder / "noise.dat"))
+    total = noise.integrate(hz, density)
+    assert sum(result.power_v2.values()) == pytest.approx(total, rel=0.01)
+    assert found["mos_noise_share"] == pytest.approx(result.power_v2["mos"] / total, rel=1e-5)
