@@ -174,7 +174,7 @@ The benches are listed in the following table.
 | `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 100 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `cmloop`      | unity-gain differential feedback with the input common mode held at vcm + `vicm_mv`, the CMFB loop broken between `cms` and `cmi` by a Middlebrook probe, the same sweep | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `hd3`         | flf_stage1, 500 kHz sine for 1 Vpp differential at x1, input common mode `vin_cm_mv` off vcm, `idac_ua` drawn from each summing node, FFT of four coherent periods | hd3_dbc, hd2_dbc, vout_vpp |
-| `noise`       | flf_stage1, .noise at the differential output from 10 Hz to 500 kHz, against a 600 mV peak differential sine | vn_uv, dr_db |
+| `noise`       | flf_stage1, .noise at the differential output from 10 Hz to 500 kHz, against a 600 mV peak differential sine, with every device's contribution | vn_uv, dr_db, mos_noise_share |
 
 In op and startup_ota each input follows the opposite output, so the false low
 state of the OTA (outputs and inputs near ground, tail off) is a solution of
@@ -360,9 +360,34 @@ the input. A decade sweep from 10 Hz cannot end on 500 kHz, so the band is
 swept at 100 points a decade to 100 kHz and then in 1 kHz steps from
 101 kHz. `python3 -m glelayout.noise` integrates the squared density with
 the trapezoid rule in log frequency, which is exact for 1/f noise. It prints
-vn_uv and dr_db = 20 log10((0.6 V / sqrt 2) / vn), and refuses a sweep that
-does not run from exactly 10 Hz to 500 kHz, a step wider than 5 % and a
-garbled file.
+vn_uv and dr_db = 20 log10((0.6 V / sqrt 2) / vn).
+
+The deck asks ngspice for a noise summary at every frequency point, so the
+output density of every device and of each of its generators is kept as well.
+The deck writes them all to `noise_parts.dat` over the same two sweeps, in the
+format of `noise.dat` with the header written again before the second sweep.
+The post script classes each device by the element letter that begins its
+flattened name, m for a MOSFET and r for a resistor. The kit's nfet_01v8 and
+pfet_01v8 are subcircuits around one M element (m.xdut.x27.msky130_fd_pr__nfet_01v8
+in the extracted stage), and res_high_po is a subcircuit of two R elements
+(rhead and rbody). The class therefore follows the device model, while the
+instance names differ between the schematic and Magic's extraction. A
+generator's column (the device's name followed by .1overf, .id, _thermal and
+the like) lies inside the device's own sum and is not counted again.
+mos_noise_share is the MOS devices' noise power from 10 Hz to 500 kHz over
+the power of onoise_spectrum, both integrated by the same rule.
+
+The script prints no figure and exits with 1 in the cases given in the
+following table.
+
+| Refused when                                                   | Because |
+|----------------------------------------------------------------|---------|
+| the spectrum does not run from exactly 10 Hz to 500 kHz, or a step is wider than 5 % | the integral would not be that of the band |
+| either file is missing, has no header of its own, a row of another column count, or a density that is negative or not a number | the data are not those the deck writes |
+| the two headers of `noise_parts.dat` differ, or its frequencies are not those of `noise.dat` | the columns of the two sweeps, or the two files, would not match |
+| a column is no noise contribution, or its device is neither an M nor an R element | noise of an unknown kind would be left out of the share |
+| no device's contribution is found                              | the deck ran without the summary |
+| the devices' sums differ from ngspice's total by more than 1 % of its power | a device is missing or counted twice |
 
 `tests/test_fft.py` and `tests/test_noise.py` run both decks on stand-in
 stages (`tests/cases/benches/stage_*.spice`). An OTA of y = a1 e + a3 e^3 in
@@ -370,7 +395,18 @@ the stage's resistors without C reads HD3 as -100.09 dBc against -100.03 dBc
 from the closed-loop formula. The record's R and C around a noiseless ideal OTA read
 139.965 uV against the 139.971 uV of the resistor formula and the filter
 record, and ngspice's own integration of the same spectrum agrees within
-0.001 %.
+0.001 %. The same stand-in reads mos_noise_share = 0. A stand-in with 10 kohm
+from each output to vcm and the drain of a level-1 nfet of gm = 100 uS on x1p
+reads 0.25, which is gm R / (3 + gm R). Synthetic files hold a MOS and a
+resistor contribution of unequal size in both column orders, sums of the parts
+just inside and just past 1 % of the total on both sides, and the refusals of
+the table above.
+
+The test also runs the deck on the schematic of flf_stage1 at tt and 27 C
+with ngspice directly (25 to 30 s with the machine's load average near 19).
+The resistors' part reads 137.47 uV, 0.16 dB under the formula's 139.971 uV,
+against a limit of 0.5 dB, and the parts add up to ngspice's total within
+1e-10 of its power, against a limit of 1 %.
 
 The rows read as follows on the schematic, from `signoff sim
 signoff/integrator_1v8.toml hd3 noise --schematic -j 3`.
@@ -384,11 +420,59 @@ signoff/integrator_1v8.toml hd3 noise --schematic -j 3`.
 
 The output noise is 916 to 989 uV against the 140 uV of the resistors
 alone, so the dynamic range is about 17 dB short of the record's 69.6 dB.
-In a run of the deck at tt and 27 C with ngspice's per-device summary, 87 %
-of the noise power from 10 Hz to 100 kHz is the flicker noise of the OTA's
-input pair, 9 % that of its stage-one loads and 1 % that of the resistors.
-One hd3 run on the schematic at tt and 27 C took 13 s and one noise run 6 s,
-with the machine's load average near 9 on its 8 cores.
+One hd3 run on the schematic at tt and 27 C took 13 s and one noise run,
+before the deck wrote the contributions, 6 s, with the machine's load average
+near 9 on its 8 cores.
+
+The project row ota_noise_share holds mos_noise_share at most 0.5 at every
+corner at 27 C and 125 C after extraction. The OTA's flicker noise hardly
+moves with temperature while the resistors' noise follows kT, so the share is
+largest at -40 C. The row leaves -40 C out because the total noise is lowest
+and the dynamic range highest there. The row reads as follows after
+extraction, from `signoff sim signoff/integrator_1v8.toml noise --corner
+tt,ss,ff,sf,fs --at temp=27,125 --samples 0 -j 3 --out
+build/signoff/noise-share` at 53a2e42. It is unmet and pending, at 0.981 at
+ss, 27 C. The -40 C points were not run, nor was the share run on the
+schematic at any corner other than tt, 27 C.
+
+| Corner | 27 C  | 125 C |
+|--------|-------|-------|
+| tt     | 0.980 | 0.974 |
+| ss     | 0.981 | 0.976 |
+| ff     | 0.979 | 0.973 |
+| sf     | 0.979 | 0.974 |
+| fs     | 0.980 | 0.974 |
+
+The contributions of the same run at tt and 27 C are grouped in the
+following table. The extracted devices carry Magic's names, so they were
+grouped by their nets with a scratch script that is not committed: the input
+pair by a gate on iip or iin, the stage-one loads as pfets on o1p or o1n, the
+pull-downs as nfets gated by ibias on o1p or o1n, and every other MOS device
+under others (the load's own reference among them). The output noise is
+951.22 uV.
+
+| Group           | Share of the output noise power | Noise in the band |
+|-----------------|---------------------------------|-------------------|
+| input pair      | 0.867                           | 885.5 uV          |
+| stage-one loads | 0.085                           | 277.6 uV          |
+| pull-downs      | 0.027                           | 157.0 uV          |
+| other MOS       | 0.0005                          | 21.8 uV           |
+| resistors       | 0.020                           | 136.1 uV          |
+
+Flicker noise (the .1overf generators) makes 0.971 of the output noise power
+and the MOS channel's thermal noise 0.009. The resistors' part of 136.08 uV
+lies 0.25 dB under the formula's 139.971 uV.
+
+The contributions cost run time and disk. `noise_parts.dat` holds 5636
+columns, 81.7 MB a run and 785 MiB for the ten runs above. The ten runs
+took 65 s before the change (the same command at b6496c5, into
+build/signoff/noise-share-before) and 128 s and 148 s in two runs after it,
+each with the extraction and with the machine's load average between 15 and
+22 on its 8 cores. Copies of the tt, 27 C run folder with signoff's
+.spiceinit were run three times each, alternating the deck and post script of
+b6496c5 with those of 53a2e42, at a load average near 18. ngspice took 6.3 to
+10.1 s and the post script 0.3 to 0.6 s before, and 11.0 to 14.8 s and 5.7 to
+6.9 s with the contributions, so one run takes about 2.3 times as long.
 
 ## gm/ID tables
 
@@ -791,9 +875,10 @@ after 12 minutes, against about 22 s with "c". The 105 hd3 runs of a
 is left out. The OTA keeps its own extraction with wire resistance, on which
 its rows are judged.
 
-Every binding row and every project row of the stage is met on the
-extracted netlist in `signoff run signoff/integrator_1v8.toml`, and
-dynamic_range and area are unmet and pending. The worst figures are given in
+Every binding row and every project row of the stage that the run held is
+met on the extracted netlist in `signoff run signoff/integrator_1v8.toml`,
+and dynamic_range and area are unmet and pending. The row ota_noise_share
+came later and is given under Distortion and noise. The worst figures are given in
 the following table, beside the schematic's from the same benches.
 
 | Row           | Limit            | Worst after extraction                       | On the schematic |
