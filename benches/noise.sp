@@ -24,9 +24,14 @@ Cloadn x1n 0 1p
 * A decade sweep from 10 Hz cannot end on 500 kHz, so the band is swept in
 * two parts that each end exactly on their bound: 100 points a decade to
 * 100 kHz, then 1 kHz steps from 101 kHz. Both go to noise.dat, which
-* glelayout.noise integrates. A summary at every point makes ngspice keep
-* each device's and each generator's output density, and noise_parts.dat
-* holds them all, with its header written again before the second sweep.
+* glelayout.noise integrates.
+*
+* The summary at every point makes ngspice integrate each device's and each
+* generator's output noise over its sweep (onoise_total.<device> for BSIM4,
+* onoise_total_<device> for R elements and MOS levels 1 to 3, rms volts).
+* noise_parts.dat holds the integrated plot of each sweep, one header and one
+* row each, noise2 and then noise4. A summary count above 1 would cut the
+* spectral plot down to the summary points, so it stays at 1.
 .control
 * ngspice's KLU solver, which the configuration selects, has no noise
 * analysis, so this deck returns to the sparse solver
@@ -40,12 +45,14 @@ set wr_vecnames
 * first sweep
 setplot noise1
 wrdata noise.dat onoise_spectrum
+setplot noise2
 wrdata noise_parts.dat all
 
 * second sweep
 set appendwrite
-setplot noise3
+setplot noise4
 wrdata noise_parts.dat all
+setplot noise3
 unset wr_vecnames
 wrdata noise.dat onoise_spectrum
 .endc

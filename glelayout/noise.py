@@ -32,17 +32,20 @@ MAX_STEP_RATIO = 1.05
 KINDS = {"m": "mos", "r": "resistor"}
 MOS = "mos"
 
+# integrated plot of each sweep
+TOTAL = "onoise_total"
+INPUT_TOTAL = "inoise_total"
+SWEEPS = ("first", "second")
+
 # Generators that ngspice lists under a device beside the device's own sum:
 # BSIM4 names them after a dot (.id, .1overf), the resistor and MOS levels 1
 # to 3 after an underscore (_thermal, _1overf).
 GENERATORS = frozenset(["id", "1overf", "thermal", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb",
                         "igs", "igd", "igb"])
 
-# columns of the contributions file that are no device's contribution
-NOT_PARTS = frozenset(["frequency", "inoise_spectrum", "onoise_spectrum"])
-
-# largest gap between the parts' sum and ngspice's total, a fraction of the
-# total noise power in the band
+# Largest gap between the devices' noise power and a total, a fraction of
+# the total. It holds for each sweep against ngspice's onoise_total, and for
+# both sweeps against the integral of onoise_spectrum.
 SUM_TOLERANCE = 0.01
 
 
@@ -65,14 +68,10 @@ class Noise:
 def integrate(hz, density):
     """Mean-square voltage of a density in V/sqrt(Hz), trapezoidal in log
     frequency on density^2 f, which is exact for 1/f noise and leaves a
-    white floor in error by under 1e-4 at 100 points a decade. A density of
-    several columns gives one mean square for each."""
-    hz, density = np.asarray(hz, float), np.asarray(density, float)
-    across = (-1,) + (1,) * (density.ndim - 1)
-    power = density ** 2 * hz.reshape(across)
-    steps = np.diff(np.log(hz)).reshape(across)
-    found = np.sum((power[1:] + power[:-1]) / 2 * steps, axis=0)
-    return float(found) if density.ndim == 1 else found
+    white floor in error by under 1e-4 at 100 points a decade."""
+    power = np.asarray(density, float) ** 2 * np.asarray(hz, float)
+    log_hz = np.log(hz)
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(log_hz)))
 
 
 def judge(hz, density):
@@ -125,86 +124,92 @@ def read(path):
 # ------------------------------------------------------------------------------
 
 def read_parts(path):
-    """Frequencies, column names and densities of every vector that the
-    deck wrote with wrdata all, one header before each sweep. The first
-    column is the frequency scale."""
+    """Integrated output noise of each sweep by column name, in rms volts,
+    from the two header and row pairs that the deck wrote with wrdata all.
+    The first column is ngspice's default scale of the plot, a copy of some
+    other column, so only the names are relied on."""
     if not os.path.isfile(path):
         raise NoiseError(f"{path}: no noise contributions")
     with open(path) as handle:
         lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
-    if not lines or lines[0][1][:1] != ["frequency"]:
-        raise NoiseError(f"{path}: the first line is not a header that begins with frequency")
-    header = lines[0][1]
-    rows = []
-    for number, fields in lines[1:]:
-        if fields[:1] == ["frequency"]:
-            if fields != header:
-                raise NoiseError(f"{path}, line {number}: the header differs from the first one")
-            continue
-        if len(fields) != len(header):
-            raise NoiseError(f"{path}, line {number}: {len(fields)} columns, {len(header)} expected")
+    if len(lines) != 2 * len(SWEEPS):
+        raise NoiseError(f"{path}: {len(lines)} lines, a header and a row for each of {len(SWEEPS)} sweeps expected")
+
+    sweeps = []
+    for (_, header), (number, row) in zip(lines[0::2], lines[1::2]):
+        if TOTAL not in header:
+            raise NoiseError(f"{path}, line {number - 1}: no {TOTAL} in the header")
+        if len(row) != len(header):
+            raise NoiseError(f"{path}, line {number}: {len(row)} columns, {len(header)} expected")
         try:
-            rows.append(np.array(fields, float))
+            values = [float(field) for field in row]
         except ValueError:
             raise NoiseError(f"{path}, line {number}: not a number")
-    if not rows:
-        raise NoiseError(f"{path}: no data under the header")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(table < 0):
-        raise NoiseError(f"{path}: a density is negative or not a number")
-    return table[:, 0], header[1:], table[:, 1:]
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise NoiseError(f"{path}, line {number}: a noise voltage is negative or not a number")
+        found = {}
+        for name, value in zip(header, values):
+            if found.setdefault(name, value) != value:
+                raise NoiseError(f"{path}, line {number}: {name} twice, with {found[name]:g} and {value:g}")
+        sweeps.append(found)
+    return sweeps
 
 
 def devices(names):
-    """Index and kind of every device's own sum among the columns. A
+    """Name and kind of every device's own sum among the columns. A
     generator's column (the device's name, a dot or underscore, a generator)
     lies inside its device's sum and is passed over."""
     present = set(names)
     found = []
-    for index, name in enumerate(names):
-        if name in NOT_PARTS:
+    for name in names:
+        if name == TOTAL or name == INPUT_TOTAL or name.startswith((INPUT_TOTAL + ".", INPUT_TOTAL + "_")):
             continue
-        if len(name) < 8 or not name.startswith("onoise") or name[6] not in "._":
+        start = len(TOTAL) + 1
+        if len(name) <= start or not name.startswith(TOTAL) or name[start - 1] not in "._":
             raise NoiseError(f"{name}: not a noise contribution")
         cut = max(name.rfind("."), name.rfind("_"))
         if name[cut + 1:] in GENERATORS and name[:cut] in present:
             continue
-        kind = KINDS.get(name[7].lower())
+        kind = KINDS.get(name[start].lower())
         if kind is None:
-            raise NoiseError(f"{name}: a device of element {name[7]}, neither {' nor '.join(sorted(KINDS.values()))}")
-        found.append((index, kind))
+            raise NoiseError(f"{name}: a device of element {name[start]}, neither {' nor '.join(sorted(KINDS.values()))}")
+        found.append((name, kind))
     if not found:
         raise NoiseError("no device's noise contribution")
     return found
 
 
-def share(hz, total_density, parts_hz, names, densities):
-    """Noise power of each kind of device over the band, and the MOS
-    devices' share of ngspice's total."""
-    hz, parts_hz = np.asarray(hz, float), np.asarray(parts_hz, float)
-    if len(parts_hz) != len(hz) or not np.allclose(parts_hz, hz, rtol=1e-9, atol=0):
-        raise NoiseError("the contributions are not on the frequencies of the output spectrum")
-    found = devices(names)
-    columns = np.asarray(densities, float)[:, [index for index, _ in found]]
-    powers = integrate(hz, columns)
+def share(total_v2, sweeps):
+    """Noise power of each kind of device over both sweeps, and the MOS
+    devices' share of it. total_v2 is the integral of onoise_spectrum."""
     by_kind = {kind: 0.0 for kind in KINDS.values()}
-    for (_, kind), power in zip(found, powers):
-        by_kind[kind] += float(power)
+    for sweep, values in zip(SWEEPS, sweeps):
+        parts = 0.0
+        for name, kind in devices(list(values)):
+            by_kind[kind] += values[name] ** 2
+            parts += values[name] ** 2
+        total = values[TOTAL] ** 2
+        if abs(parts - total) > SUM_TOLERANCE * total:
+            found = f"{100 * parts / total:.3f} %" if total > 0 else f"{parts:.4g} V2 against 0"
+            raise NoiseError(f"the devices of the {sweep} sweep add up to {found} of its {TOTAL} squared, "
+                             f"not within {100 * SUM_TOLERANCE:g} %")
 
-    total = integrate(hz, total_density)
+    # ngspice integrates each sweep alone and leaves out the step from 100
+    # to 101 kHz, which the integral of the spectrum spans, about 0.1 % of
+    # the power at tt, so the check allows for it within its 1 %
     parts = sum(by_kind.values())
-    if abs(parts - total) > SUM_TOLERANCE * total:
-        raise NoiseError(f"the contributions add up to {100 * parts / total:.3f} % of ngspice's total noise power, "
-                         f"not within {100 * SUM_TOLERANCE:g} %")
-    return by_kind[MOS] / total, by_kind
+    if abs(parts - total_v2) > SUM_TOLERANCE * total_v2:
+        raise NoiseError(f"the devices of both sweeps add up to {100 * parts / total_v2:.3f} % of the integral "
+                         f"of onoise_spectrum, not within {100 * SUM_TOLERANCE:g} %")
+    return by_kind[MOS] / parts, by_kind
 
 
 def measure(path):
     """Figures from the output spectrum and, beside it, the contributions."""
     hz, density = read(path)
     found = judge(hz, density)
-    parts_hz, names, densities = read_parts(os.path.join(os.path.dirname(path), PARTS))
-    found.mos_noise_share, found.power_v2 = share(hz, density, parts_hz, names, densities)
+    sweeps = read_parts(os.path.join(os.path.dirname(path), PARTS))
+    found.mos_noise_share, found.power_v2 = share(integrate(hz, density), sweeps)
     return found
 
 

@@ -18,10 +18,11 @@ from glelayout import noise
 BOLTZMANN = 1.380649e-23
 RECORD = os.path.join(ROOT, "design", "flf_stage1.toml")
 
-# contributions as ngspice names them in the bench's stage
-NFET = "onoise.m.xdut.x27.msky130_fd_pr__nfet_01v8"
-PFET = "onoise.m.xdut.x6.msky130_fd_pr__pfet_01v8"
-RESISTOR = "onoise_r.xdut.x5.x0.rbody"
+# integrated contributions as ngspice names them in the bench's stage
+NFET = "onoise_total.m.xdut.x27.msky130_fd_pr__nfet_01v8"
+PFET = "onoise_total.m.xdut.x6.msky130_fd_pr__pfet_01v8"
+RESISTOR = "onoise_total_r.xdut.x5.x0.rbody"
+SPLIT_HZ = 100e3
 
 
 def dense_hz(low=noise.LOW_HZ, high=noise.HIGH_HZ, per_decade=100):
@@ -31,22 +32,31 @@ def dense_hz(low=noise.LOW_HZ, high=noise.HIGH_HZ, per_decade=100):
 
 def write_spectrum(path, hz, density, header="frequency onoise_spectrum", parts=True):
     """The output spectrum and, unless parts is false, one resistor beside
-    it that makes all of its noise."""
+    it that makes all of its noise, split at 100 kHz into the two sweeps."""
     lines = [" " + header] + [f" {f:.10e} {d:.10e}" for f, d in zip(hz, density)]
     path.write_text("\n".join(lines) + "\n")
     if parts:
-        write_parts(path.parent / noise.PARTS, hz, {RESISTOR: density})
+        split = int(np.searchsorted(hz, SPLIT_HZ, side="right"))
+        below = noise.integrate(hz[:split], density[:split])
+        above = noise.integrate(hz[split - 1:], density[split - 1:])
+        write_parts(path.parent / noise.PARTS, [{RESISTOR: math.sqrt(below)}, {RESISTOR: math.sqrt(above)}])
 
 
-def write_parts(path, hz, columns, split_hz=100e3):
-    """Contributions as the deck writes them, the header again at the
-    second sweep."""
-    header = " frequency " + " ".join(columns)
-    lines = [header]
-    for row, f in enumerate(hz):
-        if f > split_hz and hz[row - 1] <= split_hz:
-            lines.append(header)
-        lines.append(" " + " ".join(f"{value:.10e}" for value in [f] + [column[row] for column in columns.values()]))
+def write_parts(path, sweeps, totals=(None, None)):
+    """The integrated plot of each sweep as the deck writes it, in rms
+    volts: ngspice's default scale first (a copy of the last column, or of
+    onoise_total without one), inoise_total, onoise_total and the
+    contributions. Each onoise_total is its sweep's contributions added in
+    power unless given."""
+    lines = []
+    for columns, total in zip(sweeps, totals):
+        if total is None:
+            total = math.sqrt(sum(value ** 2 for value in columns.values()))
+        names = list(columns)
+        scale = (names[-1], columns[names[-1]]) if names else ("onoise_total", total)
+        values = [scale[1], 3e-5, total] + [columns[name] for name in names]
+        lines.append(" " + " ".join([scale[0], "inoise_total", "onoise_total"] + names))
+        lines.append(" " + " ".join(f"{value:.10e}" for value in values))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -144,107 +154,151 @@ def test_missing_spectrum(tmp_path):
 #  MOS share from the contributions
 # ------------------------------------------------------------------------------
 
-def measure_parts(tmp_path, columns, total=None):
-    """The figures of a flat spectrum whose contributions are flat densities
-    in V/sqrt(Hz); the total is their sum in power unless given."""
+def measure_parts(tmp_path, first, second=None, totals=(None, None), ratio=1.0):
+    """The figures of both sweeps' contributions, the second like the first
+    unless given, beside a flat spectrum whose integral is their power
+    divided by ratio."""
+    sweeps = [first, first if second is None else second]
+    write_parts(tmp_path / noise.PARTS, sweeps, totals)
+    power = sum(value ** 2 for columns in sweeps for value in columns.values())
     hz = dense_hz()
-    if total is None:
-        total = math.sqrt(sum(value ** 2 for value in columns.values()))
-    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), total), parts=False)
-    write_parts(tmp_path / noise.PARTS, hz, {name: np.full(len(hz), value) for name, value in columns.items()})
+    density = math.sqrt(power / ratio / noise.integrate(hz, np.ones(len(hz))))
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), density), parts=False)
     return noise.measure(str(tmp_path / "noise.dat"))
 
 
 @pytest.mark.parametrize("columns, mos", [
-    ({NFET: 3e-7, RESISTOR: 1e-7}, 0.9),
-    ({RESISTOR: 1e-7, NFET: 3e-7}, 0.9),
-    ({NFET: 1e-7, RESISTOR: 3e-7}, 0.1),
-    ({RESISTOR: 3e-7, NFET: 1e-7}, 0.1)])
+    ({NFET: 3e-6, RESISTOR: 1e-6}, 0.9),
+    ({RESISTOR: 1e-6, NFET: 3e-6}, 0.9),
+    ({NFET: 1e-6, RESISTOR: 3e-6}, 0.1),
+    ({RESISTOR: 3e-6, NFET: 1e-6}, 0.1)])
 def test_share_of_two_kinds_in_both_orders(tmp_path, columns, mos):
     found = measure_parts(tmp_path, columns)
     assert found.mos_noise_share == pytest.approx(mos, rel=1e-6)
     assert found.power_v2["resistor"] / found.power_v2["mos"] == pytest.approx((1 - mos) / mos, rel=1e-6)
 
 
+@pytest.mark.parametrize("first, second", [
+    ({NFET: 3e-6, RESISTOR: 1e-6}, {NFET: 1e-6, RESISTOR: 1e-6}),
+    ({NFET: 1e-6, RESISTOR: 1e-6}, {NFET: 3e-6, RESISTOR: 1e-6})])
+def test_share_weighs_the_sweeps_by_power(tmp_path, first, second):
+    # (9 + 1) / (10 + 2), not the mean of 0.9 and 0.5
+    assert measure_parts(tmp_path, first, second).mos_noise_share == pytest.approx(10 / 12, rel=1e-6)
+
+
 def test_share_of_both_fets(tmp_path):
-    found = measure_parts(tmp_path, {NFET: 2e-7, PFET: 1e-7, RESISTOR: 2e-7})
+    found = measure_parts(tmp_path, {NFET: 2e-6, PFET: 1e-6, RESISTOR: 2e-6})
     assert found.mos_noise_share == pytest.approx(5 / 9, rel=1e-6)
 
 
 def test_share_without_mos(tmp_path):
-    assert measure_parts(tmp_path, {RESISTOR: 2e-7, "onoise_r.xdut.x7.x0.rhead": 1e-7}).mos_noise_share == 0
+    assert measure_parts(tmp_path, {RESISTOR: 2e-6, "onoise_total_r.xdut.x7.x0.rhead": 1e-6}).mos_noise_share == 0
 
 
 def test_generators_inside_their_device(tmp_path):
     # each device's generators add up to its own sum, which alone counts
-    columns = {NFET: 5e-7, NFET + ".1overf": 4e-7, NFET + ".id": 3e-7,
-               RESISTOR: 5e-7, RESISTOR + "_thermal": 5e-7, RESISTOR + "_1overf": 0.0}
-    found = measure_parts(tmp_path, columns, total=math.sqrt(5e-7 ** 2 + 5e-7 ** 2))
+    columns = {NFET: 5e-6, NFET + ".1overf": 4e-6, NFET + ".id": 3e-6,
+               RESISTOR: 5e-6, RESISTOR + "_thermal": 5e-6, RESISTOR + "_1overf": 0.0}
+    found = measure_parts(tmp_path, columns, totals=(math.sqrt(50) * 1e-6,) * 2, ratio=2)
     assert found.mos_noise_share == pytest.approx(0.5, rel=1e-6)
 
 
 def test_generator_of_a_missing_device_counts_once(tmp_path):
-    found = measure_parts(tmp_path, {NFET + ".1overf": 3e-7, RESISTOR: 1e-7})
+    found = measure_parts(tmp_path, {NFET + ".1overf": 3e-6, RESISTOR: 1e-6})
     assert found.mos_noise_share == pytest.approx(0.9, rel=1e-6)
 
 
+def test_input_referred_columns_passed_over(tmp_path):
+    # a device's noise referred to the input counts nowhere
+    measure_parts(tmp_path, {NFET: 1e-6, RESISTOR: 1e-6})
+    input_nfet = "inoise_total" + NFET[len("onoise_total"):]
+    write_parts(tmp_path / noise.PARTS, [{NFET: 1e-6, input_nfet: 1e-3, RESISTOR: 1e-6}] * 2,
+                totals=(math.sqrt(2) * 1e-6,) * 2)
+    assert noise.measure(str(tmp_path / "noise.dat")).mos_noise_share == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("sweep", [0, 1])
 @pytest.mark.parametrize("power, accepted", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
-def test_sum_against_total_at_the_limit(tmp_path, power, accepted):
-    # the parts carry the given multiple of the total's noise power
-    columns = {NFET: 2e-7 * math.sqrt(power), RESISTOR: 1e-7 * math.sqrt(power)}
-    total = math.sqrt(2e-7 ** 2 + 1e-7 ** 2)
+def test_sweep_against_its_total_at_the_limit(tmp_path, sweep, power, accepted):
+    # one sweep's parts carry the given multiple of its onoise_total squared
+    columns = {NFET: 2e-6, RESISTOR: 1e-6}
+    totals = [None, None]
+    totals[sweep] = math.sqrt(5 / power) * 1e-6
     if accepted:
-        assert measure_parts(tmp_path, columns, total).mos_noise_share == pytest.approx(0.8 * power, rel=1e-6)
+        assert measure_parts(tmp_path, columns, totals=totals).mos_noise_share == pytest.approx(0.8, rel=1e-6)
     else:
-        with pytest.raises(noise.NoiseError, match=f"add up to {100 * power:.3f} % of ngspice's total"):
-            measure_parts(tmp_path, columns, total)
+        words = f"the {noise.SWEEPS[sweep]} sweep add up to {100 * power:.3f} % of its onoise_total"
+        with pytest.raises(noise.NoiseError, match=words):
+            measure_parts(tmp_path, columns, totals=totals)
+
+
+def test_sweep_without_total(tmp_path):
+    with pytest.raises(noise.NoiseError, match="the second sweep add up to 5e-12 V2 against 0"):
+        measure_parts(tmp_path, {NFET: 2e-6, RESISTOR: 1e-6}, totals=(None, 0.0))
+
+
+@pytest.mark.parametrize("power, accepted", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_parts_against_the_spectrum_at_the_limit(tmp_path, power, accepted):
+    # both sweeps' parts carry the given multiple of the spectrum's integral
+    columns = {NFET: 2e-6, RESISTOR: 1e-6}
+    if accepted:
+        assert measure_parts(tmp_path, columns, ratio=power).mos_noise_share == pytest.approx(0.8, rel=1e-6)
+    else:
+        with pytest.raises(noise.NoiseError, match=f"both sweeps add up to {100 * power:.3f} % of the integral"):
+            measure_parts(tmp_path, columns, ratio=power)
 
 
 @pytest.mark.parametrize("name, words", [
-    ("onoise_d.xdut.x40.d0", "a device of element d, neither mos nor resistor"),
-    ("onoise.q.xdut.x41.q0", "a device of element q, neither mos nor resistor"),
-    ("onoise_c1", "a device of element c, neither mos nor resistor"),
+    ("onoise_total_d.xdut.x40.d0", "a device of element d, neither mos nor resistor"),
+    ("onoise_total.q.xdut.x41.q0", "a device of element q, neither mos nor resistor"),
+    ("onoise_total_c1", "a device of element c, neither mos nor resistor"),
     ("vout", "not a noise contribution"),
-    ("onoise", "not a noise contribution"),
-    ("onoise-m.xdut.x27", "not a noise contribution")])
+    ("frequency", "not a noise contribution"),
+    ("onoise_spectrum", "not a noise contribution"),
+    ("onoise_total_", "not a noise contribution"),
+    ("onoise_total-m.xdut.x27", "not a noise contribution")])
 def test_contribution_that_cannot_be_classed(tmp_path, name, words):
     with pytest.raises(noise.NoiseError, match=words):
-        measure_parts(tmp_path, {NFET: 2e-7, name: 1e-7, RESISTOR: 1e-7})
+        measure_parts(tmp_path, {NFET: 2e-6, name: 1e-6, RESISTOR: 1e-6})
 
 
 def test_no_device_among_the_columns(tmp_path):
-    with pytest.raises(noise.NoiseError, match="no device's noise contribution"):
-        measure_parts(tmp_path, {"onoise_spectrum": 1e-7}, total=1e-7)
+    # the integrated plots as ngspice writes them without a summary
+    hz = dense_hz()
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), 1e-7), parts=False)
+    write_parts(tmp_path / noise.PARTS, [{}, {}], totals=(4e-5, 6e-5))
+    refused(tmp_path / "noise.dat", "no device's noise contribution")
 
 
 def parts_lines(tmp_path):
-    measure_parts(tmp_path, {NFET: 2e-7, RESISTOR: 1e-7})
+    measure_parts(tmp_path, {NFET: 2e-6, RESISTOR: 1e-6})
     return (tmp_path / noise.PARTS).read_text().splitlines()
 
 
+def last_value(line, value):
+    return line.rsplit(" ", 1)[0] + " " + value
+
+
 @pytest.mark.parametrize("edit, words", [
-    (lambda lines: [line.replace(" frequency ", " freq ", 1) for line in lines], "not a header that begins"),
-    (lambda lines: [lines[0].replace("x27", "x28")] + lines[1:], "differs from the first one"),
-    (lambda lines: lines[:100] + [lines[100] + " 1.0e-07"] + lines[101:], "4 columns, 3 expected"),
-    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0]] + lines[101:], "2 columns, 3 expected"),
-    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0] + " 1.0e-0x7"] + lines[101:], "not a number"),
-    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0] + " nan"] + lines[101:], "negative or not a number"),
-    (lambda lines: lines[:100] + [lines[100].rsplit(" ", 1)[0] + " -1.0e-07"] + lines[101:], "negative or not a number"),
-    (lambda lines: lines[:100] + lines[101:], "not on the frequencies of the output spectrum"),
-    (lambda lines: lines[:1], "no data under the header"),
-    (lambda lines: [], "not a header that begins")])
+    (lambda lines: [], "0 lines, a header and a row for each of 2 sweeps"),
+    (lambda lines: lines[:2], "2 lines"),
+    (lambda lines: lines[:3], "3 lines"),
+    (lambda lines: lines + lines[2:], "6 lines"),
+    (lambda lines: [lines[1], lines[0]] + lines[2:], "line 1: no onoise_total in the header"),
+    (lambda lines: lines[:2] + [lines[2].replace(" onoise_total ", " onoise_sum ")] + lines[3:],
+     "line 3: no onoise_total in the header"),
+    (lambda lines: [lines[0], lines[1] + " 1.0e-06"] + lines[2:], "line 2: 6 columns, 5 expected"),
+    (lambda lines: [lines[0], lines[1].rsplit(" ", 1)[0]] + lines[2:], "line 2: 4 columns, 5 expected"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "1.0e-0x6")], "line 4: not a number"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "nan")], "line 4: a noise voltage is negative or not a number"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "inf")], "line 4: a noise voltage is negative or not a number"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "-1.0e-06")], "line 4: a noise voltage is negative"),
+    (lambda lines: [lines[0], " 1.1e-06 " + lines[1].split(" ", 2)[2]] + lines[2:],
+     "line 2: .* twice, with 1.1e-06 and 1e-06")])
 def test_garbled_contributions(tmp_path, edit, words):
     lines = parts_lines(tmp_path)
     (tmp_path / noise.PARTS).write_text("\n".join(edit(lines)) + "\n")
     refused(tmp_path / "noise.dat", words)
-
-
-def test_contributions_on_other_frequencies(tmp_path):
-    parts_lines(tmp_path)
-    hz = dense_hz()
-    hz[200] *= 1.001
-    write_parts(tmp_path / noise.PARTS, hz, {NFET: np.full(len(hz), 2e-7), RESISTOR: np.full(len(hz), 1e-7)})
-    refused(tmp_path / "noise.dat", "not on the frequencies of the output spectrum")
 
 
 def test_missing_contributions(tmp_path):
@@ -383,4 +437,4 @@ def test_schematic_parts_against_the_total(schematic_run):
     hz, density = noise.read(str(folder / "noise.dat"))
     total = noise.integrate(hz, density)
     assert sum(result.power_v2.values()) == pytest.approx(total, rel=0.01)
-    assert found["mos_noise_share"] == pytest.approx(result.power_v2["mos"] / total, rel=1e-5)
+    assert found["mos_noise_share"] == pytest.approx(result.power_v2["mos"] / sum(result.power_v2.values()), rel=1e-5)
