@@ -174,7 +174,7 @@ The benches are listed in the following table.
 | `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 100 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `cmloop`      | unity-gain differential feedback with the input common mode held at vcm + `vicm_mv`, the CMFB loop broken between `cms` and `cmi` by a Middlebrook probe, the same sweep | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `hd3`         | flf_stage1, 500 kHz sine for 1 Vpp differential at x1, input common mode `vin_cm_mv` off vcm, `idac_ua` drawn from each summing node, FFT of four coherent periods | hd3_dbc, hd2_dbc, vout_vpp |
-| `noise`       | flf_stage1, .noise at the differential output from 10 Hz to 500 kHz, against a 600 mV peak differential sine, with every device's contribution | vn_uv, dr_db, mos_noise_share |
+| `noise`       | flf_stage1, .noise at the differential output from 10 Hz to 500 kHz, against a 600 mV peak differential sine, with each device's noise integrated by ngspice | vn_uv, dr_db, mos_noise_share |
 
 In op and startup_ota each input follows the opposite output, so the false low
 state of the OTA (outputs and inputs near ground, tail off) is a solution of
@@ -362,20 +362,35 @@ swept at 100 points a decade to 100 kHz and then in 1 kHz steps from
 the trapezoid rule in log frequency, which is exact for 1/f noise. It prints
 vn_uv and dr_db = 20 log10((0.6 V / sqrt 2) / vn).
 
-The deck asks ngspice for a noise summary at every frequency point, so the
-output density of every device and of each of its generators is kept as well.
-The deck writes them all to `noise_parts.dat` over the same two sweeps, in the
-format of `noise.dat` with the header written again before the second sweep.
+The deck asks ngspice for a noise summary at every frequency point, so
+ngspice also integrates the output noise of every device and of each of its
+generators over each sweep. These values go in the integrated plots, noise2
+for the first sweep and noise4 for the second, in rms volts, beside
+onoise_total and inoise_total. The deck writes the two plots to
+`noise_parts.dat`, each as one header line and one row. The first column is
+ngspice's default scale of the plot, a copy of some other column, so every
+column is read by its name. A summary count above 1 would shorten the
+spectral plot to the summary points, so the count stays at 1.
+
 The post script classes each device by the element letter that begins its
-flattened name, m for a MOSFET and r for a resistor. The kit's nfet_01v8 and
-pfet_01v8 are subcircuits around one M element (m.xdut.x27.msky130_fd_pr__nfet_01v8
-in the extracted stage), and res_high_po is a subcircuit of two R elements
-(rhead and rbody). The class therefore follows the device model, while the
-instance names differ between the schematic and Magic's extraction. A
-generator's column (the device's name followed by .1overf, .id, _thermal and
-the like) lies inside the device's own sum and is not counted again.
-mos_noise_share is the MOS devices' noise power from 10 Hz to 500 kHz over
-the power of onoise_spectrum, both integrated by the same rule.
+flattened name, m for a MOSFET and r for a resistor. BSIM4 devices are named
+onoise_total.m.xdut.x3.msky130_fd_pr__nfet_01v8 in the extracted stage, and
+resistors and MOS levels 1 to 3 onoise_total_r.xdut.x5.x0.rbody. The kit's
+nfet_01v8 and pfet_01v8 are subcircuits around one M element, and
+res_high_po is a subcircuit of two R elements (rhead and rbody). The class
+therefore follows the device model, while the instance names differ between
+the schematic and Magic's extraction. A generator's column (the device's
+name followed by .1overf, .id, _thermal and the like) lies inside the
+device's own sum and is not counted again, and the input-referred columns
+(inoise_total and its parts) are not counted at all. A device's noise power
+is the square of its value, and mos_noise_share is the MOS devices' power
+over that of every device, both added over the two sweeps.
+
+Two sums are checked, each within 1 % of the power. In each sweep the
+devices must add up to that sweep's onoise_total squared. Over both sweeps
+they must add up to the integral of onoise_spectrum from `noise.dat`. That
+integral also spans the step from 100 kHz to 101 kHz, which neither of
+ngspice's integrals holds, so the devices read about 0.1 % low against it.
 
 The script prints no figure and exits with 1 in the cases given in the
 following table.
@@ -383,11 +398,11 @@ following table.
 | Refused when                                                   | Because |
 |----------------------------------------------------------------|---------|
 | the spectrum does not run from exactly 10 Hz to 500 kHz, or a step is wider than 5 % | the integral would not be that of the band |
-| either file is missing, has no header of its own, a row of another column count, or a density that is negative or not a number | the data are not those the deck writes |
-| the two headers of `noise_parts.dat` differ, or its frequencies are not those of `noise.dat` | the columns of the two sweeps, or the two files, would not match |
+| `noise.dat` is missing, has no header of its own, a row of another column count, or a density that is negative or not a number | the data are not those the deck writes |
+| `noise_parts.dat` is missing, is not two pairs of a header and a row, has a header without onoise_total, a row of another length than its header, a value that is negative or not a finite number, or one name twice with two values | the data are not those the deck writes |
 | a column is no noise contribution, or its device is neither an M nor an R element | noise of an unknown kind would be left out of the share |
-| no device's contribution is found                              | the deck ran without the summary |
-| the devices' sums differ from ngspice's total by more than 1 % of its power | a device is missing or counted twice |
+| no device's contribution is found in a sweep                   | the deck ran without the summary |
+| a sweep's devices differ from its onoise_total squared, or both sweeps' devices from the integral of onoise_spectrum, by more than 1 % of that power | a device is missing or counted twice, or the two files are not of the same run |
 
 `tests/test_fft.py` and `tests/test_noise.py` run both decks on stand-in
 stages (`tests/cases/benches/stage_*.spice`). An OTA of y = a1 e + a3 e^3 in
@@ -398,15 +413,19 @@ record, and ngspice's own integration of the same spectrum agrees within
 0.001 %. The same stand-in reads mos_noise_share = 0. A stand-in with 10 kohm
 from each output to vcm and the drain of a level-1 nfet of gm = 100 uS on x1p
 reads 0.25, which is gm R / (3 + gm R). Synthetic files hold a MOS and a
-resistor contribution of unequal size in both column orders, sums of the parts
-just inside and just past 1 % of the total on both sides, and the refusals of
-the table above.
+resistor contribution of unequal size in both column orders, sweeps of
+unequal share in both orders (the share weighs them by power), generators
+under their device and one without it, both sums just inside and just past
+1 % on both sides (each sweep's for either sweep), and the refusals of the
+table above.
 
 The test also runs the deck on the schematic of flf_stage1 at tt and 27 C
-with ngspice directly (25 to 30 s with the machine's load average near 19).
-The resistors' part reads 137.47 uV, 0.16 dB under the formula's 139.971 uV,
-against a limit of 0.5 dB, and the parts add up to ngspice's total within
-1e-10 of its power, against a limit of 1 %.
+with ngspice directly (19 s with the machine's load average near 13). The
+resistors' part reads 137.22 uV, 0.17 dB under the formula's 139.971 uV,
+against a limit of 0.5 dB. Each sweep's devices add up to its onoise_total
+squared within 2e-9 of the power, and both sweeps' devices read 0.120 %
+under the integral of onoise_spectrum, the 100 kHz to 101 kHz step being
+0.120 % of it, against a limit of 1 %.
 
 The rows read as follows on the schematic, from `signoff sim
 signoff/integrator_1v8.toml hd3 noise --schematic -j 3`.
@@ -431,9 +450,10 @@ largest at -40 C. The row leaves -40 C out because the total noise is lowest
 and the dynamic range highest there. The row reads as follows after
 extraction, from `signoff sim signoff/integrator_1v8.toml noise --corner
 tt,ss,ff,sf,fs --at temp=27,125 --samples 0 -j 3 --out
-build/signoff/noise-share` at 53a2e42. It is unmet and pending, at 0.981 at
-ss, 27 C. The -40 C points were not run, nor was the share run on the
-schematic at any corner other than tt, 27 C.
+build/signoff/noise-share` at fae3ed7. It is unmet and pending, at 0.981 at
+ss, 27 C, and the least share is 0.973 at ff, 125 C. The -40 C points were
+not run, nor was the share run on the schematic at any corner other than tt,
+27 C.
 
 | Corner | 27 C  | 125 C |
 |--------|-------|-------|
@@ -443,36 +463,52 @@ schematic at any corner other than tt, 27 C.
 | sf     | 0.979 | 0.974 |
 | fs     | 0.980 | 0.974 |
 
+At all ten points each sweep's devices add up to its onoise_total squared
+within 4e-11 of the power. Both sweeps' devices read 0.097 % to 0.135 % under
+the integral of onoise_spectrum, and the 100 kHz to 101 kHz step accounts
+for this within 3e-6 of the integral at every point.
+
 The contributions of the same run at tt and 27 C are grouped in the
 following table. The extracted devices carry Magic's names, so they were
 grouped by their nets with a scratch script that is not committed: the input
 pair by a gate on iip or iin, the stage-one loads as pfets on o1p or o1n, the
 pull-downs as nfets gated by ibias on o1p or o1n, and every other MOS device
-under others (the load's own reference among them). The output noise is
-951.22 uV.
+under others (the load's own reference among them). The devices add up to
+950.66 uV over the two sweeps, and the output noise is 951.22 uV.
 
-| Group           | Share of the output noise power | Noise in the band |
-|-----------------|---------------------------------|-------------------|
-| input pair      | 0.867                           | 885.5 uV          |
-| stage-one loads | 0.085                           | 277.6 uV          |
-| pull-downs      | 0.027                           | 157.0 uV          |
-| other MOS       | 0.0005                          | 21.8 uV           |
-| resistors       | 0.020                           | 136.1 uV          |
+| Group           | Share of the devices' noise power | Noise in the two sweeps |
+|-----------------|-----------------------------------|-------------------------|
+| input pair      | 0.867                             | 885.0 uV                |
+| stage-one loads | 0.085                             | 277.5 uV                |
+| pull-downs      | 0.027                             | 156.9 uV                |
+| other MOS       | 0.0005                            | 21.8 uV                 |
+| resistors       | 0.020                             | 135.8 uV                |
 
-Flicker noise (the .1overf generators) makes 0.971 of the output noise power
-and the MOS channel's thermal noise 0.009. The resistors' part of 136.08 uV
-lies 0.25 dB under the formula's 139.971 uV.
+Flicker noise (the .1overf generators) makes 0.971 of the devices' noise
+power and the MOS channel's thermal noise 0.009. The resistors' part of
+135.83 uV lies 0.26 dB under the formula's 139.971 uV.
 
-The contributions cost run time and disk. `noise_parts.dat` holds 5636
-columns, 81.7 MB a run and 785 MiB for the ten runs above. The ten runs
-took 65 s before the change (the same command at b6496c5, into
-build/signoff/noise-share-before) and 128 s and 148 s in two runs after it,
-each with the extraction and with the machine's load average between 15 and
-22 on its 8 cores. Copies of the tt, 27 C run folder with signoff's
-.spiceinit were run three times each, alternating the deck and post script of
-b6496c5 with those of 53a2e42, at a load average near 18. ngspice took 6.3 to
-10.1 s and the post script 0.3 to 0.6 s before, and 11.0 to 14.8 s and 5.7 to
-6.9 s with the contributions, so one run takes about 2.3 times as long.
+`noise_parts.dat` holds 11267 columns in each of its two rows, the output
+and the input-referred noise of every device and generator, 1.49 MB a run
+and 14.9 MB for the ten runs above. The ten runs took 69 s and 57 s in two
+runs of the command, the first on the same deck and post script before their
+commit, each with the extraction and with the machine's load average between
+14 and 22 on its 8 cores. Earlier runs of the same command took 65 s at
+b6496c5 and 128 s and 148 s at 53a2e42, at a load average between 15 and 22. Copies of the tt, 27 C run
+folder with signoff's .spiceinit were run three times each, one run at a
+time in a rotating order, with the deck and post script of b6496c5 (no
+share), of 53a2e42 (every device's spectrum in `noise_parts.dat`) and of
+fae3ed7, at a load average of 16 to 19. The times are given in the following
+table as the least to the greatest of the three.
+
+| Deck    | ngspice wall   | ngspice CPU    | Post script wall | Contributions file |
+|---------|----------------|----------------|------------------|--------------------|
+| b6496c5 | 8.9 to 9.5 s   | 8.8 to 9.5 s   | 0.3 to 0.7 s     | none               |
+| 53a2e42 | 12.6 to 15.7 s | 12.5 to 15.5 s | 6.8 to 8.6 s     | 81.7 MB            |
+| fae3ed7 | 9.5 to 10.6 s  | 9.3 to 10.4 s  | 0.5 to 0.9 s     | 1.49 MB            |
+
+One run with the share therefore takes about 1.1 times as long as one
+without it, against 2.3 times with every device's spectrum.
 
 ## gm/ID tables
 
