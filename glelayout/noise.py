@@ -1,19 +1,20 @@
 # ==============================================================================
-#  noise.py    Output noise and dynamic range from a noise spectrum
+#  noise.py    Output noise, dynamic range and the MOS share of the noise
 # ==============================================================================
 
 import argparse
 import math
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from . import post
 
-FIGURES = ("vn_uv", "dr_db")
+FIGURES = ("vn_uv", "dr_db", "mos_noise_share")
 DATA = "noise.dat"
+PARTS = "noise_parts.dat"
 HEADER = ["frequency", "onoise_spectrum"]
 
 # band of the dynamic_range row and its full-scale sine, peak differential
@@ -24,6 +25,29 @@ FULL_SCALE_V = 0.6
 # widest ratio of neighbouring frequencies that the integration accepts
 MAX_STEP_RATIO = 1.05
 
+# Each device is classed by the element letter that begins its flattened
+# name in ngspice (m.xdut.x27.msky130_fd_pr__nfet_01v8), because that letter
+# selects its device model whatever the instance is called. The schematic's
+# names and Magic's extracted ones therefore class alike.
+KINDS = {"m": "mos", "r": "resistor"}
+MOS = "mos"
+
+# integrated plot of each sweep
+TOTAL = "onoise_total"
+INPUT_TOTAL = "inoise_total"
+SWEEPS = ("first", "second")
+
+# Generators that ngspice lists under a device beside the device's own sum:
+# BSIM4 names them after a dot (.id, .1overf), the resistor and MOS levels 1
+# to 3 after an underscore (_thermal, _1overf).
+GENERATORS = frozenset(["id", "1overf", "thermal", "rd", "rs", "rg", "rbps", "rbpd", "rbpb", "rbsb", "rbdb",
+                        "igs", "igd", "igb"])
+
+# Largest gap between the devices' noise power and a total, a fraction of
+# the total. It holds for each sweep against ngspice's onoise_total, and for
+# both sweeps against the integral of onoise_spectrum.
+SUM_TOLERANCE = 0.01
+
 
 class NoiseError(ValueError):
     pass
@@ -33,7 +57,13 @@ class NoiseError(ValueError):
 class Noise:
     vn_uv: float
     dr_db: float
+    mos_noise_share: float = math.nan
+    power_v2: dict = field(default_factory=dict)
 
+
+# ------------------------------------------------------------------------------
+#  Integration and the output spectrum
+# ------------------------------------------------------------------------------
 
 def integrate(hz, density):
     """Mean-square voltage of a density in V/sqrt(Hz), trapezoidal in log
@@ -89,14 +119,105 @@ def read(path):
     return hz, density
 
 
+# ------------------------------------------------------------------------------
+#  Contributions of each device
+# ------------------------------------------------------------------------------
+
+def read_parts(path):
+    """Integrated output noise of each sweep by column name, in rms volts,
+    from the two header and row pairs that the deck wrote with wrdata all.
+    The first column is ngspice's default scale of the plot, a copy of some
+    other column, so only the names are relied on."""
+    if not os.path.isfile(path):
+        raise NoiseError(f"{path}: no noise contributions")
+    with open(path) as handle:
+        lines = [(number, line.split()) for number, line in enumerate(handle, start=1) if line.strip()]
+    if len(lines) != 2 * len(SWEEPS):
+        raise NoiseError(f"{path}: {len(lines)} lines, a header and a row for each of {len(SWEEPS)} sweeps expected")
+
+    sweeps = []
+    for (_, header), (number, row) in zip(lines[0::2], lines[1::2]):
+        if TOTAL not in header:
+            raise NoiseError(f"{path}, line {number - 1}: no {TOTAL} in the header")
+        if len(row) != len(header):
+            raise NoiseError(f"{path}, line {number}: {len(row)} columns, {len(header)} expected")
+        try:
+            values = [float(field) for field in row]
+        except ValueError:
+            raise NoiseError(f"{path}, line {number}: not a number")
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise NoiseError(f"{path}, line {number}: a noise voltage is negative or not a number")
+        found = {}
+        for name, value in zip(header, values):
+            if found.setdefault(name, value) != value:
+                raise NoiseError(f"{path}, line {number}: {name} twice, with {found[name]:g} and {value:g}")
+        sweeps.append(found)
+    return sweeps
+
+
+def devices(names):
+    """Name and kind of every device's own sum among the columns. A
+    generator's column (the device's name, a dot or underscore, a generator)
+    lies inside its device's sum and is passed over."""
+    present = set(names)
+    found = []
+    for name in names:
+        if name == TOTAL or name == INPUT_TOTAL or name.startswith((INPUT_TOTAL + ".", INPUT_TOTAL + "_")):
+            continue
+        start = len(TOTAL) + 1
+        if len(name) <= start or not name.startswith(TOTAL) or name[start - 1] not in "._":
+            raise NoiseError(f"{name}: not a noise contribution")
+        cut = max(name.rfind("."), name.rfind("_"))
+        if name[cut + 1:] in GENERATORS and name[:cut] in present:
+            continue
+        kind = KINDS.get(name[start].lower())
+        if kind is None:
+            raise NoiseError(f"{name}: a device of element {name[start]}, neither {' nor '.join(sorted(KINDS.values()))}")
+        found.append((name, kind))
+    if not found:
+        raise NoiseError("no device's noise contribution")
+    return found
+
+
+def share(total_v2, sweeps):
+    """Noise power of each kind of device over both sweeps, and the MOS
+    devices' share of it. total_v2 is the integral of onoise_spectrum."""
+    by_kind = {kind: 0.0 for kind in KINDS.values()}
+    for sweep, values in zip(SWEEPS, sweeps):
+        parts = 0.0
+        for name, kind in devices(list(values)):
+            by_kind[kind] += values[name] ** 2
+            parts += values[name] ** 2
+        total = values[TOTAL] ** 2
+        if abs(parts - total) > SUM_TOLERANCE * total:
+            found = f"{100 * parts / total:.3f} %" if total > 0 else f"{parts:.4g} V2 against 0"
+            raise NoiseError(f"the devices of the {sweep} sweep add up to {found} of its {TOTAL} squared, "
+                             f"not within {100 * SUM_TOLERANCE:g} %")
+
+    # ngspice integrates each sweep alone and leaves out the step from 100
+    # to 101 kHz, which the integral of the spectrum spans, about 0.1 % of
+    # the power at tt, so the check allows for it within its 1 %
+    parts = sum(by_kind.values())
+    if abs(parts - total_v2) > SUM_TOLERANCE * total_v2:
+        raise NoiseError(f"the devices of both sweeps add up to {100 * parts / total_v2:.3f} % of the integral "
+                         f"of onoise_spectrum, not within {100 * SUM_TOLERANCE:g} %")
+    return by_kind[MOS] / parts, by_kind
+
+
 def measure(path):
-    return judge(*read(path))
+    """Figures from the output spectrum and, beside it, the contributions."""
+    hz, density = read(path)
+    found = judge(hz, density)
+    sweeps = read_parts(os.path.join(os.path.dirname(path), PARTS))
+    found.mos_noise_share, found.power_v2 = share(integrate(hz, density), sweeps)
+    return found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m glelayout.noise",
-                                     description="output noise and dynamic range from the noise bench's spectrum")
-    parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}")
+                                     description="output noise, dynamic range and the MOS share of the noise "
+                                                 "from the noise bench's spectra")
+    parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}, with {PARTS} beside it")
     args = parser.parse_args(argv)
     return post.run("glelayout.noise", args.data,
                     lambda data: {name: getattr(measure(data), name) for name in FIGURES},

@@ -1,5 +1,5 @@
 # ==============================================================================
-#  test_noise.py    Noise integration and the noise deck
+#  test_noise.py    Noise integration, MOS share and the noise deck
 # ==============================================================================
 
 import math
@@ -18,14 +18,45 @@ from glelayout import noise
 BOLTZMANN = 1.380649e-23
 RECORD = os.path.join(ROOT, "design", "flf_stage1.toml")
 
+# integrated contributions as ngspice names them in the bench's stage
+NFET = "onoise_total.m.xdut.x27.msky130_fd_pr__nfet_01v8"
+PFET = "onoise_total.m.xdut.x6.msky130_fd_pr__pfet_01v8"
+RESISTOR = "onoise_total_r.xdut.x5.x0.rbody"
+SPLIT_HZ = 100e3
+
 
 def dense_hz(low=noise.LOW_HZ, high=noise.HIGH_HZ, per_decade=100):
     count = int(round(per_decade * math.log10(high / low)))
     return np.geomspace(low, high, count + 1)
 
 
-def write_spectrum(path, hz, density, header="frequency onoise_spectrum"):
+def write_spectrum(path, hz, density, header="frequency onoise_spectrum", parts=True):
+    """The output spectrum and, unless parts is false, one resistor beside
+    it that makes all of its noise, split at 100 kHz into the two sweeps."""
     lines = [" " + header] + [f" {f:.10e} {d:.10e}" for f, d in zip(hz, density)]
+    path.write_text("\n".join(lines) + "\n")
+    if parts:
+        split = int(np.searchsorted(hz, SPLIT_HZ, side="right"))
+        below = noise.integrate(hz[:split], density[:split])
+        above = noise.integrate(hz[split - 1:], density[split - 1:])
+        write_parts(path.parent / noise.PARTS, [{RESISTOR: math.sqrt(below)}, {RESISTOR: math.sqrt(above)}])
+
+
+def write_parts(path, sweeps, totals=(None, None)):
+    """The integrated plot of each sweep as the deck writes it, in rms
+    volts: ngspice's default scale first (a copy of the last column, or of
+    onoise_total without one), inoise_total, onoise_total and the
+    contributions. Each onoise_total is its sweep's contributions added in
+    power unless given."""
+    lines = []
+    for columns, total in zip(sweeps, totals):
+        if total is None:
+            total = math.sqrt(sum(value ** 2 for value in columns.values()))
+        names = list(columns)
+        scale = (names[-1], columns[names[-1]]) if names else ("onoise_total", total)
+        values = [scale[1], 3e-5, total] + [columns[name] for name in names]
+        lines.append(" " + " ".join([scale[0], "inoise_total", "onoise_total"] + names))
+        lines.append(" " + " ".join(f"{value:.10e}" for value in values))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -120,14 +151,172 @@ def test_missing_spectrum(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+#  MOS share from the contributions
+# ------------------------------------------------------------------------------
+
+def measure_parts(tmp_path, first, second=None, totals=(None, None), ratio=1.0):
+    """The figures of both sweeps' contributions, the second like the first
+    unless given, beside a flat spectrum whose integral is their power
+    divided by ratio."""
+    sweeps = [first, first if second is None else second]
+    write_parts(tmp_path / noise.PARTS, sweeps, totals)
+    power = sum(value ** 2 for columns in sweeps for value in columns.values())
+    hz = dense_hz()
+    density = math.sqrt(power / ratio / noise.integrate(hz, np.ones(len(hz))))
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), density), parts=False)
+    return noise.measure(str(tmp_path / "noise.dat"))
+
+
+@pytest.mark.parametrize("columns, mos", [
+    ({NFET: 3e-6, RESISTOR: 1e-6}, 0.9),
+    ({RESISTOR: 1e-6, NFET: 3e-6}, 0.9),
+    ({NFET: 1e-6, RESISTOR: 3e-6}, 0.1),
+    ({RESISTOR: 3e-6, NFET: 1e-6}, 0.1)])
+def test_share_of_two_kinds_in_both_orders(tmp_path, columns, mos):
+    found = measure_parts(tmp_path, columns)
+    assert found.mos_noise_share == pytest.approx(mos, rel=1e-6)
+    assert found.power_v2["resistor"] / found.power_v2["mos"] == pytest.approx((1 - mos) / mos, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [
+    ({NFET: 3e-6, RESISTOR: 1e-6}, {NFET: 1e-6, RESISTOR: 1e-6}),
+    ({NFET: 1e-6, RESISTOR: 1e-6}, {NFET: 3e-6, RESISTOR: 1e-6})])
+def test_share_weighs_the_sweeps_by_power(tmp_path, first, second):
+    # (9 + 1) / (10 + 2), not the mean of 0.9 and 0.5
+    assert measure_parts(tmp_path, first, second).mos_noise_share == pytest.approx(10 / 12, rel=1e-6)
+
+
+def test_share_of_both_fets(tmp_path):
+    found = measure_parts(tmp_path, {NFET: 2e-6, PFET: 1e-6, RESISTOR: 2e-6})
+    assert found.mos_noise_share == pytest.approx(5 / 9, rel=1e-6)
+
+
+def test_share_without_mos(tmp_path):
+    assert measure_parts(tmp_path, {RESISTOR: 2e-6, "onoise_total_r.xdut.x7.x0.rhead": 1e-6}).mos_noise_share == 0
+
+
+def test_generators_inside_their_device(tmp_path):
+    # each device's generators add up to its own sum, which alone counts
+    columns = {NFET: 5e-6, NFET + ".1overf": 4e-6, NFET + ".id": 3e-6,
+               RESISTOR: 5e-6, RESISTOR + "_thermal": 5e-6, RESISTOR + "_1overf": 0.0}
+    found = measure_parts(tmp_path, columns, totals=(math.sqrt(50) * 1e-6,) * 2, ratio=2)
+    assert found.mos_noise_share == pytest.approx(0.5, rel=1e-6)
+
+
+def test_generator_of_a_missing_device_counts_once(tmp_path):
+    found = measure_parts(tmp_path, {NFET + ".1overf": 3e-6, RESISTOR: 1e-6})
+    assert found.mos_noise_share == pytest.approx(0.9, rel=1e-6)
+
+
+def test_input_referred_columns_passed_over(tmp_path):
+    # a device's noise referred to the input counts nowhere
+    measure_parts(tmp_path, {NFET: 1e-6, RESISTOR: 1e-6})
+    input_nfet = "inoise_total" + NFET[len("onoise_total"):]
+    write_parts(tmp_path / noise.PARTS, [{NFET: 1e-6, input_nfet: 1e-3, RESISTOR: 1e-6}] * 2,
+                totals=(math.sqrt(2) * 1e-6,) * 2)
+    assert noise.measure(str(tmp_path / "noise.dat")).mos_noise_share == pytest.approx(0.5, rel=1e-6)
+
+
+@pytest.mark.parametrize("sweep", [0, 1])
+@pytest.mark.parametrize("power, accepted", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_sweep_against_its_total_at_the_limit(tmp_path, sweep, power, accepted):
+    # one sweep's parts carry the given multiple of its onoise_total squared
+    columns = {NFET: 2e-6, RESISTOR: 1e-6}
+    totals = [None, None]
+    totals[sweep] = math.sqrt(5 / power) * 1e-6
+    if accepted:
+        assert measure_parts(tmp_path, columns, totals=totals).mos_noise_share == pytest.approx(0.8, rel=1e-6)
+    else:
+        words = f"the {noise.SWEEPS[sweep]} sweep add up to {100 * power:.3f} % of its onoise_total"
+        with pytest.raises(noise.NoiseError, match=words):
+            measure_parts(tmp_path, columns, totals=totals)
+
+
+def test_sweep_without_total(tmp_path):
+    with pytest.raises(noise.NoiseError, match="the second sweep add up to 5e-12 V2 against 0"):
+        measure_parts(tmp_path, {NFET: 2e-6, RESISTOR: 1e-6}, totals=(None, 0.0))
+
+
+@pytest.mark.parametrize("power, accepted", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_parts_against_the_spectrum_at_the_limit(tmp_path, power, accepted):
+    # both sweeps' parts carry the given multiple of the spectrum's integral
+    columns = {NFET: 2e-6, RESISTOR: 1e-6}
+    if accepted:
+        assert measure_parts(tmp_path, columns, ratio=power).mos_noise_share == pytest.approx(0.8, rel=1e-6)
+    else:
+        with pytest.raises(noise.NoiseError, match=f"both sweeps add up to {100 * power:.3f} % of the integral"):
+            measure_parts(tmp_path, columns, ratio=power)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("onoise_total_d.xdut.x40.d0", "a device of element d, neither mos nor resistor"),
+    ("onoise_total.q.xdut.x41.q0", "a device of element q, neither mos nor resistor"),
+    ("onoise_total_c1", "a device of element c, neither mos nor resistor"),
+    ("vout", "not a noise contribution"),
+    ("frequency", "not a noise contribution"),
+    ("onoise_spectrum", "not a noise contribution"),
+    ("onoise_total_", "not a noise contribution"),
+    ("onoise_total-m.xdut.x27", "not a noise contribution")])
+def test_contribution_that_cannot_be_classed(tmp_path, name, words):
+    with pytest.raises(noise.NoiseError, match=words):
+        measure_parts(tmp_path, {NFET: 2e-6, name: 1e-6, RESISTOR: 1e-6})
+
+
+def test_no_device_among_the_columns(tmp_path):
+    # the integrated plots as ngspice writes them without a summary
+    hz = dense_hz()
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), 1e-7), parts=False)
+    write_parts(tmp_path / noise.PARTS, [{}, {}], totals=(4e-5, 6e-5))
+    refused(tmp_path / "noise.dat", "no device's noise contribution")
+
+
+def parts_lines(tmp_path):
+    measure_parts(tmp_path, {NFET: 2e-6, RESISTOR: 1e-6})
+    return (tmp_path / noise.PARTS).read_text().splitlines()
+
+
+def last_value(line, value):
+    return line.rsplit(" ", 1)[0] + " " + value
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda lines: [], "0 lines, a header and a row for each of 2 sweeps"),
+    (lambda lines: lines[:2], "2 lines"),
+    (lambda lines: lines[:3], "3 lines"),
+    (lambda lines: lines + lines[2:], "6 lines"),
+    (lambda lines: [lines[1], lines[0]] + lines[2:], "line 1: no onoise_total in the header"),
+    (lambda lines: lines[:2] + [lines[2].replace(" onoise_total ", " onoise_sum ")] + lines[3:],
+     "line 3: no onoise_total in the header"),
+    (lambda lines: [lines[0], lines[1] + " 1.0e-06"] + lines[2:], "line 2: 6 columns, 5 expected"),
+    (lambda lines: [lines[0], lines[1].rsplit(" ", 1)[0]] + lines[2:], "line 2: 4 columns, 5 expected"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "1.0e-0x6")], "line 4: not a number"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "nan")], "line 4: a noise voltage is negative or not a number"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "inf")], "line 4: a noise voltage is negative or not a number"),
+    (lambda lines: lines[:3] + [last_value(lines[3], "-1.0e-06")], "line 4: a noise voltage is negative"),
+    (lambda lines: [lines[0], " 1.1e-06 " + lines[1].split(" ", 2)[2]] + lines[2:],
+     "line 2: .* twice, with 1.1e-06 and 1e-06")])
+def test_garbled_contributions(tmp_path, edit, words):
+    lines = parts_lines(tmp_path)
+    (tmp_path / noise.PARTS).write_text("\n".join(edit(lines)) + "\n")
+    refused(tmp_path / "noise.dat", words)
+
+
+def test_missing_contributions(tmp_path):
+    hz = dense_hz()
+    write_spectrum(tmp_path / "noise.dat", hz, np.full(len(hz), 1e-7), parts=False)
+    refused(tmp_path / "noise.dat", "no noise contributions")
+
+
+# ------------------------------------------------------------------------------
 #  noise deck on a stand-in stage
 # ------------------------------------------------------------------------------
 
 STAND_IN = ".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n.include {path}\n"
 
 
-def run(tmp_path, edit=None):
-    header = STAND_IN.format(path=os.path.join(CASES, "stage_linear.spice"))
+def run(tmp_path, edit=None, case="stage_linear.spice", header=None):
+    if header is None:
+        header = STAND_IN.format(path=os.path.join(CASES, case))
     spice = run_bench(tmp_path, "noise", header, edit=edit)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     post = subprocess.run([sys.executable, "-m", "glelayout.noise"], capture_output=True, text=True,
@@ -179,3 +368,73 @@ def test_deck_without_spectrum(tmp_path):
     found, _, post = run(tmp_path, edit=lambda body: body.replace("wrdata noise.dat", "* "))
     assert post.returncode != 0 and found == {}
     assert "no noise data" in post.stderr
+
+
+def test_stand_in_with_noiseless_ota(tmp_path):
+    found, spice, post = run(tmp_path)
+    assert found["mos_noise_share"] == 0, spice.stdout[-2000:] + post.stderr
+
+
+def test_stand_in_with_known_mos_noise(tmp_path):
+    # 8/3 kT gm of the nfet and 4 kT / R of each resistor, at x1p or x1n
+    # through the same R and load: gm R / (3 + gm R) with gm R = 1
+    found, spice, post = run(tmp_path, case="stage_mos_noise.spice")
+    assert found["mos_noise_share"] == pytest.approx(0.25, rel=1e-3), spice.stdout[-2000:] + post.stderr
+
+
+def test_deck_without_contributions(tmp_path):
+    found, _, post = run(tmp_path, edit=lambda body: body.replace("wrdata noise_parts.dat", "* "))
+    assert post.returncode != 0 and found == {}
+    assert "no noise contributions" in post.stderr
+
+
+def test_deck_without_summary(tmp_path):
+    # without a summary at every point ngspice keeps no device's density
+    found, _, post = run(tmp_path, edit=lambda body: body.replace(" 100k 1\n", " 100k\n").replace(" 500k 1\n", " 500k\n"))
+    assert post.returncode != 0 and found == {}
+    assert "no device's noise contribution" in post.stderr
+
+
+# ------------------------------------------------------------------------------
+#  flf_stage1 at tt against the resistor formula and ngspice's total
+# ------------------------------------------------------------------------------
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_LIBRARY = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+STAGE = os.path.join(ROOT, "build", "spice", "flf_stage1.spice")
+
+KIT = """.lib {library} tt
+.temp 27
+.param vdd=1.8
+.include {root}/design/ota_miller.param
+.include {stage}
+"""
+
+
+@pytest.fixture(scope="module")
+def schematic_run(tmp_path_factory):
+    """One noise run of the schematic at tt and 27 C, the post script's
+    figures and the run's own reading of its files."""
+    for path, what in ((STAGE, "is not built; run make first"), (KIT_LIBRARY, "is missing")):
+        if not os.path.isfile(path):
+            pytest.fail(f"{path} {what}")
+    folder = tmp_path_factory.mktemp("schematic")
+    found, spice, post = run(folder, header=KIT.format(library=KIT_LIBRARY, root=ROOT, stage=STAGE))
+    assert list(found) == list(noise.FIGURES), spice.stdout[-2000:] + spice.stderr[-2000:] + post.stderr
+    return found, noise.measure(str(folder / "noise.dat")), folder
+
+
+def test_schematic_resistor_part_against_the_formula(schematic_run):
+    with open(RECORD, "rb") as handle:
+        record = tomllib.load(handle)
+    _, result, _ = schematic_run
+    resistor_uv = math.sqrt(result.power_v2["resistor"]) * 1e6
+    assert 20 * math.log10(resistor_uv / record["noise"]["vn_uv"]) == pytest.approx(0, abs=0.5)
+
+
+def test_schematic_parts_against_the_total(schematic_run):
+    found, result, folder = schematic_run
+    hz, density = noise.read(str(folder / "noise.dat"))
+    total = noise.integrate(hz, density)
+    assert sum(result.power_v2.values()) == pytest.approx(total, rel=0.01)
+    assert found["mos_noise_share"] == pytest.approx(result.power_v2["mos"] / sum(result.power_v2.values()), rel=1e-5)
