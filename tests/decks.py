@@ -2,6 +2,7 @@
 #  decks.py    Bench decks run on stand-ins in the tests
 # ==============================================================================
 
+import math
 import os
 import re
 import shutil
@@ -32,3 +33,26 @@ def run_bench(tmp_path, bench, header, params="", edit=None):
 
 def figures(text):
     return {name: float(value) for name, value in FIGURE.findall(text)}
+
+
+# The last period of a ring up to 1 GHz is read at no less than cos(pi/20)
+# of its peak on the decks' grid, and a sample never reads past the peak.
+READ = math.cos(math.pi / 20)
+
+
+def ring(ring_hz, quarter, start=0.0, ring_v=0.0, tail_ring_v=0.0):
+    """Parameters of the ringing stand-ins, with the ring from start or a
+    quarter period later, so its peaks fall on other samples."""
+    ring_td = start + quarter / (4 * ring_hz)
+    return f".param ring_v={ring_v} tail_ring_v={tail_ring_v} ring_hz={ring_hz} ring_td={ring_td}"
+
+
+def uniform(tmax):
+    """The deck with its grid removed and a uniform step of tmax."""
+    def edit(body):
+        for old, new in [("alter @vgrid[pwl] = grid_pwl", ""),
+                         ("tran 2n 20u 0 10n uic", f"tran 2n 20u 0 {tmax} uic")]:
+            assert old in body
+            body = body.replace(old, new)
+        return body
+    return edit

@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from decks import CASES, figures, run_bench
+from decks import CASES, READ, figures, ring, run_bench, uniform
 
 
 def run(tmp_path, bench, case, params="", edit=None):
@@ -55,11 +55,33 @@ def test_startup_figures_by_hand(tmp_path, case, vcm_err_mv, tail_vds_v):
     assert figures["tail_vds_v"] == pytest.approx(tail_vds_v, abs=1e-6)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the deck's 10 ns maximum step samples a "
-                   "5 MHz ring too coarsely and reads its 60 mV peak as 59.3 mV")
 def test_startup_fast_ringing(tmp_path):
     figures, _ = run(tmp_path, "startup_ota", "startup_ringing_fast.spice")
     assert figures["vcm_err_mv"] == pytest.approx(60.0, abs=0.2)
+
+
+# rings just past and just inside each row, with the tail held at 0.25 V
+# or the common mode at vcm
+@pytest.mark.parametrize("ring_hz", [33e6, 100e6, 250e6, 1e9])
+@pytest.mark.parametrize("quarter", [0, 1])
+@pytest.mark.parametrize("ring_v", [0.0507, 0.0499])
+def test_startup_ringing_common_mode(tmp_path, ring_hz, quarter, ring_v):
+    figures, result = run(tmp_path, "startup_ota", "startup_ring.spice",
+                          ring(ring_hz, quarter, ring_v=ring_v))
+    assert READ * ring_v * 1000 <= figures["vcm_err_mv"] <= ring_v * 1000, result.stdout
+    assert (figures["vcm_err_mv"] > 50) == (ring_v > 0.05)
+    assert figures["tail_vds_v"] == pytest.approx(0.25, abs=1e-9)
+
+
+@pytest.mark.parametrize("ring_hz", [33e6, 100e6, 250e6, 1e9])
+@pytest.mark.parametrize("quarter", [0, 1])
+@pytest.mark.parametrize("tail_ring_v", [0.1013, 0.0999])
+def test_startup_ringing_tail(tmp_path, ring_hz, quarter, tail_ring_v):
+    figures, result = run(tmp_path, "startup_ota", "startup_ring.spice",
+                          ring(ring_hz, quarter, tail_ring_v=tail_ring_v))
+    assert 0.25 - tail_ring_v <= figures["tail_vds_v"] <= 0.25 - READ * tail_ring_v, result.stdout
+    assert (figures["tail_vds_v"] < 0.15) == (tail_ring_v > 0.1)
+    assert figures["vcm_err_mv"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_startup_just_past_both_rows(tmp_path):
@@ -77,4 +99,31 @@ def test_startup_cut_short_prints_nothing(tmp_path):
 
 def test_startup_without_tail_prints_nothing(tmp_path):
     figures, result = run(tmp_path, "startup_ota", "op_no_tail.spice")
+    assert "vcm_err_mv" not in figures and "tail_vds_v" not in figures
+
+
+# With a uniform step, the 50 ps allowed in the last nanosecond binds.
+def test_startup_step_just_past_prints_nothing(tmp_path):
+    figures, result = run(tmp_path, "startup_ota", "startup_just_past.spice", edit=uniform("51p"))
+    assert "sampled too sparsely" in result.stdout
+    assert "vcm_err_mv" not in figures and "tail_vds_v" not in figures
+
+
+def test_startup_step_just_inside_prints(tmp_path):
+    figures, result = run(tmp_path, "startup_ota", "startup_just_past.spice", edit=uniform("49p"))
+    assert figures["vcm_err_mv"] == pytest.approx(50.1, abs=1e-6), result.stdout
+
+
+def test_startup_without_grid_prints_nothing(tmp_path):
+    figures, result = run(tmp_path, "startup_ota", "startup_just_past.spice",
+                          edit=lambda body: body.replace("alter @vgrid[pwl] = grid_pwl", ""))
+    assert "sampled too sparsely" in result.stdout
+    assert "vcm_err_mv" not in figures and "tail_vds_v" not in figures
+
+
+def test_startup_ring_cut_short_prints_nothing(tmp_path):
+    figures, result = run(tmp_path, "startup_ota", "startup_ring.spice",
+                          ring(1e9, 0, ring_v=0.0507),
+                          edit=lambda body: body.replace("tran 2n 20u", "tran 2n 10u"))
+    assert "stopped before 20 us" in result.stdout
     assert "vcm_err_mv" not in figures and "tail_vds_v" not in figures

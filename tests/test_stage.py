@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from decks import CASES, figures, run_bench
+from decks import CASES, READ, figures, ring, run_bench, uniform
 from glelayout import cells, geometry, resistor, stage, units
 from glelayout.cell import unreachable
 
@@ -385,11 +385,11 @@ def test_bank_just_inside_the_limits():
 #  Start-up deck
 # ------------------------------------------------------------------------------
 
-def startup(tmp_path, case, edit=None):
+def startup(tmp_path, case, params="", edit=None):
     """The startup deck on a stand-in flf_stage1 of ideal sources, with vcm
     at 1.2 V, and the figures it printed."""
     header = f".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n.include {os.path.join(CASES, case)}\n"
-    result = run_bench(tmp_path, "startup", header, edit=edit)
+    result = run_bench(tmp_path, "startup", header, params, edit)
     return figures(result.stdout), result
 
 
@@ -415,7 +415,11 @@ def test_settle_just_past_the_row(tmp_path):
     assert found["settle_us"] > 5
 
 
-@pytest.mark.parametrize("case", ["stage_stuck_low.spice", "stage_false_past.spice"])
+# The last two end with a midpoint 12.5 % below vcm, high before low and low
+# before high, where a mean over the last microsecond would lie 6.3 % below
+# vcm in the first.
+@pytest.mark.parametrize("case", ["stage_stuck_low.spice", "stage_false_past.spice",
+                                  "stage_fall_last.spice", "stage_rise_last.spice"])
 def test_false_state_reads_the_whole_run(tmp_path, case):
     found, result = startup(tmp_path, case)
     assert found["settle_us"] == pytest.approx(20.0, abs=1e-9)
@@ -427,16 +431,50 @@ def test_never_settling_reads_a_failing_figure(tmp_path):
     assert found["settle_us"] > 19.9
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the deck's 10 ns maximum step samples a "
-                   "100 MHz ring at its zero crossings, so a common mode that rings 50 mV to the "
-                   "end of the run reads as settled")
 def test_fast_ringing_reads_a_failing_figure(tmp_path):
     found, _ = startup(tmp_path, "stage_ringing_fast.spice")
     assert found["settle_us"] > 5
 
 
-def test_cut_short_prints_nothing(tmp_path):
+# The band is 12 mV about 1.2 V, and the ring starts at 3 us, after the ramp
+# has settled at 1.98 us. A ring of 12.2 mV reads at least READ of that,
+# 12.05 mV, off the midpoint of its extremes, and one of 11.9 mV at most
+# 11.9 mV, while the midpoint, and the band with it, moves by no more than
+# (1 - READ) / 2 of the ring.
+@pytest.mark.parametrize("ring_hz", [33e6, 100e6, 250e6, 1e9])
+@pytest.mark.parametrize("quarter", [0, 1])
+@pytest.mark.parametrize("ring_v", [0.0122, 0.0119])
+def test_ringing_to_the_end(tmp_path, ring_hz, quarter, ring_v):
+    found, result = startup(tmp_path, "stage_ring.spice", ring(ring_hz, quarter, 3e-6, ring_v=ring_v))
+    if ring_v * READ > 0.012:
+        assert found["settle_us"] > 19.99, result.stdout
+    else:
+        assert 1.98 - 1e-6 <= found["settle_us"] <= 1.98 + 0.0101, result.stdout
+
+
+def test_step_just_past_prints_nothing(tmp_path):
+    found, result = startup(tmp_path, "stage_ramp.spice", edit=uniform("51p"))
+    assert "sampled too sparsely" in result.stdout
+    assert "settle_us" not in found
+
+
+def test_step_just_inside_prints(tmp_path):
+    found, result = startup(tmp_path, "stage_ramp.spice", edit=uniform("49p"))
+    assert 1.98 - 1e-6 <= found["settle_us"] <= 1.98 + 0.0101, result.stdout
+
+
+def test_without_grid_prints_nothing(tmp_path):
     found, result = startup(tmp_path, "stage_ramp.spice",
+                            edit=lambda body: body.replace("alter @vgrid[pwl] = grid_pwl", ""))
+    assert "sampled too sparsely" in result.stdout
+    assert "settle_us" not in found
+
+
+@pytest.mark.parametrize("case, params", [
+    ("stage_ramp.spice", ""),
+    ("stage_ring.spice", ring(1e9, 0, 3e-6, ring_v=0.0122))])
+def test_cut_short_prints_nothing(tmp_path, case, params):
+    found, result = startup(tmp_path, case, params,
                             edit=lambda body: body.replace("tran 2n 20u", "tran 2n 10u"))
     assert "stopped before 20 us" in result.stdout
     assert "settle_us" not in found

@@ -167,7 +167,7 @@ The benches are listed in the following table.
 | Bench         | Circuit                                                                 | Figures                               |
 |---------------|-------------------------------------------------------------------------|---------------------------------------|
 | `op`          | unity-gain differential feedback, .op, input common mode `vicm_mv` above the output common mode | idd_ma, vos_mv, vcm_out_v, tail_vds_v |
-| `startup_ota` | the same loop with no shift, and vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient | vcm_err_mv, tail_vds_v |
+| `startup_ota` | the same loop with no shift, and vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient sampled finely towards its end | vcm_err_mv, tail_vds_v |
 | `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 100 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `cmloop`      | unity-gain differential feedback with the input common mode held at vcm + `vicm_mv`, the CMFB loop broken between `cms` and `cmi` by a Middlebrook probe, the same sweep | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `hd3`         | flf_stage1, 500 kHz sine for 1 Vpp differential at x1, input common mode `vin_cm_mv` off vcm, `idac_ua` drawn from each summing node, FFT of four coherent periods | hd3_dbc, hd2_dbc, vout_vpp |
@@ -177,10 +177,57 @@ In op and startup_ota each input follows the opposite output, so the false low
 state of the OTA (outputs and inputs near ground, tail off) is a solution of
 the bench too and shows as a miss of `tail_headroom`, `startup_ota_vcm_out` or
 `startup_ota_tail_vds`. In startup_ota, vcm_err_mv is the largest magnitude of
-the output common mode less vcm over the last microsecond, and tail_vds_v the
-lowest tail voltage there, so a common-mode loop that still rings reads as an
-error. `tests/test_benches.py` runs both decks on stand-in OTAs made of ideal
-sources (`tests/cases/benches`) and compares their figures with hand values.
+the output common mode less vcm over the samples of the last microsecond, and
+tail_vds_v the lowest tail voltage there, so a common-mode loop that still
+rings reads as an error. `tests/test_benches.py` runs both decks on stand-in
+OTAs made of ideal sources (`tests/cases/benches`) and compares their figures
+with hand values.
+
+### Start-up sampling
+
+The two start-up benches, startup_ota and startup, judge the last microsecond
+of a 20 us transient whose maximum step is 10 ns. That step alone reads a ring
+above 5 MHz low, and it can sample a ring at a multiple of 100 MHz at its zero
+crossings, where ngspice's truncation-error control sees nothing that would
+shorten the step. Each deck therefore holds an idle source, `Vgrid`, whose PWL
+corners its control section lays out before the run. ngspice lands on every
+corner and leaves it with short steps. The samples of the last microsecond are
+given in the following table, by the time left to the end of the run.
+
+| Time left      | Corners of Vgrid                                   | Gap between samples, as checked       |
+|----------------|----------------------------------------------------|---------------------------------------|
+| 1 us to 250 ns | none, the 10 ns maximum step                       | at most 5 % of the time left after it |
+| 250 ns to 1 ns | 67, at 250 ns x 0.92^k of time left, so 8 % of the time left apart | at most 5 % of the time left after it |
+| last 1 ns      | 12, 80 ps apart                                    | at most 50 ps                         |
+
+After the run each deck checks every gap in the last microsecond against the
+last column, and a run that misses the bound prints no figure, which voids it.
+Every period of a ring of up to 1 GHz that ends with the run then holds
+samples at most a twentieth of a period apart, so its largest sample lies
+within 1 - cos(pi/20) = 1.2 % of the peak, and no sample reads past the peak.
+A ring that lasts to the end of the run is therefore read at no less than
+98.8 % of its amplitude, at any phase. A ring that dies away before the end is
+read only as well as the samples of the time it ran, which are 10 ns apart
+before the last 250 ns. Like any source corner, each corner of Vgrid restarts
+the integration at first order for one step.
+
+The grid adds 334 samples to the 2017 to 2019 of a run on the extracted
+netlists, and every figure of both benches stayed the same to the printed
+digit at all 15 points (`signoff sim signoff/integrator_1v8.toml startup
+startup_ota --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0 -j 3`,
+with and without the grid). The decks that these runs wrote for tt and 27 C,
+run again with ngspice, took 35.3 s for startup_ota against 31.3 s without
+the grid, and 14.5 s for startup against 9.7 s, each pair started together
+on a machine that other jobs loaded as well.
+
+In `tests/test_benches.py` and `tests/test_stage.py` the stand-ins ring at
+33, 100 and 250 MHz and at 1 GHz, from two starting phases a quarter period
+apart, with amplitudes just past each limit by more than the 1.2 % and just
+inside it: 50.7 and 49.9 mV in the output common mode, 101.3 and 99.9 mV about
+a tail at 0.25 V, and 12.2 and 11.9 mV about a 1.2 V common mode, whose band
+in startup is 12 mV. Each deck is also run without its grid, cut short, and
+with a uniform step of 51 and 49 ps, just past and just inside the last
+bound. Only the 49 ps run prints a figure.
 
 ### Loop probe
 
@@ -906,28 +953,41 @@ all-zero state (uic), with the filter input and both states held at vcm,
 the summing nodes left to the stage and 1 pF on each output. `settle_us` is
 the time from the start of the ramp to the first sample after the last one
 where the x1 common mode lies more than 1 % of its final value away from
-it, about 11.7 mV. The final value is the mean over the last microsecond of
-the 20 us run, and the figure lies at most one 10 ns step past the crossing.
-A final common mode more than 10 % off vcm is a false state and reads the
-whole run, 20 us, as does a common mode still outside the band at the last
-sample. A transient cut short prints nothing, which voids the run. The
-10 ns step samples a common mode that rings at 100 MHz at its zero
-crossings, so such a ring reads as settled. That case is a listed miss.
+it, about 11.7 mV. The final value is the midpoint of the highest and lowest
+x1 common mode over the last microsecond of the 20 us run, on the samples
+that section "Start-up sampling" gives. A mean over that microsecond would be
+pulled off by a ring near a multiple of 100 MHz, which the 10 ns samples
+before the grid alias to DC, and a ring just inside the band would then read
+as unsettled. A crossing before the last 250 ns is read at most one 10 ns
+step late. A final common mode more than 10 % off vcm is a false state and
+reads the whole run, 20 us, as does a common mode still outside the band at
+the last sample, such as one that rings 50 mV at 100 MHz to the end. A
+transient cut short, or a last microsecond sampled more sparsely than that
+section allows, prints nothing, which voids the run.
 
-`signoff sim signoff/integrator_1v8.toml startup --schematic --corner
-tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0 -j 3` met the startup row
-at all 15 points, from 0.991 to 0.999 us (worst at sf, -40 C) against 5 us.
-The final common mode was 1.169 to 1.181 V, 9 to 21 mV above vcm. The common
-mode follows vcm up the ramp, so the figure is the moment that vcm plus
-this offset comes within 1 % of the final value. At tt and 27 C that gives
-0.990 us from the final 1.1752 V, against 0.994 us simulated. The 15
-runs took 73 s with 3 jobs.
+`signoff sim signoff/integrator_1v8.toml startup startup_ota --corner
+tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0 -j 3 --out
+build/signoff/startup-sim` met the startup row at all 15 points on the
+extracted netlists, from 0.983 to 0.994 us (worst at ff, 125 C) against
+5 us. The same run read startup_ota_vcm_out at 27.5 mV at worst (sf, -40 C)
+and startup_ota_tail_vds at 0.318 V (fs, -40 C). The 30 runs took 7 min 35 s
+with 3 jobs on a machine that other jobs loaded as well. The same command
+with `--schematic` gave 0.991 to 0.999 us (worst at sf, -40 C), 21.9 mV and
+0.316 V, in 1 min 48 s.
+
+On both netlists the final common mode was 1.169 to 1.181 V, 9 to 21 mV
+above vcm, with the highest and lowest samples of the last microsecond equal
+to the printed digit. The common mode follows vcm up the ramp, so the figure
+is the moment that vcm plus this offset comes within 1 % of the final value.
+At tt and 27 C that gives 0.990 us from the final 1.1752 V, against 0.994 us
+simulated on the schematic.
 
 `tests/test_stage.py` checks the schematic against both records, the bank's
 placement, schematic, pins and refusals, and the deck on stand-ins of ideal
 sources (`tests/cases/benches/stage_*.spice`) against hand values, among them
-a case just past 5 us, excursions in both orders and a common mode that
-never settles.
+a case just past 5 us, excursions in both orders, a common mode that never
+settles, the rings of section "Start-up sampling", and final common modes
+that fall or rise in the last microsecond to a midpoint 12.5 % below vcm.
 
 ## Layout
 
