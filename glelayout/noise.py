@@ -44,9 +44,13 @@ GENERATORS = frozenset(["id", "1overf", "thermal", "rd", "rs", "rg", "rbps", "rb
                         "igs", "igd", "igb"])
 
 # Largest gap between the devices' noise power and a total, a fraction of
-# the total. It holds for each sweep against ngspice's onoise_total, and for
-# both sweeps against the integral of onoise_spectrum.
+# the total. It holds for each sweep against the integral of onoise_spectrum
+# over that sweep and, where every device is a number, against ngspice's
+# onoise_total.
 SUM_TOLERANCE = 0.01
+
+# the deck's first sweep ends here and the second starts one step above
+SPLIT_HZ = 100e3
 
 
 class NoiseError(ValueError):
@@ -145,8 +149,8 @@ def read_parts(path):
             values = [float(field) for field in row]
         except ValueError:
             raise NoiseError(f"{path}, line {number}: not a number")
-        if not all(math.isfinite(value) and value >= 0 for value in values):
-            raise NoiseError(f"{path}, line {number}: a noise voltage is negative or not a number")
+        if not all(math.isnan(value) or (math.isfinite(value) and value >= 0) for value in values):
+            raise NoiseError(f"{path}, line {number}: a noise voltage is negative or infinite")
         found = {}
         for name, value in zip(header, values):
             if found.setdefault(name, value) != value:
@@ -179,28 +183,49 @@ def devices(names):
     return found
 
 
-def share(total_v2, sweeps):
+def spans(hz, density):
+    """The integral of onoise_spectrum over the points of each sweep: the
+    first up to SPLIT_HZ, the second from the next point on."""
+    hz, density = np.asarray(hz, float), np.asarray(density, float)
+    first = hz <= SPLIT_HZ * (1 + 1e-9)
+    if first.sum() < 2 or (~first).sum() < 2:
+        raise NoiseError(f"the spectrum does not hold two sweeps either side of {SPLIT_HZ:g} Hz")
+    return integrate(hz[first], density[first]), integrate(hz[~first], density[~first])
+
+
+def share(hz, density, sweeps):
     """Noise power of each kind of device over both sweeps, and the MOS
-    devices' share of it. total_v2 is the integral of onoise_spectrum."""
+    devices' share of it.
+
+    ngspice integrates a contribution that reaches the output with an
+    exactly zero gain at some frequency as nan, and its onoise_total with
+    it. Such a device is left out, and each sweep's finite parts are held
+    against this script's own integral of onoise_spectrum over that sweep,
+    which bounds what the left-out devices carry to the tolerance. Where a
+    MOS device is left out, the whole of what the parts fall short of the
+    integral is given to the MOS devices, so the share errs high."""
     by_kind = {kind: 0.0 for kind in KINDS.values()}
-    for sweep, values in zip(SWEEPS, sweeps):
+    for sweep, values, spectrum in zip(SWEEPS, sweeps, spans(hz, density)):
         parts = 0.0
+        unknown = set()
         for name, kind in devices(list(values)):
+            if math.isnan(values[name]):
+                unknown.add(kind)
+                continue
             by_kind[kind] += values[name] ** 2
             parts += values[name] ** 2
+        if abs(parts - spectrum) > SUM_TOLERANCE * spectrum:
+            found = f"{100 * parts / spectrum:.3f} %" if spectrum > 0 else f"{parts:.4g} V2 against 0"
+            raise NoiseError(f"the devices of the {sweep} sweep add up to {found} of the integral of "
+                             f"onoise_spectrum over it, not within {100 * SUM_TOLERANCE:g} %")
         total = values[TOTAL] ** 2
-        if abs(parts - total) > SUM_TOLERANCE * total:
+        if not unknown and abs(parts - total) > SUM_TOLERANCE * total:
             found = f"{100 * parts / total:.3f} %" if total > 0 else f"{parts:.4g} V2 against 0"
             raise NoiseError(f"the devices of the {sweep} sweep add up to {found} of its {TOTAL} squared, "
                              f"not within {100 * SUM_TOLERANCE:g} %")
-
-    # ngspice integrates each sweep alone and leaves out the step from 100
-    # to 101 kHz, which the integral of the spectrum spans, about 0.1 % of
-    # the power at tt, so the check allows for it within its 1 %
+        if MOS in unknown:
+            by_kind[MOS] += max(spectrum - parts, 0.0)
     parts = sum(by_kind.values())
-    if abs(parts - total_v2) > SUM_TOLERANCE * total_v2:
-        raise NoiseError(f"the devices of both sweeps add up to {100 * parts / total_v2:.3f} % of the integral "
-                         f"of onoise_spectrum, not within {100 * SUM_TOLERANCE:g} %")
     return by_kind[MOS] / parts, by_kind
 
 
@@ -209,7 +234,7 @@ def measure(path):
     hz, density = read(path)
     found = judge(hz, density)
     sweeps = read_parts(os.path.join(os.path.dirname(path), PARTS))
-    found.mos_noise_share, found.power_v2 = share(integrate(hz, density), sweeps)
+    found.mos_noise_share, found.power_v2 = share(hz, density, sweeps)
     return found
 
 
