@@ -45,8 +45,7 @@ GENERATORS = frozenset(["id", "1overf", "thermal", "rd", "rs", "rg", "rbps", "rb
 
 # Largest gap between the devices' noise power and a total, a fraction of
 # the total. It holds for each sweep against the integral of onoise_spectrum
-# over that sweep and, where every device is a number, against ngspice's
-# onoise_total.
+# over that sweep and, where it is a number, against ngspice's onoise_total.
 SUM_TOLERANCE = 0.01
 
 # the deck's first sweep ends here and the second starts one step above
@@ -131,7 +130,8 @@ def read_parts(path):
     """Integrated output noise of each sweep by column name, in rms volts,
     from the two header and row pairs that the deck wrote with wrdata all.
     The first column is ngspice's default scale of the plot, a copy of some
-    other column, so only the names are relied on."""
+    other column, so only the names are relied on. A nan is kept, as share
+    decides what it means."""
     if not os.path.isfile(path):
         raise NoiseError(f"{path}: no noise contributions")
     with open(path) as handle:
@@ -153,8 +153,9 @@ def read_parts(path):
             raise NoiseError(f"{path}, line {number}: a noise voltage is negative or infinite")
         found = {}
         for name, value in zip(header, values):
-            if found.setdefault(name, value) != value:
-                raise NoiseError(f"{path}, line {number}: {name} twice, with {found[name]:g} and {value:g}")
+            first = found.setdefault(name, value)
+            if first != value and not (math.isnan(first) and math.isnan(value)):
+                raise NoiseError(f"{path}, line {number}: {name} twice, with {first:g} and {value:g}")
         sweeps.append(found)
     return sweeps
 
@@ -184,49 +185,62 @@ def devices(names):
 
 
 def spans(hz, density):
-    """The integral of onoise_spectrum over the points of each sweep: the
-    first up to SPLIT_HZ, the second from the next point on."""
+    """The integral of onoise_spectrum over the points of each sweep, the
+    first up to SPLIT_HZ and the second above it. The step between the two
+    lies in neither, as in ngspice's integrals."""
     hz, density = np.asarray(hz, float), np.asarray(density, float)
     first = hz <= SPLIT_HZ * (1 + 1e-9)
-    if first.sum() < 2 or (~first).sum() < 2:
-        raise NoiseError(f"the spectrum does not hold two sweeps either side of {SPLIT_HZ:g} Hz")
+    below, above = int(first.sum()), int((~first).sum())
+    if below < 2 or above < 2:
+        raise NoiseError(f"the spectrum holds {below} points up to {SPLIT_HZ:g} Hz and {above} above, "
+                         f"at least two of each needed")
     return integrate(hz[first], density[first]), integrate(hz[~first], density[~first])
+
+
+def hold(parts, total, sweep, against, note=""):
+    if abs(parts - total) > SUM_TOLERANCE * total:
+        found = f"{100 * parts / total:.3f} % of {against}" if total > 0 else f"{parts:.4g} V2 and {against} is 0"
+        raise NoiseError(f"the devices of the {sweep} sweep add up to {found}, "
+                         f"not within {100 * SUM_TOLERANCE:g} %{note}")
 
 
 def share(hz, density, sweeps):
     """Noise power of each kind of device over both sweeps, and the MOS
     devices' share of it.
 
-    ngspice integrates a contribution that reaches the output with an
-    exactly zero gain at some frequency as nan, and its onoise_total with
-    it. Such a device is left out, and each sweep's finite parts are held
-    against this script's own integral of onoise_spectrum over that sweep,
-    which bounds what the left-out devices carry to the tolerance. Where a
-    MOS device is left out, the whole of what the parts fall short of the
-    integral is given to the MOS devices, so the share errs high."""
+    ngspice integrates each contribution between neighbouring points as a
+    power of frequency fitted to its two densities. A device that reaches
+    the differential output through an almost exactly zero gain has a tiny
+    density that jumps from point to point, the fitted power overflows and
+    the integral comes out nan, and onoise_total with it. Such a device is
+    left out, and each sweep's finite parts must match this script's own
+    integral of onoise_spectrum over the sweep, so the devices left out
+    carry at most the tolerance. Where a MOS device is left out, the whole
+    shortfall of the parts against that integral is given to the MOS
+    devices, so the share errs high. A resistor left out is missing from
+    the whole alone, which also errs high. Where onoise_total is nan, only
+    the check against the spectrum is made."""
     by_kind = {kind: 0.0 for kind in KINDS.values()}
     for sweep, values, spectrum in zip(SWEEPS, sweeps, spans(hz, density)):
         parts = 0.0
-        unknown = set()
+        left_out = []
         for name, kind in devices(list(values)):
             if math.isnan(values[name]):
-                unknown.add(kind)
+                left_out.append(kind)
                 continue
             by_kind[kind] += values[name] ** 2
             parts += values[name] ** 2
-        if abs(parts - spectrum) > SUM_TOLERANCE * spectrum:
-            found = f"{100 * parts / spectrum:.3f} %" if spectrum > 0 else f"{parts:.4g} V2 against 0"
-            raise NoiseError(f"the devices of the {sweep} sweep add up to {found} of the integral of "
-                             f"onoise_spectrum over it, not within {100 * SUM_TOLERANCE:g} %")
-        total = values[TOTAL] ** 2
-        if not unknown and abs(parts - total) > SUM_TOLERANCE * total:
-            found = f"{100 * parts / total:.3f} %" if total > 0 else f"{parts:.4g} V2 against 0"
-            raise NoiseError(f"the devices of the {sweep} sweep add up to {found} of its {TOTAL} squared, "
-                             f"not within {100 * SUM_TOLERANCE:g} %")
-        if MOS in unknown:
+
+        note = ""
+        if left_out:
+            note = f" ({len(left_out)} device{'s' if len(left_out) > 1 else ''} left out as nan)"
+        hold(parts, spectrum, sweep, "the integral of onoise_spectrum over it", note)
+        if not math.isnan(values[TOTAL]):
+            hold(parts, values[TOTAL] ** 2, sweep, f"its {TOTAL} squared", note)
+
+        if MOS in left_out:
             by_kind[MOS] += max(spectrum - parts, 0.0)
-    parts = sum(by_kind.values())
-    return by_kind[MOS] / parts, by_kind
+    return by_kind[MOS] / sum(by_kind.values()), by_kind
 
 
 def measure(path):

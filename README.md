@@ -405,11 +405,20 @@ device's own sum and is not counted again, and the input-referred columns
 is the square of its value, and mos_noise_share is the MOS devices' power
 over that of every device, both added over the two sweeps.
 
-Two sums are checked, each within 1 % of the power. In each sweep the
-devices must add up to that sweep's onoise_total squared. Over both sweeps
-they must add up to the integral of onoise_spectrum from `noise.dat`. That
-integral also spans the step from 100 kHz to 101 kHz, which neither of
-ngspice's integrals holds, so the devices read about 0.1 % low against it.
+Two sums are checked in each sweep, each within 1 % of the power. The
+devices must add up to the integral of onoise_spectrum from `noise.dat` over
+the sweep's own points (up to 100 kHz, or from 101 kHz on), and to the
+sweep's onoise_total squared where that is a number. The step from 100 kHz
+to 101 kHz lies in neither sweep, as in ngspice's own integrals.
+
+ngspice integrates each device between neighbouring points as a power of
+frequency. For a device that reaches the differential output through a
+nearly zero gain, such as one acting on the common mode, the tiny density
+jumps between points, the fitted power overflows and the device and
+onoise_total come out nan. Such a device is left out, which the check
+against the spectrum bounds to 1 % of the sweep's power, and where it is a
+MOS device the whole shortfall against the spectrum is counted as MOS
+noise, so mos_noise_share errs high.
 
 The script prints no figure and exits with 1 in the cases given in the
 following table.
@@ -418,10 +427,10 @@ following table.
 |----------------------------------------------------------------|---------|
 | the spectrum does not run from exactly 10 Hz to 500 kHz, or a step is wider than 5 % | the integral would not be that of the band |
 | `noise.dat` is missing, has no header of its own, a row of another column count, or a density that is negative or not a number | the data are not those the deck writes |
-| `noise_parts.dat` is missing, is not two pairs of a header and a row, has a header without onoise_total, a row of another length than its header, a value that is negative or not a finite number, or one name twice with two values | the data are not those the deck writes |
+| `noise_parts.dat` is missing, is not two pairs of a header and a row, has a header without onoise_total, a row of another length than its header, a value that is negative or infinite, or one name twice with two values | the data are not those the deck writes |
 | a column is no noise contribution, or its device is neither an M nor an R element | noise of an unknown kind would be left out of the share |
 | no device's contribution is found in a sweep                   | the deck ran without the summary |
-| a sweep's devices differ from its onoise_total squared, or both sweeps' devices from the integral of onoise_spectrum, by more than 1 % of that power | a device is missing or counted twice, or the two files are not of the same run |
+| a sweep's finite devices differ from the integral of onoise_spectrum over the sweep, or from its onoise_total squared where that is a number, by more than 1 % of that power | a device is missing, counted twice or hidden by a nan, or the two files are not of the same run |
 
 `tests/test_fft.py` and `tests/test_noise.py` run both decks on stand-in
 stages (`tests/cases/benches/stage_*.spice`). An OTA of y = a1 e + a3 e^3 in
@@ -431,20 +440,26 @@ from the closed-loop formula. The record's R and C around a noiseless ideal OTA 
 record, and ngspice's own integration of the same spectrum agrees within
 0.001 %. The same stand-in reads mos_noise_share = 0. A stand-in with 10 kohm
 from each output to vcm and the drain of a level-1 nfet of gm = 100 uS on x1p
-reads 0.25, which is gm R / (3 + gm R). Synthetic files hold a MOS and a
-resistor contribution of unequal size in both column orders, sweeps of
-unequal share in both orders (the share weighs them by power), generators
-under their device and one without it, both sums just inside and just past
-1 % on both sides (each sweep's for either sweep), and the refusals of the
-table above.
+reads 0.25, which is gm R / (3 + gm R). A stand-in whose outputs take their
+common mode from vcm through 1 Tohm makes ngspice write nan for that
+resistor and for onoise_total in the second sweep, and reads 139.965 uV and
+mos_noise_share = 0. Synthetic files hold a MOS and a resistor contribution
+of unequal size in both column orders, sweeps of unequal share in both
+orders (the share weighs them by power), generators under their device and
+one without it, both sums just inside and just past 1 % on both sides for
+either sweep, and the refusals of the table above. For nan they hold a
+resistor left out, a MOS device whose unequal shortfalls in the two sweeps
+go to the MOS devices in both orders, a nan device hiding just under and
+just over 1 %, a nan onoise_total beside finite devices, and the bounds of
+zero and infinity.
 
 The test also runs the deck on the schematic of flf_stage1 at tt and 27 C
-with ngspice directly (19 s with the machine's load average near 13). The
+with ngspice directly (15 s with the machine's load average near 12). The
 resistors' part reads 137.22 uV, 0.17 dB under the formula's 139.971 uV,
-against a limit of 0.5 dB. Each sweep's devices add up to its onoise_total
-squared within 2e-9 of the power, and both sweeps' devices read 0.120 %
-under the integral of onoise_spectrum, the 100 kHz to 101 kHz step being
-0.120 % of it, against a limit of 1 %.
+against a limit of 0.5 dB. No device is nan there. Read from the run's
+folder, each sweep's devices add up to its onoise_total squared within
+2e-9 of the power and to the integral of onoise_spectrum over its points
+within 3.1e-6, against a limit of 1 %.
 
 The rows read as follows on the schematic, from `signoff sim
 signoff/integrator_1v8.toml hd3 noise --schematic -j 3`.
