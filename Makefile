@@ -31,48 +31,48 @@ $(VENV)/.done: pyproject.toml
 # gm/ID tables, swept again only when the sweep or the kit's FET models change
 gmid: build/gmid/.done
 
-build/gmid/.done: glelayout/gmid.py $(KIT_MODELS)/sky130.lib.spice \
+build/gmid/.done: glelayout/design/gmid.py $(KIT_MODELS)/sky130.lib.spice \
                   $(KIT_MODELS)/continuous/models_fet.spice \
                   $(wildcard $(KIT_MODELS)/continuous/parameters_fet_*.spice) | $(VENV)/.done
-	$(PYTHON) -m glelayout.gmid --out build/gmid
+	$(PYTHON) -m glelayout.design.gmid --out build/gmid
 	touch $@
 
 # layouts and schematics
 cells: $(VENV)/.done
-	$(PYTHON) -m glelayout.cells --out build
+	$(PYTHON) -m glelayout.primitives.cells --out build
 
 # centroid, dummies and rings on the built GDS, cells and blocks
 check-geometry: cells ota stage
-	$(PYTHON) -m glelayout.geometry
+	$(PYTHON) -m glelayout.checks.geometry
 
 # filter record
 flf: $(VENV)/.done
-	$(PYTHON) -m glelayout.flf --out build
+	$(PYTHON) -m glelayout.design.flf --out build
 
 # OTA sizing from the tables, the limits and the filter record, run every time
 # and skipped inside when the digest of everything it reads is unchanged; the
 # cells are drawn from the committed copy under design/
 sizing: gmid flf
-	$(PYTHON) -m glelayout.sizing --out build/sizing
+	$(PYTHON) -m glelayout.design.sizing --out build/sizing
 
 ota: $(VENV)/.done
-	$(PYTHON) -m glelayout.ota --out build
+	$(PYTHON) -m glelayout.blocks.ota --out build
 
 # integrator stage schematic from the filter and OTA records
 stage: $(VENV)/.done
-	$(PYTHON) -m glelayout.stage --out build
+	$(PYTHON) -m glelayout.blocks.stage --out build
 
 test: all
 	$(PYTHON) -m pytest -q
-	$(PYTHON) -m glelayout.geometry
+	$(PYTHON) -m glelayout.checks.geometry
 	signoff run $(CONFIG)
-	$(PYTHON) -m glelayout.balance
-	$(PYTHON) -m glelayout.balance --block flf_stage1
-	$(PYTHON) -m glelayout.values
+	$(PYTHON) -m glelayout.measure.balance
+	$(PYTHON) -m glelayout.measure.balance --block flf_stage1
+	$(PYTHON) -m glelayout.measure.values
 
 # array values against the netlists of the last signoff run
 values:
-	$(PYTHON) -m glelayout.values
+	$(PYTHON) -m glelayout.measure.values
 
 signoff: all
 	signoff run $(CONFIG)
@@ -88,7 +88,7 @@ corners-schematic: all
 mc500: all
 	signoff sim $(CONFIG) op hd3 --corner tt --at temp=27 --samples 500 -j $(CORES) \
 	    --out build/signoff/mc500
-	$(PYTHON) -m glelayout.yields build/signoff/mc500
+	$(PYTHON) -m glelayout.measure.yields build/signoff/mc500
 
 # The area study's second drawing, the resistor bank under the integrating
 # array: drawn, checked for DRC, LVS and extraction, and its hd3 and noise
@@ -96,14 +96,14 @@ mc500: all
 STACKED := -D stage_layout=build/stacked/gds/flf_stage1.gds
 
 stacked: all
-	$(PYTHON) -m glelayout.stage --drawing stacked --out build/stacked
+	$(PYTHON) -m glelayout.blocks.stage --drawing stacked --out build/stacked
 	signoff run $(CONFIG) $(STACKED) --only drc,lvs,pex --out build/signoff/stacked
 	signoff sim $(CONFIG) $(STACKED) hd3 noise --samples 0 -j $(CORES) \
 	    --out build/signoff/stacked-sim
 
 # a picture of the OTA's layout, never committed
 picture: ota
-	$(PYTHON) -m glelayout.picture build/gds/ota_miller.gds build/pictures/ota_miller.png
+	$(PYTHON) -m glelayout.measure.picture build/gds/ota_miller.gds build/pictures/ota_miller.png
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ Cloadn outn 0 1p
 
 * Each step has 500 ns, five times the settling row, to settle before the
 * next. The step is capped at 0.25 ns so the 1 mV band is crossed between
-* close points. glelayout.settle prints the figures from cm_step.dat.
+* close points. glelayout.measure.settle prints the figures from cm_step.dat.
 .control
 set num_threads=1
 tran 0.1n 1050n 0 0.25n

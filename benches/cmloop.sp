@@ -39,7 +39,7 @@ Cloadn outn 0 1p
 
 * The first run injects a voltage and the second a current, 100 points a
 * decade each. tv = -v(cms)/v(cmi) and ti = -i_y/i_x, so a negative-feedback
-* loop has tv, ti > 0 at DC. i(Vprobe) flows against i_y. glelayout.probe
+* loop has tv, ti > 0 at DC. i(Vprobe) flows against i_y. glelayout.measure.probe
 * combines tv and ti.
 .control
 set num_threads=1

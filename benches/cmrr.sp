@@ -34,7 +34,7 @@ Cloadn outn 0 1p
 
 * The first run drives the inputs apart by 1 V and the second together by
 * 1 V, so adm and acm are the gains to the differential output.
-* glelayout.rejection prints cmrr_db from them.
+* glelayout.measure.rejection prints cmrr_db from them.
 .control
 set num_threads=1
 ac lin 1 1meg 1meg

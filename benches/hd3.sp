@@ -8,7 +8,7 @@
 
 * The capture is four periods after 6 us. The start-up residue of the
 * distortion products decays with R C and lies 30 dB or more under HD3 by
-* then at every point on the schematic, and glelayout.fft refuses a capture
+* then at every point on the schematic, and glelayout.measure.fft refuses a capture
 * where it is within 25 dB.
 .param f_hz       = 500k
 .param periods    = 4
@@ -50,7 +50,7 @@ Cloadn x1n 0 1p
 * from the operating point, so the sine is at steady state within a few
 * time constants. For a gain h(f) = h0/(1 + j f/fp) that phase is
 * -arg(h(f) - h0), read here from the AC passes at 1 Hz and f_hz.
-* glelayout.fft reads the capture from hd3.dat and hd3_setup.txt.
+* glelayout.measure.fft reads the capture from hd3.dat and hd3_setup.txt.
 .control
 set num_threads=1
 let tstop = settle_us*1u + periods/f_hz

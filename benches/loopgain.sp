@@ -38,7 +38,7 @@ Cloadn fbn 0 1p
 * The first run injects a voltage and the second a current, 100 points a
 * decade each. tv = -v_y/v_x and ti = -i_y/i_x, with y on the OTA's side of
 * the break and x on the load's, so a negative-feedback loop has tv, ti > 0
-* at DC. i(Vprobe) flows against i_y. glelayout.probe combines tv and ti.
+* at DC. i(Vprobe) flows against i_y. glelayout.measure.probe combines tv and ti.
 .control
 set num_threads=1
 ac dec 100 1 10g

@@ -24,7 +24,7 @@ Cloadn x1n 0 1p
 * A decade sweep from 10 Hz cannot end on 500 kHz, so the band is swept in
 * two parts that each end exactly on their bound: 100 points a decade to
 * 100 kHz, then 1 kHz steps from 101 kHz. Both go to noise.dat, which
-* glelayout.noise integrates.
+* glelayout.measure.noise integrates.
 *
 * The summary at every point makes ngspice integrate each device's and each
 * generator's output noise over its sweep (onoise_total.<device> for BSIM4,

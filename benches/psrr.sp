@@ -26,7 +26,7 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * sdm, sp and sn are the gains from vdd to the differential output and to
-* each output, one row a frequency. glelayout.rejection prints psrr_dm_db
+* each output, one row a frequency. glelayout.measure.rejection prints psrr_dm_db
 * and psrr_se_db from them.
 .control
 set num_threads=1

@@ -34,11 +34,11 @@ resistors, the capacitors and the OTA, which the drawings share. hd3 on the
 input common mode reads -85.7 dBc at worst in both. The stage's R C after
 extraction reads +2.57 % and +2.63 % against 1/k in the stacked drawing,
 against +2.65 % and +2.69 % in the planned one, from 209 and 214 fF of wiring
-between each summing node and its x1 (``glelayout.values.time_constants`` on
+between each summing node and its x1 (``glelayout.measure.values.time_constants`` on
 each run's netlist).
 
 The stacked drawing fails one of the stage's own balance allowances. In
-``python -m glelayout.balance --block flf_stage1`` on its netlist, iip and
+``python -m glelayout.measure.balance --block flf_stage1`` on its netlist, iip and
 iin read 101.0 and 82.5 fF to ground, 18.5 fF apart against the 16.2 fF that
 the filter record allows. iip runs from the channel between the OTA and the
 array round the OTA's bottom to its inp port on the left, while iin reaches

@@ -79,7 +79,7 @@ table gives the state of each part once the current work has landed.
      - built
      - runs on every built cell in ``make test``; its three faults are caught
        in the faults item of the same signoff run
-   * - loop probe (``glelayout/probe.py``), loopgain and cmloop benches
+   * - loop probe (``glelayout/measure/probe.py``), loopgain and cmloop benches
      - built
      - The benches run on the OTA's schematic. ``tests/test_probe.py`` and
        ``tests/test_loops.py`` hold the probe's rules, the decks on stand-ins,
@@ -262,7 +262,7 @@ that part, and the test comes with it.
        reported unmet with its figure.
      - the area row in every signoff run
      - the arrays are built, and the FLF record (written by ``python -m
-       glelayout.flf``) predicts 29956 um2 side by
+       glelayout.design.flf``) predicts 29956 um2 side by
        side and 24514 um2 with the capacitors over the resistors. The row
        waits for ``flf_stage1``.
    * - R10
@@ -720,7 +720,7 @@ following table.
        mirror without cascodes puts its source bus between its first two
        outputs, and the second group of a resistor array runs right to
        left. The router keeps the two nets of a pair apart where it can.
-     - ``python -m glelayout.balance`` on the extracted OTA in ``make test``
+     - ``python -m glelayout.measure.balance`` on the extracted OTA in ``make test``
      - in place. o1p and o1n read 26.4 and 27.3 fF to ground and 6.5 fF to
        each other, outp and outn 136.3 and 124.9 fF and 9.7 fF, zp and zn
        13.8 and 11.8 fF.

@@ -2,7 +2,7 @@
 FLF loop filter scaling and the first-stage R and C
 =====================================================
 
-``glelayout.flf`` rebuilds the third-order loop filter of "A Prototype of a
+``glelayout.design.flf`` rebuilds the third-order loop filter of "A Prototype of a
 New Class of Oversampling ADC" from its system-level parameters, brings it
 into the follow-the-leader-feedback (FLF) form of Chapter V section B.1,
 scales it for dynamic range as Chapter V section B.2 describes, and sets R
@@ -12,9 +12,9 @@ filter. The plan is cited as "glelayout architecture" by section number.
 Every figure in this document comes from one of two runs, named at each
 table:
 
-- ``python -m glelayout.flf --study``, which prints the filter, both
+- ``python -m glelayout.design.flf --study``, which prints the filter, both
   coefficient sets, the node peaks and the C trade-off, and
-- ``python -m glelayout.flf --out build`` (run by ``make``), which writes
+- ``python -m glelayout.design.flf --out build`` (run by ``make``), which writes
   ``build/flf/flf_stage1.toml``. The committed copy is
   ``design/flf_stage1.toml``, and the ``[[rebuilt]]`` entry of
   ``signoff/integrator_1v8.toml`` holds the two equal.
@@ -35,7 +35,7 @@ The filter is a third-order elliptic low-pass with 2 dB pass-band ripple,
 ``scipy.signal.ellip`` in analog form. Its two zeros are then moved left by
 8e6 rad/s and the gain is set to one at DC (Chapter IV section C.5 and
 Table IV). The following table compares the coefficients with equation (5.9)
-of Chapter V section B.3, from ``python -m glelayout.flf --study``. The
+of Chapter V section B.3, from ``python -m glelayout.design.flf --study``. The
 difference is this run's value over the thesis's, less one.
 
 .. list-table::
@@ -104,7 +104,7 @@ The FLF form uses three equal lossy integrators k/(s + k). Its denominator is
 s^3 + 3k s^2 + (3 + F2) k^2 s + (1 + F2 + F3) k^3 and its numerator is
 B1 k s^2 + (2 B1 + B2) k^2 s + (B1 + B2 + B3) k^3, so the six coefficients
 follow from the six of H(s). The following table lists them from
-``python -m glelayout.flf --study``, next to the values that the test works out from
+``python -m glelayout.design.flf --study``, next to the values that the test works out from
 equation (5.9) in ``test_flf_by_hand``.
 
 .. list-table::
@@ -183,7 +183,7 @@ peaks, because every peak lies inside the signal band.
 ---------
 
 The unscaled peaks are listed in the following table, from
-``python -m glelayout.flf --study``.
+``python -m glelayout.design.flf --study``.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ agrees to 1e-5.
 ------------------
 
 The thesis's set and the equal-peak set are compared in the following table,
-both with an output gain of 200, from ``python -m glelayout.flf --study``. The
+both with an output gain of 200, from ``python -m glelayout.design.flf --study``. The
 last three rows give the peak of each state per volt of filter input over
 DC to 500 kHz.
 
@@ -330,7 +330,7 @@ transconductance F3'/R.
 
 Every resistor is a whole number of 4 kohm units, and R/K1 is the smallest,
 so C must be one of the values that make R/K1 a whole number of units. The
-following table gives the candidates from ``python -m glelayout.flf
+following table gives the candidates from ``python -m glelayout.design.flf
 --study``. The area figures are the estimate of section 3.8, without and
 with the MIM array placed over the resistor array.
 
@@ -381,7 +381,7 @@ value is kept, and that trade is left open.
 ---------
 
 The units are given in the following table, from the record written by
-``python -m glelayout.flf --out build``. The resistor length is the one on
+``python -m glelayout.design.flf --out build``. The resistor length is the one on
 the 5 nm grid whose value lies nearest 4 kohm, and the MIM side is the one
 on the grid that makes 50 units equal to 1/(k R).
 

@@ -4,7 +4,7 @@ Yields over 500 samples
 
 ``make mc500`` runs the op and hd3 benches over 500 fixed-seed mismatch
 samples at tt and 27 C, on the extracted OTA and the extracted integrator
-stage, and ``python -m glelayout.yields`` counts, for every row that
+stage, and ``python -m glelayout.measure.yields`` counts, for every row that
 those benches read, the samples that meet the row's limit. Each sample runs
 at the bench's nominal point: the OTA's input at ``vcm``, and the stage's
 filter input at ``vcm`` with no DAC current. The rows with input levels
@@ -48,7 +48,7 @@ same figures to the printed digit in 25 min 41 s.
 
 The row offset_3sigma is unmet and pending. It read 8.7 mV over the same 500
 samples, against 5 mV and against 7.8 mV over the 30 samples of ``signoff
-run``. ``python -m glelayout.yields`` now judges a row with a statistic as
+run``. ``python -m glelayout.measure.yields`` now judges a row with a statistic as
 signoff does, on the mean plus three sample standard deviations against a
 maximum, and prints it beside the yields. It matches signoff's own figure
 for 30 samples to the printed digit (``tests/test_yields.py``).

@@ -10,7 +10,8 @@ import capacitors
 import klayout.db as kdb
 import pytest
 
-from glelayout import cell, cells, geometry, mim, resistor, tech, units
+from glelayout.checks import geometry
+from glelayout.primitives import cell, cells, mim, resistor, tech, units
 
 
 def build(tmp_path, name, maker):

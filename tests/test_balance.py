@@ -7,7 +7,7 @@ import os
 import pytest
 
 import balance_wire
-from glelayout import balance, values
+from glelayout.measure import balance, values
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "balance")
 BASE = os.path.join(CASES, "ota_miller.spice")

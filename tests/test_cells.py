@@ -8,7 +8,8 @@ from collections import Counter
 import klayout.db as kdb
 import pytest
 
-from glelayout import cells, diffpair, geometry, tech
+from glelayout.checks import geometry
+from glelayout.primitives import cells, diffpair, tech
 
 
 PASSIVES = {"resistor_array", "mim_array"}

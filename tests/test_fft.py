@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 
 from decks import CASES, ROOT, figures, run_bench
-from glelayout import fft
+from glelayout.measure import fft
 
 F_HZ = 500e3
 
@@ -200,7 +200,7 @@ def test_garbled_data(tmp_path, edit, words):
 
 def test_post_without_data_prints_nothing(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    post = subprocess.run([sys.executable, "-m", "glelayout.fft"], capture_output=True, text=True, cwd=ROOT, env=env)
+    post = subprocess.run([sys.executable, "-m", "glelayout.measure.fft"], capture_output=True, text=True, cwd=ROOT, env=env)
     assert post.returncode != 0 and figures(post.stdout) == {}
 
 
@@ -219,7 +219,7 @@ def run(tmp_path, case, params="", edit=None, a1=1000, a3=0):
     header = STAND_IN.format(a1=a1, a3=a3, path=os.path.join(CASES, case))
     spice = run_bench(tmp_path, "hd3", header, params, edit)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    post = subprocess.run([sys.executable, "-m", "glelayout.fft"], capture_output=True, text=True, cwd=ROOT, env=env)
+    post = subprocess.run([sys.executable, "-m", "glelayout.measure.fft"], capture_output=True, text=True, cwd=ROOT, env=env)
     return figures(post.stdout), spice, post
 
 
@@ -343,7 +343,7 @@ def schematic_run(tmp_path_factory):
 
 def test_schematic_against_fourier(schematic_run):
     # fourier reads the last period alone, interpolated linearly onto 200
-    # points, where glelayout.fft reads all four
+    # points, where glelayout.measure.fft reads all four
     magnitude, result = schematic_run
     assert result.hd3_dbc == pytest.approx(20 * math.log10(magnitude[3] / magnitude[1]), abs=1.0)
 

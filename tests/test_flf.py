@@ -10,7 +10,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from glelayout import flf
+from glelayout.design import flf
 
 FIXTURE = os.path.join(os.path.dirname(__file__), "fixtures", "thesis_flf.toml")
 
@@ -406,7 +406,7 @@ def test_record_written_and_stable(tmp_path):
     first = (tmp_path / "a" / "flf" / "flf_stage1.toml").read_bytes()
     second = (tmp_path / "b" / "flf" / "flf_stage1.toml").read_bytes()
     assert first == second
-    assert first.startswith(b"# written by python -m glelayout.flf; do not edit\n")
+    assert first.startswith(b"# written by python -m glelayout.design.flf; do not edit\n")
     parsed = tomllib.loads(first.decode())
     assert parsed["resistors"]["x2"]["units"] == 57
     assert parsed["stage"]["c_f"] == pytest.approx(8.109e-12, rel=1e-4, abs=0)

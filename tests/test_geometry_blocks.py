@@ -12,8 +12,9 @@ import klayout.db as kdb
 import pytest
 
 import blocks
-from glelayout import geometry, ota, stage
-from glelayout.draw import to_cell, write_gds
+from glelayout.blocks import ota, stage
+from glelayout.checks import geometry
+from glelayout.primitives.draw import to_cell, write_gds
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -283,7 +284,7 @@ def test_fault_fails_the_blocks(tmp_path, fault, rule):
              "blocks.write(blocks.ota_like(), 'ota_miller.gds'); "
              "blocks.write(blocks.flf_like(), 'flf_stage1.gds')")
     subprocess.run([sys.executable, "-c", build], cwd=tmp_path, env=env, check=True)
-    run = subprocess.run([sys.executable, "-m", "glelayout.geometry", "ota_miller.gds", "flf_stage1.gds"],
+    run = subprocess.run([sys.executable, "-m", "glelayout.checks.geometry", "ota_miller.gds", "flf_stage1.gds"],
                          cwd=tmp_path, env=env, capture_output=True, text=True)
     assert run.returncode == 1
     for name in ("ota_miller", "flf_stage1"):

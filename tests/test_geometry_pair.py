@@ -6,8 +6,9 @@ import pytest
 
 import capacitors
 import pairs
-from glelayout import cells, geometry
-from glelayout.draw import to_cell, write_gds
+from glelayout.checks import geometry
+from glelayout.primitives import cells
+from glelayout.primitives.draw import to_cell, write_gds
 
 RULES = {
     "centroid":   geometry.CENTROID,

@@ -6,8 +6,8 @@ import gdstk
 import pytest
 
 import rings
-from glelayout import geometry
-from glelayout.draw import to_cell, write_gds
+from glelayout.checks import geometry
+from glelayout.primitives.draw import to_cell, write_gds
 
 
 def written(tmp_path, shapes, name="guard_ring"):

@@ -11,7 +11,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from glelayout import gmid
+from glelayout.design import gmid
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 BUILT = os.path.join(os.path.dirname(os.path.dirname(__file__)), "build", "gmid")

@@ -11,7 +11,7 @@ import sys
 import pytest
 
 from decks import CASES, ROOT, figures, ngspice, run_bench
-from glelayout import probe
+from glelayout.measure import probe
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIBRARY = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -28,7 +28,7 @@ def run(tmp_path, bench, header, params="", edit=None):
     script as signoff runs it, and the figures that the post printed."""
     spice = run_bench(tmp_path, bench, header, params, edit)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    post = subprocess.run([sys.executable, "-m", "glelayout.probe"], capture_output=True, text=True,
+    post = subprocess.run([sys.executable, "-m", "glelayout.measure.probe"], capture_output=True, text=True,
                           cwd=ROOT, env=env)
     return figures(post.stdout), spice, post
 
@@ -244,7 +244,7 @@ let gain = -v(cms)/v(cmi)
 .end
 """
 
-# ngspice's own crossing and continuous phase, not glelayout.probe
+# ngspice's own crossing and continuous phase, not glelayout.measure.probe
 MEASURE = """let gain_db = db(gain)
 let phase_deg = 180/pi*cph(gain)
 meas ac ugf_hz when gain_db=0 fall=last

@@ -6,8 +6,9 @@ from collections import Counter
 
 import pytest
 
-from glelayout import cells, geometry, mirror, mos, tech
-from glelayout.draw import to_cell, write_gds
+from glelayout.checks import geometry
+from glelayout.primitives import cells, mirror, mos, tech
+from glelayout.primitives.draw import to_cell, write_gds
 
 PITCH = mos.pitch(1.0)
 STEP = tech.GRID

@@ -13,7 +13,7 @@ import numpy as np
 import pytest
 
 from decks import CASES, ROOT, figures, run_bench
-from glelayout import noise
+from glelayout.measure import noise
 
 BOLTZMANN = 1.380649e-23
 RECORD = os.path.join(ROOT, "design", "flf_stage1.toml")
@@ -472,7 +472,7 @@ def run(tmp_path, edit=None, case="stage_linear.spice", header=None):
         header = STAND_IN.format(path=os.path.join(CASES, case))
     spice = run_bench(tmp_path, "noise", header, edit=edit)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
-    post = subprocess.run([sys.executable, "-m", "glelayout.noise"], capture_output=True, text=True,
+    post = subprocess.run([sys.executable, "-m", "glelayout.measure.noise"], capture_output=True, text=True,
                           cwd=ROOT, env=env)
     return figures(post.stdout), spice, post
 

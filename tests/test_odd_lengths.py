@@ -12,8 +12,9 @@ import klayout.db as kdb
 import pytest
 
 import odd_lengths
-from glelayout import cells, geometry, mos, tech
-from glelayout.tech import rule
+from glelayout.checks import geometry
+from glelayout.primitives import cells, mos, tech
+from glelayout.primitives.tech import rule
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

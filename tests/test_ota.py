@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from glelayout import ota
+from glelayout.blocks import ota
 
 
 @pytest.fixture(scope="module")

@@ -10,11 +10,11 @@ import sys
 import pytest
 
 from decks import CASES, ROOT, figures, run_bench
-from glelayout import rejection, settle
+from glelayout.measure import rejection, settle
 
 STAND_IN = ".param vdd=1.8 vcm_v=1.2 ibias_a=10u\n{params}\n.include {path}\n"
-POSTS = {"cmrr": ["glelayout.rejection", "cmrr"], "psrr": ["glelayout.rejection", "psrr"],
-         "cm_step": ["glelayout.settle"]}
+POSTS = {"cmrr": ["glelayout.measure.rejection", "cmrr"], "psrr": ["glelayout.measure.rejection", "psrr"],
+         "cm_step": ["glelayout.measure.settle"]}
 
 
 def post(bench, folder=None, extra=()):

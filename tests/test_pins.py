@@ -6,8 +6,10 @@ import klayout.db as kdb
 import pytest
 
 import blocks
-from glelayout import block, cells, geometry, ota, route
-from glelayout.cell import Pin
+from glelayout.blocks import block, ota, route
+from glelayout.checks import geometry
+from glelayout.primitives import cells
+from glelayout.primitives.cell import Pin
 
 
 def written(tmp_path, drawn):

@@ -11,7 +11,7 @@ import sys
 import pytest
 
 import loops
-from glelayout import probe
+from glelayout.measure import probe
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+.0-9e]+)$", re.M)
@@ -23,7 +23,7 @@ def post(data=None, signoff_dir=None):
     env.pop("SIGNOFF_DIR", None)
     if signoff_dir is not None:
         env["SIGNOFF_DIR"] = str(signoff_dir)
-    command = [sys.executable, "-m", "glelayout.probe"] + ([str(data)] if data else [])
+    command = [sys.executable, "-m", "glelayout.measure.probe"] + ([str(data)] if data else [])
     result = subprocess.run(command, capture_output=True, text=True, cwd=ROOT, env=env)
     return {name: float(value) for name, value in FIGURE.findall(result.stdout)}, result
 
@@ -235,7 +235,7 @@ def test_post_refuses_garbled_data(tmp_path, how):
     figures, result = post(signoff_dir=tmp_path)
     assert result.returncode != 0
     assert figures == {}
-    assert "glelayout.probe:" in result.stderr
+    assert "glelayout.measure.probe:" in result.stderr
 
 
 def test_post_untouched_data_passes(tmp_path):

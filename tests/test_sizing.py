@@ -9,7 +9,8 @@ import subprocess
 
 import pytest
 
-from glelayout import ota, sizing
+from glelayout.blocks import ota
+from glelayout.design import sizing
 
 LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 

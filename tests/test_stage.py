@@ -8,8 +8,10 @@ import re
 import pytest
 
 from decks import CASES, READ, figures, ring, run_bench, uniform
-from glelayout import cells, geometry, resistor, stage, units
-from glelayout.cell import unreachable
+from glelayout.blocks import stage
+from glelayout.checks import geometry
+from glelayout.primitives import cells, resistor, units
+from glelayout.primitives.cell import unreachable
 
 RECORD = stage.read()
 

@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from glelayout import units
+from glelayout.primitives import units
 
 KIT_MODELS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                           "sky130A", "libs.tech", "combined", "continuous")

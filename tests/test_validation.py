@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from glelayout import cells, diffpair, guard_ring, mirror, mos, tech
+from glelayout.primitives import cells, diffpair, guard_ring, mirror, mos, tech
 
 MAKERS = [mos.transistor, diffpair.diffpair_interdigitated, diffpair.diffpair_centroid]
 
@@ -226,7 +226,7 @@ def test_command_line_refusal(tmp_path, capsys, args, message):
     status = cells.main(["--out", str(tmp_path)] + args)
     err = capsys.readouterr().err
     assert status == 2
-    assert err.count("\n") == 1 and err.startswith("glelayout.cells: ") and message in err
+    assert err.count("\n") == 1 and err.startswith("glelayout.primitives.cells: ") and message in err
     assert os.listdir(tmp_path) == []
 
 
@@ -234,7 +234,7 @@ def test_command_line_refusal_in_process(tmp_path):
     # a refused value from the shell: status 2, one line, no traceback
     import subprocess
     import sys
-    run = subprocess.run([sys.executable, "-m", "glelayout.cells", "--out", str(tmp_path),
+    run = subprocess.run([sys.executable, "-m", "glelayout.primitives.cells", "--out", str(tmp_path),
                           "--kit", "nokit"], capture_output=True, text=True)
     assert run.returncode == 2
     assert run.stdout == "" and run.stderr.strip().count("\n") == 0

@@ -6,7 +6,8 @@ import os
 
 import pytest
 
-from glelayout import units, values
+from glelayout.measure import values
+from glelayout.primitives import units
 
 CASES = os.path.join(os.path.dirname(__file__), "cases", "values")
 

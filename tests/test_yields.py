@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from glelayout import yields
+from glelayout.measure import yields
 
 CONFIG = os.path.join("tests", "cases", "yields", "config.toml")
 

@@ -10,8 +10,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from glelayout import cells, mos
-from glelayout.draw import to_cell, write_gds
+from glelayout.primitives import cells, mos
+from glelayout.primitives.draw import to_cell, write_gds
 
 WIDTH = 4.0          # um
 LENGTH = 100.0       # um, over field beyond the neck

@@ -9,8 +9,9 @@ from contextlib import contextmanager
 import gdstk
 import klayout.db as kdb
 
-from glelayout import diffpair, guard_ring, mim, ota, resistor, tech
-from glelayout.draw import Shapes, to_cell, via2_pad
+from glelayout.blocks import ota
+from glelayout.primitives import diffpair, guard_ring, mim, resistor, tech
+from glelayout.primitives.draw import Shapes, to_cell, via2_pad
 
 import pairs
 

@@ -4,9 +4,9 @@
 
 from dataclasses import replace
 
-from glelayout import mim, tech
-from glelayout.cell import Pin
-from glelayout.draw import Shapes
+from glelayout.primitives import mim, tech
+from glelayout.primitives.cell import Pin
+from glelayout.primitives.draw import Shapes
 
 
 def array(columns=4, rows=2, pattern=None, width=9.53, height=9.53):

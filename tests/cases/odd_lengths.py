@@ -4,7 +4,7 @@
 
 import os
 
-from glelayout import cells, diffpair, mirror, mos
+from glelayout.primitives import cells, diffpair, mirror, mos
 
 CONFIG = os.path.join(os.path.dirname(__file__), "odd_lengths.toml")
 

@@ -2,8 +2,8 @@
 #  pairs.py    Hand-built input pairs for the geometry check
 # ==============================================================================
 
-from glelayout import cells, guard_ring, resistor, tech
-from glelayout.draw import Shapes
+from glelayout.primitives import cells, guard_ring, resistor, tech
+from glelayout.primitives.draw import Shapes
 
 # finger islands, one gate each, on a coarse pitch that leaves room for a
 # simple route of every net; DRC is not a concern of these cases

@@ -2,8 +2,8 @@
 #  rings.py    Guard-ring layouts for the ring check, good and broken
 # ==============================================================================
 
-from glelayout import guard_ring, tech
-from glelayout.draw import Shapes
+from glelayout.primitives import guard_ring, tech
+from glelayout.primitives.draw import Shapes
 
 WIDTH = 4.0
 HEIGHT = 4.0

@@ -64,7 +64,7 @@ READ = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdd",
         "cgso", "cgdo", "cgbo", "capbd")
 
 FORMAT = "glelayout-gmid-1"
-TABLES = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
+TABLES = os.path.join(os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))),
                       "build", "gmid")
 
 SIGNS = ("pfet_01v8 tables use |VGS|, |VDS| and |VSB| as axes and hold magnitudes, "
@@ -339,7 +339,7 @@ def ngspice_version():
 def write_table(path, device, corner, temp, lengths, data, inputs, version, library=KIT_LIBRARY):
     header = {
         "format": FORMAT,
-        "generator": "glelayout/gmid.py",
+        "generator": "glelayout/design/gmid.py",
         "kit": os.path.realpath(library),
         "device": device,
         "model": model_name(device),
@@ -459,7 +459,7 @@ class Table:
             if wanted is not None and header[key] != wanted:
                 fail(f"holds {key} {header[key]!r}, not {wanted!r}")
         if header["axes"] != list(AXES) or header["quantities"] != list(QUANTITIES):
-            fail("axes or quantities differ from this version of glelayout.gmid")
+            fail("axes or quantities differ from this version of glelayout.design.gmid")
 
         axes = {}
         for key in AXES:
@@ -670,7 +670,7 @@ def vgs_for_gm_id(device, l, gm_id, vds, vsb=0.0, corner="tt", temp=27, tables=N
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.gmid")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.design.gmid")
     parser.add_argument("--out", default=TABLES)
     parser.add_argument("--device", action="append", choices=DEVICES)
     parser.add_argument("--corner", action="append", choices=CORNERS)

@@ -8,7 +8,7 @@ import sys
 
 import klayout.lay as lay
 
-from . import tech
+from ..primitives import tech
 
 # layer -> fill colour; the rest stay hidden
 COLOURS = {
@@ -40,12 +40,12 @@ def picture(gds, png):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.picture")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.measure.picture")
     parser.add_argument("gds")
     parser.add_argument("png")
     args = parser.parse_args(argv)
     if not os.path.isfile(args.gds):
-        print(f"glelayout.picture: {args.gds}: no such GDS file", file=sys.stderr)
+        print(f"glelayout.measure.picture: {args.gds}: no such GDS file", file=sys.stderr)
         return 2
     picture(args.gds, args.png)
     return 0

@@ -253,12 +253,12 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glelayout.noise",
+    parser = argparse.ArgumentParser(prog="python3 -m glelayout.measure.noise",
                                      description="output noise, dynamic range and the MOS share of the noise "
                                                  "from the noise bench's spectra")
     parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}, with {PARTS} beside it")
     args = parser.parse_args(argv)
-    return post.run("glelayout.noise", args.data,
+    return post.run("glelayout.measure.noise", args.data,
                     lambda data: {name: getattr(measure(data), name) for name in FIGURES},
                     NoiseError, DATA)
 

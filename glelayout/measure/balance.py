@@ -8,7 +8,7 @@ import sys
 from typing import NamedTuple, Optional
 
 from . import values
-from .records import read_toml
+from ..design.records import read_toml
 
 FEMTO = 1e-15
 PIECE = "__"
@@ -218,7 +218,7 @@ def report(block, path, found, allowances, pairs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.balance")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.measure.balance")
     parser.add_argument("--block", default="ota_miller", choices=sorted(ALLOWANCES) + ["flf_stage1"])
     parser.add_argument("netlist", nargs="?",
                         help="extracted netlist (default: the block's in the last signoff run)")

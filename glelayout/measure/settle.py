@@ -155,11 +155,11 @@ def read(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glelayout.settle",
+    parser = argparse.ArgumentParser(prog="python3 -m glelayout.measure.settle",
                                      description="common-mode settling from the cm_step bench's data")
     parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}")
     args = parser.parse_args(argv)
-    return post.run("glelayout.settle", args.data, lambda data: figures(*read(data)),
+    return post.run("glelayout.measure.settle", args.data, lambda data: figures(*read(data)),
                     SettleError, DATA)
 
 

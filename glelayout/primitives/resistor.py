@@ -6,7 +6,8 @@ import math
 import re
 from dataclasses import dataclass
 
-from . import cell, guard_ring, mos, route, spice, tech, units
+from . import cell, guard_ring, mos, spice, tech, units
+from ..blocks import route
 from .cell import Pin
 from .draw import Shapes, cut_positions, mcon_pad, via1_pad, via2_pad
 from .tech import rule

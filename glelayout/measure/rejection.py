@@ -108,12 +108,12 @@ def measure(bench, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glelayout.rejection",
+    parser = argparse.ArgumentParser(prog="python3 -m glelayout.measure.rejection",
                                      description="CMRR or PSRR from a bench's AC gains")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("folder", nargs="?", help="default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    return post.run("glelayout.rejection", args.folder,
+    return post.run("glelayout.measure.rejection", args.folder,
                     lambda folder: measure(args.bench, folder), RejectionError)
 
 

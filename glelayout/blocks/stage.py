@@ -7,9 +7,10 @@ import math
 import os
 import sys
 
-from . import block, guard_ring, mim, ota, resistor, route, tech
-from .draw import write_gds
-from .records import read_toml
+from . import block, ota, route
+from ..primitives import guard_ring, mim, resistor, tech
+from ..primitives.draw import write_gds
+from ..design.records import read_toml
 
 NAME = "flf_stage1"
 PORTS = ["inp", "inn", "x2p", "x2n", "x3p", "x3n", "iip", "iin", "x1p", "x1n",
@@ -237,7 +238,7 @@ def layout(record, ota_record=ota.RECORD, drawing="planned"):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.stage")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.blocks.stage")
     parser.add_argument("--out", default="build")
     parser.add_argument("--record", default=RECORD)
     parser.add_argument("--ota-record", default=ota.RECORD)
@@ -249,14 +250,14 @@ def main(argv=None):
     try:
         stage = layout(read(args.record), args.ota_record, args.drawing)
     except (ValueError, route.RouteError) as error:
-        print(f"glelayout.stage: {error}", file=sys.stderr)
+        print(f"glelayout.blocks.stage: {error}", file=sys.stderr)
         return 2
     drawn = {instance: placement.cell for instance, placement in stage.placements.items()}
 
     path = os.path.join(args.out, "spice", f"{NAME}.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(f"* {NAME}: schematic written by glelayout.stage from {args.record} "
+        handle.write(f"* {NAME}: schematic written by glelayout.blocks.stage from {args.record} "
                      f"and {args.ota_record}, {args.drawing} drawing\n")
         handle.write(stage.netlist)
     write_gds(os.path.join(args.out, "gds", f"{NAME}.gds"), stage.gds)
@@ -265,7 +266,7 @@ def main(argv=None):
         bank = drawn["bank"]
         write_gds(os.path.join(args.out, "gds", f"{bank.name}.gds"), bank.gds)
         with open(os.path.join(args.out, "spice", f"{bank.name}.spice"), "w") as handle:
-            handle.write(f"* {bank.name}: schematic written by glelayout.stage\n")
+            handle.write(f"* {bank.name}: schematic written by glelayout.blocks.stage\n")
             handle.write(bank.netlist)
     return 0
 

@@ -182,11 +182,11 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glelayout.probe",
+    parser = argparse.ArgumentParser(prog="python3 -m glelayout.measure.probe",
                                      description="loop figures from a loop bench's AC data")
     parser.add_argument("data", nargs="?", help=f"default: $SIGNOFF_DIR/{DATA}")
     args = parser.parse_args(argv)
-    return post.run("glelayout.probe", args.data,
+    return post.run("glelayout.measure.probe", args.data,
                     lambda data: {name: getattr(measure(data), name) for name in FIGURES},
                     ProbeError, DATA)
 

@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from .records import read_toml
+from ..design.records import read_toml
 
 CONFIG = os.path.join("signoff", "integrator_1v8.toml")
 RUN = os.path.join("build", "signoff", "mc500")
@@ -158,7 +158,7 @@ def report(result, limits):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.yields")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.measure.yields")
     parser.add_argument("run", nargs="?", default=RUN, help="the signoff sim output folder")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--samples", type=int, default=500)

@@ -7,10 +7,11 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from . import guard_ring, route, spice, tech
-from .cell import Cell, Pin, above_pins
-from .draw import Shapes, to_cell
-from .tech import rule
+from . import route
+from ..primitives import guard_ring, spice, tech
+from ..primitives.cell import Cell, Pin, above_pins
+from ..primitives.draw import Shapes, to_cell
+from ..primitives.tech import rule
 
 
 def instances(block, table, params):

@@ -8,10 +8,10 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import tech
-from .cell import VIA_UP, outward
-from .draw import Shapes
-from .tech import rule
+from ..primitives import tech
+from ..primitives.cell import VIA_UP, outward
+from ..primitives.draw import Shapes
+from ..primitives.tech import rule
 
 # ------------------------------------------------------------------------------
 #  Tracks

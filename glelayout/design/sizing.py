@@ -12,7 +12,9 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import cells, gmid, probe, records, units
+from . import gmid, records
+from ..measure import probe
+from ..primitives import cells, units
 from .records import read_toml
 
 LIMITS = os.path.join("signoff", "integrator_1v8.limits.toml")
@@ -458,7 +460,7 @@ FALSE_STATE = ("A pull-down of one tail unit on each stage-one output, in a pair
 
 
 def cells_of(design, length):
-    """Parameters of every primitive of ota_miller, as glelayout.ota reads them."""
+    """Parameters of every primitive of ota_miller, as glelayout.blocks.ota reads them."""
     ratios_tail = [round(IREF / UNIT), PAIR_UNITS, round(design.i_cmfb / UNIT), PB_UNITS]
     return {
         "pair":     dict(kind=NFET, w=W_PAIR, l=L_PAIR, fingers=design.pair_fingers),
@@ -483,7 +485,7 @@ def table(name, values):
 
 
 def record_text(design, vcm, length, rz, figures, node):
-    text = "# written by python -m glelayout.sizing; do not edit\n"
+    text = "# written by python -m glelayout.design.sizing; do not edit\n"
     text += "# ota_miller: devices, bias, vcm and predicted figures at every point\n\n"
     cc = design.miller_units * units.mim_farads(MILLER_UNIT, MILLER_UNIT)
     text += table("ota", {
@@ -509,7 +511,7 @@ def record_text(design, vcm, length, rz, figures, node):
 
 
 def param_text(vcm):
-    return ("* written by python -m glelayout.sizing; do not edit\n"
+    return ("* written by python -m glelayout.design.sizing; do not edit\n"
             f".param vcm_v = {vcm:.6g}\n.param ibias_a = {IREF:.6g}\n")
 
 
@@ -523,15 +525,16 @@ def digest(paths):
 
 
 def inputs(limits_path, filter_path):
-    here = os.path.dirname(os.path.abspath(__file__))
-    sources = [os.path.join(here, f"{name}.py") for name in ("sizing", "gmid", "units", "cells")]
+    here = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    sources = [os.path.join(here, role, f"{name}.py") for role, name in
+               (("design", "sizing"), ("design", "gmid"), ("primitives", "units"), ("primitives", "cells"))]
     tables = sorted(os.path.join(gmid.TABLES, name) for name in os.listdir(gmid.TABLES)
                     if name.endswith(".npz")) if os.path.isdir(gmid.TABLES) else []
     return sources + [limits_path, filter_path] + tables
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.sizing")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.design.sizing")
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--limits", default=LIMITS)
     parser.add_argument("--filter", default=FILTER)

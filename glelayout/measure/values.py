@@ -8,7 +8,8 @@ import re
 import sys
 from dataclasses import dataclass, field
 
-from . import cells, mim, records, resistor, units
+from ..design import records
+from ..primitives import cells, mim, resistor, units
 
 TOLERANCE = 1e-3
 NETLISTS = "build/signoff/integrator_1v8/netlists"

@@ -8,8 +8,8 @@ from dataclasses import dataclass
 
 import klayout.db as kdb
 
-from . import guard_ring, tech
-from .cell import ABOVE, outward
+from ..primitives import guard_ring, tech
+from ..primitives.cell import ABOVE, outward
 
 # one message per rule; a failure adds its detail in parentheses
 CENTROID = "centroid: A and B are not symmetric about a common centroid"
@@ -783,7 +783,7 @@ def pin_faults(drawn, path):
 def main(argv=None):
     parser_args = sys.argv[1:] if argv is None else argv
     if not parser_args:
-        from . import cells
+        from ..primitives import cells
         parser_args = [os.path.join("build", "gds", f"{name}.gds")
                        for name in list(cells.CELLS) + list(cells.BLOCKS)]
     status = 0

@@ -12,7 +12,7 @@ from collections import namedtuple
 import numpy as np
 from scipy import optimize, signal
 
-from . import tech, units
+from ..primitives import tech, units
 from .records import number, table, toml_value
 
 # ------------------------------------------------------------------------------
@@ -530,7 +530,7 @@ def percent(fraction):
 #  Record text
 # ------------------------------------------------------------------------------
 
-GENERATOR = "# written by python -m glelayout.flf; do not edit"
+GENERATOR = "# written by python -m glelayout.design.flf; do not edit"
 
 
 def record_text(record):
@@ -562,7 +562,7 @@ def write_record(out, record):
 def study_text():
     filt = loop_filter()
     flf = flf_coefficients(filt)
-    lines = ["# python -m glelayout.flf --study", ""]
+    lines = ["# python -m glelayout.design.flf --study", ""]
 
     def row(*cells):
         lines.append("  ".join(f"{c:>12}" if not isinstance(c, float) else f"{c:>12.6g}"
@@ -623,7 +623,7 @@ def study_text():
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.flf")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.design.flf")
     parser.add_argument("--out", default="build")
     parser.add_argument("--study", action="store_true", help="print the scaling study")
     parser.add_argument("--set", default="thesis", dest="coefficients")

@@ -210,11 +210,11 @@ def measure(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m glelayout.fft",
+    parser = argparse.ArgumentParser(prog="python3 -m glelayout.measure.fft",
                                      description="HD3 and HD2 from the hd3 bench's capture")
     parser.add_argument("folder", nargs="?", help=f"folder of {DATA} and {SETUP}; default: $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    return post.run("glelayout.fft", args.folder,
+    return post.run("glelayout.measure.fft", args.folder,
                     lambda folder: {name: getattr(measure(folder), name) for name in FIGURES}, FftError)
 
 

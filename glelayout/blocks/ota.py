@@ -6,9 +6,10 @@ import argparse
 import os
 import sys
 
-from . import block, diffpair, mim, mirror, resistor, route, tech
-from .draw import write_gds
-from .records import read_toml
+from . import block, route
+from ..primitives import diffpair, mim, mirror, resistor, tech
+from ..primitives.draw import write_gds
+from ..design.records import read_toml
 
 PORTS = ["inp", "inn", "outp", "outn", "vcm", "cms", "cmi", "ibias", "vdd", "vss"]
 RECORD = os.path.join("design", "ota_miller.toml")
@@ -119,19 +120,19 @@ def ota_miller(name="ota_miller", record=RECORD):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.ota")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.blocks.ota")
     parser.add_argument("--out", default="build")
     parser.add_argument("--record", default=RECORD)
     args = parser.parse_args(argv)
     try:
         cell = layout(read(args.record))
     except (ValueError, route.RouteError) as error:
-        print(f"glelayout.ota: {error}", file=sys.stderr)
+        print(f"glelayout.blocks.ota: {error}", file=sys.stderr)
         return 2
     path = os.path.join(args.out, "spice", "ota_miller.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(f"* ota_miller: schematic written by glelayout.ota from {args.record}\n")
+        handle.write(f"* ota_miller: schematic written by glelayout.blocks.ota from {args.record}\n")
         handle.write(cell.netlist)
     write_gds(os.path.join(args.out, "gds", "ota_miller.gds"), cell.gds)
     return 0

@@ -73,12 +73,12 @@ def write(out, cell):
     path = os.path.join(out, "spice", f"{cell.name}.spice")
     os.makedirs(os.path.dirname(path), exist_ok=True)
     with open(path, "w") as handle:
-        handle.write(f"* {cell.name}: schematic written by glelayout.cells\n")
+        handle.write(f"* {cell.name}: schematic written by glelayout.primitives.cells\n")
         handle.write(cell.netlist)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m glelayout.cells")
+    parser = argparse.ArgumentParser(prog="python -m glelayout.primitives.cells")
     parser.add_argument("--out", default="build")
     parser.add_argument("--kit", default=None)
     parser.add_argument("--param", action="append", default=[], metavar="KEY=VALUE",
@@ -92,7 +92,7 @@ def main(argv=None):
         overrides = dict(parse_param(text) for text in args.param)
         drawn = {name: draw(name, overrides) for name in (args.names or list(CELLS))}
     except ValueError as error:
-        print(f"glelayout.cells: {error}", file=sys.stderr)
+        print(f"glelayout.primitives.cells: {error}", file=sys.stderr)
         return 2
 
     for cell in drawn.values():

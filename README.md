@@ -64,7 +64,7 @@ pin, as listed in the following table.
 | `ba` | bottom of A   | top       | left spine (A)   |
 | `bb` | bottom of B   | top       | right spine (B)  |
 
-Each primitive returns a `glelayout.cell.Cell`, which holds its gdstk cell,
+Each primitive returns a `glelayout.primitives.cell.Cell`, which holds its gdstk cell,
 its subcircuit, its ports, its ring kind and ring box, and for each port its
 pins. A pin is a metal box that a wire from outside the cell reaches without
 crossing another net of the cell, either at the edge past the ring (an edge
@@ -89,7 +89,7 @@ OTA, and holds cases that must fail (a pin under the mirror's met3 gate
 track, an edge pin moved into the ring, a pin on the other drain, a port with
 no pin and a missing GDS).
 
-`python -m glelayout.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
+`python -m glelayout.primitives.cells [--out DIR] [--param KEY=VALUE] [CELL ...]` draws
 the named cells, with any parameter replaced. A refused value prints one line
 naming the value and its limit and exits with status 2, and nothing is written.
 
@@ -108,8 +108,8 @@ on all seven in one run. In three runs of `pytest -q tests/test_odd_lengths.py`
 the sign-off test took 13.5 to 15.3 s and the whole file 16 to 17 s.
 
 The two arrays state their values from the kit's models, without wiring. The
-following table gives them at tt and 27 C, from `glelayout.resistor.group_ohms`
-and `glelayout.mim.capacitor_farads`.
+following table gives them at tt and 27 C, from `glelayout.primitives.resistor.group_ohms`
+and `glelayout.primitives.mim.capacitor_farads`.
 
 | Cell             | Item                    | Stated value  |
 |------------------|-------------------------|---------------|
@@ -259,7 +259,7 @@ the ratios tv = -v_y/v_x and ti = -i_y/i_x to `loop.dat` in `$SIGNOFF_DIR`,
 with y on the driving side of the break and x on the load side. In loopgain
 the two halves take +v/2 and -v/2 (and +i/2 and -i/2), so only the
 differential loop is excited and the DC operating point is that of op. The
-post script `python3 -m glelayout.probe` combines the ratios into the return
+post script `python3 -m glelayout.measure.probe` combines the ratios into the return
 ratio T = (tv ti - 1)/(tv + ti + 2), which is positive at DC for negative
 feedback, and prints its figures by the rules in the following table.
 
@@ -328,8 +328,8 @@ The benches and their figures are listed in the following table.
 |         |          | cm_overshoot_pct | the greatest excursion past that final value, in percent of 100 mV, the larger of the two steps |
 
 The decks write `cmrr.dat`, `psrr.dat` and `cm_step.dat` to `$SIGNOFF_DIR`,
-and the post scripts `python3 -m glelayout.rejection cmrr` (or `psrr`) and
-`python3 -m glelayout.settle` print the figures. A missing or garbled file,
+and the post scripts `python3 -m glelayout.measure.rejection cmrr` (or `psrr`) and
+`python3 -m glelayout.measure.settle` print the figures. A missing or garbled file,
 a frequency other than those above, or a vcm that does not step as the deck
 applies it makes the post script exit non-zero without a figure. An output
 common mode that moves less than half the step reads the whole window of
@@ -394,7 +394,7 @@ one-pole stage takes no step from its operating point, so the sine starts
 at steady state. The transient runs 14 us with steps of at most 5 ns (400 a
 period) and writes the differential output to `hd3.dat`.
 
-The post script `python3 -m glelayout.fft` takes the four periods after
+The post script `python3 -m glelayout.measure.fft` takes the four periods after
 6 us, resamples them onto 128 points a period by cubic interpolation
 through the four nearest simulator points, and reads HD3 and HD2 from the
 FFT bins of the third and second harmonics. vout_vpp is twice the
@@ -424,7 +424,7 @@ ngspice's `fourier` over the last period of the same run as -94.58 dBc.
 noise runs .noise from the differential output to a differential source at
 the input. A decade sweep from 10 Hz cannot end on 500 kHz, so the band is
 swept at 100 points a decade to 100 kHz and then in 1 kHz steps from
-101 kHz. `python3 -m glelayout.noise` integrates the squared density with
+101 kHz. `python3 -m glelayout.measure.noise` integrates the squared density with
 the trapezoid rule in log frequency, which is exact for 1/f noise. It prints
 vn_uv and dr_db = 20 log10((0.6 V / sqrt 2) / vn).
 
@@ -600,7 +600,7 @@ per device, corner and temperature to `build/gmid/{device}_{corner}_{temp}.npz`,
 for example `nfet_01v8_ss_-40.npz`. Each table is a compressed NumPy archive
 whose header holds the resolved library path, the device, corner and
 temperature, the axes, the quantity names and the SHA-256 of every input. The
-tables are swept again only when `glelayout/gmid.py` or one of the kit's FET
+tables are swept again only when `glelayout/design/gmid.py` or one of the kit's FET
 model files changes, and they are never committed.
 
 Each point holds the values of one 2 um wide finger divided by its width. The
@@ -643,7 +643,7 @@ conductances and capacitances are those between the model's internal source
 and drain nodes and leave out its series resistance (about 34 ohm at each end
 of a 2 um finger).
 
-The lookup functions of `glelayout.gmid` are listed in the following table.
+The lookup functions of `glelayout.design.gmid` are listed in the following table.
 Every one takes `corner="tt"` and `temp=27` as well, L in um and voltages in V.
 
 | Function                                         | Returns                                               |
@@ -686,11 +686,11 @@ the process list. The 30 tables take 77 MB.
 
 `ota_miller` is a fully differential two-stage Miller OTA with continuous-time
 CMFB, built only from the primitives' own subcircuits. `python -m
-glelayout.sizing` sizes it from the gm/ID tables, the specification's limits
+glelayout.design.sizing` sizes it from the gm/ID tables, the specification's limits
 and the filter record, and writes `build/sizing/ota_miller.toml` and
 `ota_miller.param`. The committed copies under `design/` are what the cells
 are drawn from, and two `[[rebuilt]]` entries hold them equal to a fresh
-sizing. `python -m glelayout.ota` writes the schematic
+sizing. `python -m glelayout.blocks.ota` writes the schematic
 `build/spice/ota_miller.spice` and the layout `build/gds/ota_miller.gds` from
 one instance table, and signoff judges every OTA row on the netlist that
 Magic extracts from the layout with wire resistance.
@@ -764,13 +764,13 @@ whole m-fold instance, which read 22.7 mV for the same circuit.
 
 ### Layout of the OTA
 
-`glelayout.ota.layout` places every instance of the table as a reference to
-its own cell and routes the nets between their pins with `glelayout.route`.
+`glelayout.blocks.ota.layout` places every instance of the table as a reference to
+its own cell and routes the nets between their pins with `glelayout.blocks.route`.
 The router works on one grid of nodes 0.65 um apart on met2 and met3, one
 net to a node, with met2 running along x and met3 along y at the lower cost.
 The pitch holds a via2 landing beside a wire of another net on either layer,
 so the wires are clean in DRC by construction, and every landing is taken
-from the rule table in `glelayout.tech`. Each net is grown as a tree from its
+from the rule table in `glelayout.primitives.tech`. Each net is grown as a tree from its
 first pin to the nearest pin not yet reached. The metal of every instance
 blocks the nodes within spacing of it, met3 keeps 1.34 um from every capm
 (Magic's capm.11), and over the input pair and the two MIM arrays only the
@@ -827,7 +827,7 @@ so the stage-two drains and the stage-two load's outputs no longer run side
 by side the length of their rows. The second group of a resistor array runs
 right to left, so the two groups' `a` ports lie near mirror places. Before
 these changes outp and outn shared 21.3 fF, 8.9 fF of it inside the
-stage-two load alone. `python -m glelayout.balance` reads the netlist that
+stage-two load alone. `python -m glelayout.measure.balance` reads the netlist that
 signoff extracted and gives the following report after `signoff run
 signoff/integrator_1v8.toml`.
 
@@ -903,7 +903,7 @@ compensation, with rshunt giving the open plates their DC path.
 `flf_stage1` is stage one of the loop filter, a fully differential lossy
 summing integrator. It is built from `ota_miller`, one `mim_array` for the two
 integrating capacitors and one `resistor_bank` for every resistor of both
-sides, and it holds no ideal element. `python -m glelayout.stage` writes its
+sides, and it holds no ideal element. `python -m glelayout.blocks.stage` writes its
 schematic to `build/spice/flf_stage1.spice` and its layout to
 `build/gds/flf_stage1.gds` from the filter record and the OTA's sizing
 record, and `make` runs it. signoff judges its rows on the netlist that Magic
@@ -920,7 +920,7 @@ The ports are listed in the following table, in subcircuit order.
 | x1p, x1n             | state x1, the outputs                           |
 | vcm, ibias, vdd, vss | as for the OTA                                  |
 
-One instance table in `glelayout.stage` names each instance, its primitive
+One instance table in `glelayout.blocks.stage` names each instance, its primitive
 and its nets, and every parameter comes from the committed records, so the
 layout writer can read the same table. The instances are listed in the
 following table with the values of the current records.
@@ -964,7 +964,7 @@ against the 144 of the record's area estimate.
 
 ### Layout of the stage
 
-`glelayout.stage.layout` places the three instances of the table and routes
+`glelayout.blocks.stage.layout` places the three instances of the table and routes
 the stage with the same router as the OTA. The OTA, a block of its own, is a
 keep-out: nothing of the stage runs over it but a wire to its rails, and its
 ports are reached at its outline. The bank stands at the OTA's left with the
@@ -1007,7 +1007,7 @@ the following table, beside the schematic's from the same benches.
 | dynamic_range | at least 80 dB   | 52.7 dB at ff, 125 C, unmet and pending      | 52.6 dB          |
 | area          | at most 20000 um2 | 64228 um2, unmet and pending                |                  |
 
-`python -m glelayout.values` prints the stage's R C after extraction against
+`python -m glelayout.measure.values` prints the stage's R C after extraction against
 1/k = 1.29725 us, with the kit's models at tt. The feedback chain reads
 159966 ohm a side and the integrating units 8.109 pF, which alone give the
 record's -0.0066 %. The wiring between each summing node and its x1 adds
@@ -1016,7 +1016,7 @@ record's -0.0066 %. The wiring between each summing node and its x1 adds
 straps over the capacitors as met4 to met3 overlap, as it does in the Miller
 array (section "Layout of the OTA").
 
-`python -m glelayout.balance --block flf_stage1` judges the summing nodes and
+`python -m glelayout.measure.balance --block flf_stage1` judges the summing nodes and
 x1 against the allowances that the filter record states in its
 `[parasitics]` table, and gives the following report after the same run.
 
@@ -1035,7 +1035,7 @@ The geometry check judges the stage on the OTA's `inp` and `inn` pair one
 level down, and the Miller, bypass and integrating arrays as three capacitor
 pairs.
 
-`python -m glelayout.stage --drawing stacked` draws the same schematic a
+`python -m glelayout.blocks.stage --drawing stacked` draws the same schematic a
 second way, with the bank under the integrating array and its ports leaving
 on met2 at the left ends of its rows (above), for the area study. `make
 stacked` writes it to `build/stacked/` and runs `signoff run --only
@@ -1047,7 +1047,7 @@ area" gives the comparison, and the one allowance of the balance report that
 the stacked drawing misses.
 
 `make mc500` runs the op and hd3 benches over 500 mismatch samples at tt and
-27 C on the extracted netlists, and `python -m glelayout.yields` reports the
+27 C on the extracted netlists, and `python -m glelayout.measure.yields` reports the
 yield of every binding row they read. Every sample met every row in the run
 that the report "Yields over 500 samples" gives, with -87.7 dBc the worst
 HD3.
@@ -1098,7 +1098,7 @@ nearest the head, so no drop crosses a channel that reaches its column. A
 row whose channels from its two heads would meet is refused. Such a bank
 holds no via2 and no metal above met2.
 
-`python -m glelayout.stage --out build/bank --bank` also writes the bank
+`python -m glelayout.blocks.stage --out build/bank --bank` also writes the bank
 alone to `build/bank/gds/flf_stage1_bank.gds` and its schematic. A scratch
 configuration under `build/` that lists it as its only cell passed
 `signoff run --only drc,lvs`, with 336 devices and 25 ports matched and an
@@ -1158,6 +1158,6 @@ that fall or rise in the last microsecond to a midpoint 12.5 % below vcm.
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table, the stage's area and the 500-sample yields |
 | benches/      | ngspice testbenches, one deck a bench, named as in the configuration |
-| design/       | committed records; flf_stage1.toml is written by `python -m glelayout.flf` |
+| design/       | committed records; flf_stage1.toml is written by `python -m glelayout.design.flf` |
 | doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
 | tests/fixtures/ | figures quoted from the thesis, with their citation      |
