@@ -17,7 +17,7 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 stacked picture clean
+.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 stacked stage-rc picture clean
 
 all: gmid cells flf sizing ota stage
 
@@ -100,6 +100,35 @@ stacked: all
 	signoff run $(CONFIG) $(STACKED) --only drc,lvs,pex --out build/signoff/stacked
 	signoff sim $(CONFIG) $(STACKED) hd3 noise --samples 0 -j $(CORES) \
 	    --out build/signoff/stacked-sim
+
+# flf_stage1 extracted with wire resistance, measured once beside the same runs
+# with "c": hd3 and noise at tt, 27 C and at ff, 125 C, and hd3 at ff, 125 C
+# with the input 100 mV over vcm. Not part of make test, because one hd3 run
+# on the "rc" netlist takes over 20 minutes. Three runs go at a time.
+STAGE_CONFIG_c       := $(CONFIG)
+STAGE_CONFIG_rc      := signoff/integrator_1v8_rc.toml
+STAGE_POINT_hd3_tt   := hd3 --corner tt --at temp=27 --at vin_cm_mv=0 --at idac_ua=0
+STAGE_POINT_hd3_ff   := hd3 --corner ff --at temp=125 --at vin_cm_mv=0 --at idac_ua=0
+STAGE_POINT_hd3_cm   := hd3 --corner ff --at temp=125 --at vin_cm_mv=100 --at idac_ua=0
+STAGE_POINT_noise_tt := noise --corner tt --at temp=27
+STAGE_POINT_noise_ff := noise --corner ff --at temp=125
+STAGE_POINTS         := hd3_tt hd3_ff hd3_cm noise_tt noise_ff
+
+stage-rc: all
+	signoff extract $(STAGE_CONFIG_rc) flf_stage1 --out build/signoff/stage-rc \
+	    --to build/signoff/stage-rc/netlist
+	@echo "flf_stage1 rc: $$(grep -c '^R' build/signoff/stage-rc/netlist/flf_stage1.spice) wire resistors"
+	$(MAKE) -k -j 3 $(addprefix stage-rc/rc/,$(STAGE_POINTS)) $(addprefix stage-rc/c/,$(STAGE_POINTS))
+
+# signoff sim exits 1 on a missed row, which dynamic_range is at every point,
+# so a run fails here only where it printed no figure
+stage-rc/%:
+	mkdir -p build/signoff/stage-rc-sim/$(*D)
+	signoff sim $(STAGE_CONFIG_$(*D)) $(STAGE_POINT_$(*F)) --samples 0 -j 1 \
+	    --out build/signoff/stage-rc-sim/$* > build/signoff/stage-rc-sim/$*.txt 2>&1 || true
+	cat build/signoff/stage-rc-sim/$*.txt
+	grep -q '^row .*, \(met\|missed\):' build/signoff/stage-rc-sim/$*.txt
+	! grep -q 'not measured\|SIGNOFF ERROR' build/signoff/stage-rc-sim/$*.txt
 
 # a picture of the OTA's layout, never committed
 picture: ota

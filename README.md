@@ -784,12 +784,60 @@ bank, where the bank's pins leave, ibias enters on the left at the OTA's
 pull-down pair, and x1p and x1n leave on the right beside the array.
 
 The stage is extracted without wire resistance (`parasitics = "c"`). With
-"rc" its netlist held 41646 wire resistors, 37783 of them on vss, most in
-the integrating array's dummy frame, and one hd3 run on it had not finished
-after 12 minutes, against about 22 s with "c". The 105 hd3 runs of a
-`signoff run` would not fit CI's 60 minutes, so the stage's wire resistance
-is left out. The OTA keeps its own extraction with wire resistance, on which
-its rows are judged.
+"rc" its netlist holds 49070 wire resistors, 45156 of them on vss. By the
+place of their first node, 27216 of the vss resistors lie at the OTA, 11167
+in the integrating array and 6773 at the bank. The netlist keeps 3060 of the
+31952 nodes of Magic's mesh, so its resistors join the kept nodes directly,
+up to 171 at one node, with values from 0.001 ohm to 1e15 ohm. One hd3 run on
+it takes 21 to 22 minutes with the sparse solver, against about 20 s with
+"c", so the 105 hd3 runs of a `signoff run` would not fit CI's 60 minutes,
+and the stage's wire resistance is left out. The OTA keeps its own
+extraction with wire resistance, on which its rows are judged.
+
+`make stage-rc` measures once what that leaves out. It is not run by `make
+test`. `signoff/integrator_1v8_rc.toml` holds the cells, spice options and
+hd3 and noise benches of the main configuration, with flf_stage1 set to
+"rc", the sparse solver and 120 minutes a run, and `tests/test_stage_rc.py`
+fails when it differs from the main configuration in anything else. The
+target extracts the stage from it and runs `signoff sim
+<configuration> hd3 --corner <corner> --at temp=<temp> --at vin_cm_mv=<mV>
+--at idac_ua=0 --samples 0 -j 1` (noise without the two parameters) at each
+point of the following table, on that configuration and on
+`signoff/integrator_1v8.toml`, three runs at a time, with the logs in
+`build/signoff/stage-rc` and `build/signoff/stage-rc-sim`. The run times are
+those of ngspice and the post script, from the files of each run folder. The
+whole target took 28.6 minutes at a load average of 7 to 12 on the 8 cores.
+
+| Figure        | Point                                | "c"        | "rc"       | Change   | Run time "c" | Run time "rc" |
+|---------------|--------------------------------------|------------|------------|----------|--------------|---------------|
+| hd3           | tt, 27 C                             | -94.45 dBc | -89.80 dBc | +4.65 dB | 19 s         | 22.3 min      |
+| hd3           | ff, 125 C                            | -86.90 dBc | -81.62 dBc | +5.28 dB | 23 s         | 22.2 min      |
+| hd3_input_cm  | ff, 125 C, vin_cm_mv 100, idac_ua 0  | -85.66 dBc | -80.43 dBc | +5.23 dB | 20 s         | 20.6 min      |
+| dynamic_range | tt, 27 C                             | 52.99 dB   | 53.03 dB   | +0.04 dB | 7 s          | 5.1 min       |
+| dynamic_range | ff, 125 C                            | 52.67 dB   | 52.71 dB   | +0.04 dB | 8 s          | 4.7 min       |
+
+HD3 moves by more than 1 dB at every point. With wire resistance it reads
+4.7 to 5.3 dB higher, still at least 14 dB inside the -66 dBc limit.
+The dynamic range moves by 0.04 dB. The "rc" netlist also gives x1 a
+differential offset of 9.4 mV at tt, 27 C and 9.6 to 10.0 mV at ff, 125 C,
+against 1 uV with "c", and HD2 rises from -138.5 to -104.0 dBc at tt, 27 C
+and from -126.2 to -95.5 dBc at ff, 125 C. The OTA's own "rc" netlist reads
+vos_mv = -0.423 in op at tt, 27 C (`signoff sim signoff/integrator_1v8.toml
+op --corner tt --at temp=27 --samples 0`), and the stage's DC noise gain of
+22.6 (160 kohm over the record's 7066.8 ohm at the summing node) makes that
+9.58 mV at x1, within 2 % of the 9.41 mV seen. The offset fits the OTA's
+wiring, which the stage's "c" extraction drops along with its own.
+
+The "rc" configuration selects ngspice's sparse solver in place of KLU. With
+KLU, in a copy of that configuration, the hd3 run at tt, 27 C took 66
+minutes at a load average near 20, and its output moved by up to 0.7 mV from
+one period to the next, so `glelayout.fft` refused the capture, with HD3
+only 10.7 dB above the bins beside it. Copies of its deck run with ngspice's
+`acct` option took 31.7 Newton iterations a time point with KLU, with 356 of
+3922 time points rejected, and 2.0 with the sparse solver over 2808 points,
+as KLU takes on the "c" netlist. On the "c" netlist a copy of the main
+configuration with the sparse solver read the same HD3 at tt, 27 C as KLU,
+-94.4531 dBc.
 
 Every binding row and every project row of the stage is met on the
 extracted netlist in `signoff run signoff/integrator_1v8.toml`, and
