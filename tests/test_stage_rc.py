@@ -82,7 +82,7 @@ def test_port_order_changed_in_rc():
 
 def test_bench_post_changed_in_main():
     main, rc = load(MAIN), load(RC)
-    by_name(main["bench"])["hd3"]["post"] = "python3 -m glelayout.probe"
+    by_name(main["bench"])["hd3"]["post"] = "python3 -m glelayout.measure.probe"
     assert differences(main, rc) == ["bench hd3"]
 
 
