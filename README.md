@@ -1032,7 +1032,7 @@ wiring, which the stage's "c" extraction drops along with its own.
 The "rc" configuration selects ngspice's sparse solver in place of KLU. With
 KLU, in a copy of that configuration, the hd3 run at tt, 27 C took 66
 minutes at a load average near 20, and its output moved by up to 0.7 mV from
-one period to the next, so `glelayout.fft` refused the capture, with HD3
+one period to the next, so `glelayout.measure.fft` refused the capture, with HD3
 only 10.7 dB above the bins beside it. Copies of its deck run with ngspice's
 `acct` option took 31.7 Newton iterations a time point with KLU, with 356 of
 3922 time points rejected, and 2.0 with the sparse solver over 2808 points,
