@@ -23,11 +23,11 @@ Cloadp outp 0 1p
 Cloadn outn 0 1p
 
 * Each step has 500 ns, five times the settling row, to settle before the
-* next. The step is capped at 0.25 ns so the 1 mV band is crossed between
+* next. The step is capped at 0.5 ns so the 1 mV band is crossed between
 * close points. glelayout.measure.settle prints the figures from cm_step.dat.
 .control
 set num_threads=1
-tran 0.1n 1050n 0 0.25n
+tran 0.1n 1050n 0 0.5n
 let out_cm = (v(outp)+v(outn))/2
 let ref    = v(vcm)
 set wr_singlescale

@@ -67,7 +67,7 @@ let drive_deg = -180/pi*ph(gain_sig-gain_low)
 alterparam drive_pk = $&drive_pk
 alterparam drive_deg = $&drive_deg
 reset
-tran 5n $&tstop 0 5n
+tran 10n $&tstop 0 10n
 let vout = v(x1p)-v(x1n)
 set wr_singlescale
 set wr_vecnames

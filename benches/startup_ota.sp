@@ -32,25 +32,26 @@ Vgrid grid 0 pwl(0 0 1u 0)
 .control
 set num_threads=1
 
-* A 10 ns step reads a ring above 5 MHz low, and a ring at a multiple of
-* 100 MHz can be sampled at its zero crossings, where the truncation error
+* A 40 ns step reads a ring above 1 MHz low, and a ring at a multiple of
+* 25 MHz can be sampled at its zero crossings, where the truncation error
 * shows nothing to shorten the step for. ngspice lands on every corner of a
-* source and leaves it with short steps, so Vgrid is given corners 8 % of the
-* time left apart from 250 ns before the end, where the 10 ns step is 4 % of
-* it, and 80 ps apart in the last nanosecond.
-let grid_ratio = 0.92
+* source and leaves it with short steps, so Vgrid is given corners 4 % of the
+* time left apart over the whole last microsecond, and 80 ps apart in the
+* last nanosecond. The 40 ns step before it keeps the start-up itself cheap
+* on the extracted OTA.
+let grid_ratio = 0.96
 let grid_fine  = 80p
 
-* corners from 250 ns to 1 ns before the end
+* corners from 1 us to 1 ns before the end
 let grid_count = 0
-let grid_left  = 250n
+let grid_left  = 1u
 while grid_left > 1n
   let grid_count = grid_count + 1
   let grid_left  = grid_left*grid_ratio
 end
 let grid_last = floor(1n/grid_fine)
 let grid_pwl  = vector(2*(grid_count+grid_last+2))*0
-let grid_left = 250n
+let grid_left = 1u
 let grid_k    = 1
 while grid_k <= grid_count
   let grid_pwl[2*grid_k] = 20u-grid_left
@@ -67,7 +68,7 @@ end
 let grid_pwl[2*grid_k] = 20u
 alter @vgrid[pwl] = grid_pwl
 
-tran 2n 20u 0 10n uic
+tran 2n 20u 0 40n uic
 let vcm_dev = (v(outp)+v(outn))/2-v(vcm)
 let vtail   = v(xdut.tail)-v(vss)
 

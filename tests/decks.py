@@ -50,9 +50,9 @@ def ring(ring_hz, quarter, start=0.0, ring_v=0.0, tail_ring_v=0.0):
 def uniform(tmax):
     """The deck with its grid removed and a uniform step of tmax."""
     def edit(body):
-        for old, new in [("alter @vgrid[pwl] = grid_pwl", ""),
-                         ("tran 2n 20u 0 10n uic", f"tran 2n 20u 0 {tmax} uic")]:
-            assert old in body
-            body = body.replace(old, new)
+        assert "alter @vgrid[pwl] = grid_pwl" in body
+        body = body.replace("alter @vgrid[pwl] = grid_pwl", "")
+        body, count = re.subn(r"tran 2n 20u 0 \S+ uic", f"tran 2n 20u 0 {tmax} uic", body)
+        assert count == 1
         return body
     return edit

@@ -259,7 +259,7 @@ def test_deck_with_a_non_coherent_source(tmp_path):
 
 def test_deck_cut_short(tmp_path):
     found, _, post = run(tmp_path, "stage_cubic.spice", a3=7.2e6,
-                         edit=lambda body: body.replace("tran 5n $&tstop", "tran 5n 12u"))
+                         edit=lambda body: body.replace("tran 10n $&tstop", "tran 10n 12u"))
     assert post.returncode != 0 and found == {}
     assert "not over the window" in post.stderr
 

@@ -94,7 +94,7 @@ def test_loopgain_input_common_mode(tmp_path, vicm_mv):
     # the stand-in's outputs sit at vcm = 1.2 V, the inputs vicm_mv above
     show = "op\nlet shift_v = (v(inp)+v(inn))/2-(v(outp)+v(outn))/2\nprint shift_v\n"
     _, spice, _ = run(tmp_path, "loopgain", stand_in("loop_one_pole.spice"), f".param vicm_mv={vicm_mv}",
-                      edit=lambda body: body.replace("ac dec 100 1 10g\nalter", show + "ac dec 100 1 10g\nalter", 1))
+                      edit=lambda body: body.replace("ac dec 50 1 10g\nalter", show + "ac dec 50 1 10g\nalter", 1))
     shift = float(re.search(r"^shift_v = ([-+.0-9e]+)$", spice.stdout, re.M).group(1))
     assert close(shift, vicm_mv / 1000, rel=1e-6)
 
@@ -170,7 +170,7 @@ def test_cmloop_tracking_input_reads_positive(tmp_path):
 def test_cmloop_input_common_mode(tmp_path, vicm_mv):
     show = "op\nlet shift_v = (v(inp)+v(inn))/2-v(vcm)\nprint shift_v\n"
     _, spice, _ = run(tmp_path, "cmloop", stand_in("cmloop_two_pole.spice"), f".param vicm_mv={vicm_mv}",
-                      edit=lambda body: body.replace("ac dec 100 1 10g\nalter", show + "ac dec 100 1 10g\nalter", 1))
+                      edit=lambda body: body.replace("ac dec 50 1 10g\nalter", show + "ac dec 50 1 10g\nalter", 1))
     shift = float(re.search(r"^shift_v = ([-+.0-9e]+)$", spice.stdout, re.M).group(1))
     assert close(shift, vicm_mv / 1000, rel=1e-6)
 

@@ -190,7 +190,7 @@ The benches are listed in the following table.
 |---------------|-------------------------------------------------------------------------|---------------------------------------|
 | `op`          | unity-gain differential feedback, .op, input common mode `vicm_mv` above the output common mode | idd_ma, vos_mv, vcm_out_v, tail_vds_v |
 | `startup_ota` | the same loop with no shift, and vdd, vcm and the reference ramped from 0 V in 1 us from an all-zero state, 20 us transient sampled finely towards its end | vcm_err_mv, tail_vds_v |
-| `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 100 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
+| `loopgain`    | the op loop broken between each output and its 1 pF load by a differential Middlebrook probe, AC from 1 Hz to 10 GHz at 50 points a decade | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `cmloop`      | unity-gain differential feedback with the input common mode held at vcm + `vicm_mv`, the CMFB loop broken between `cms` and `cmi` by a Middlebrook probe, the same sweep | dc_gain_db, ugf_mhz, pm_deg, gm_db |
 | `hd3`         | flf_stage1, 500 kHz sine for 1 Vpp differential at x1, input common mode `vin_cm_mv` off vcm, `idac_ua` drawn from each summing node, FFT of four coherent periods | hd3_dbc, hd2_dbc, vout_vpp |
 | `noise`       | flf_stage1, .noise at the differential output from 10 Hz to 500 kHz, against a 600 mV peak differential sine, with each device's noise integrated by ngspice | vn_uv, dr_db, mos_noise_share |
@@ -208,19 +208,23 @@ with hand values.
 ### Start-up sampling
 
 The two start-up benches, startup_ota and startup, judge the last microsecond
-of a 20 us transient whose maximum step is 10 ns. That step alone reads a ring
-above 5 MHz low, and it can sample a ring at a multiple of 100 MHz at its zero
-crossings, where ngspice's truncation-error control sees nothing that would
-shorten the step. Each deck therefore holds an idle source, `Vgrid`, whose PWL
-corners its control section lays out before the run. ngspice lands on every
-corner and leaves it with short steps. The samples of the last microsecond are
-given in the following table, by the time left to the end of the run.
+of a 20 us transient. startup runs the stage with a maximum step of 10 ns, and
+startup_ota runs the OTA alone, whose extracted netlist is the slower to
+solve, with a maximum step of 40 ns. Such a step alone reads a ring above
+5 MHz (1.25 MHz at 40 ns) low, and it can sample a ring at a multiple of
+100 MHz (25 MHz) at its zero crossings, where ngspice's truncation-error
+control sees nothing that would shorten the step. Each deck therefore holds
+an idle source, `Vgrid`, whose PWL corners its control section lays out
+before the run. ngspice lands on every corner and leaves it with short
+steps. The samples of the last microsecond are given in the following table,
+by the time left to the end of the run.
 
-| Time left      | Corners of Vgrid                                   | Gap between samples, as checked       |
-|----------------|----------------------------------------------------|---------------------------------------|
-| 1 us to 250 ns | none, the 10 ns maximum step                       | at most 5 % of the time left after it |
-| 250 ns to 1 ns | 67, at 250 ns x 0.92^k of time left, so 8 % of the time left apart | at most 5 % of the time left after it |
-| last 1 ns      | 12, 80 ps apart                                    | at most 50 ps                         |
+| Deck        | Time left      | Corners of Vgrid                                   | Gap between samples, as checked       |
+|-------------|----------------|----------------------------------------------------|---------------------------------------|
+| startup     | 1 us to 250 ns | none, the 10 ns maximum step                       | at most 5 % of the time left after it |
+| startup     | 250 ns to 1 ns | 67, at 250 ns x 0.92^k of time left, so 8 % of the time left apart | at most 5 % of the time left after it |
+| startup_ota | 1 us to 1 ns   | 170, at 1 us x 0.96^k of time left, so 4 % of the time left apart | at most 5 % of the time left after it |
+| both        | last 1 ns      | 12, 80 ps apart                                    | at most 50 ps                         |
 
 After the run each deck checks every gap in the last microsecond against the
 last column, and a run that misses the bound prints no figure, which voids it.
@@ -230,17 +234,18 @@ within 1 - cos(pi/20) = 1.2 % of the peak, and no sample reads past the peak.
 A ring that lasts to the end of the run is therefore read at no less than
 98.8 % of its amplitude, at any phase. A ring that dies away before the end is
 read only as well as the samples of the time it ran, which are 10 ns apart
-before the last 250 ns. Like any source corner, each corner of Vgrid restarts
-the integration at first order for one step.
+in startup before the last 250 ns and 40 ns apart in startup_ota before the
+last microsecond. Like any source corner, each corner of Vgrid restarts the
+integration at first order for one step.
 
-The grid adds 334 samples to the 2017 to 2019 of a run on the extracted
-netlists, and every figure of both benches stayed the same to the printed
-digit at all 15 points (`signoff sim signoff/integrator_1v8.toml startup
-startup_ota --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0 -j 3`,
-with and without the grid). The decks that these runs wrote for tt and 27 C,
-run again with ngspice, took 35.3 s for startup_ota against 31.3 s without
-the grid, and 14.5 s for startup against 9.7 s, each pair started together
-on a machine that other jobs loaded as well.
+The grid of startup adds 334 samples to the 2017 to 2019 of a run on the
+extracted netlists, and every figure of both benches stayed the same to the
+printed digit at all 15 points (`signoff sim signoff/integrator_1v8.toml
+startup startup_ota --corner tt,ss,ff,sf,fs --at temp=-40,27,125 --samples 0
+-j 3`, with and without the grid). startup_ota's deck of that run at tt and
+27 C, run again with ngspice, read the same figures with its 40 ns step and
+1 us grid as with the 10 ns step and 250 ns grid (18.229 mV and 0.3745 V), in
+31 s of CPU time against 57 s.
 
 In `tests/test_benches.py` and `tests/test_stage.py` the stand-ins ring at
 33, 100 and 250 MHz and at 1 GHz, from two starting phases a quarter period
@@ -324,7 +329,7 @@ The benches and their figures are listed in the following table.
 | cmrr    | inputs driven 1 V apart, then 1 V together, AC at 1 MHz | cmrr_db | 20 log10 of the differential gain over the gain from the input common mode to the differential output |
 | psrr    | 1 V of AC on vdd, sources at vcm, 1 kHz and 1 MHz | psrr_dm_db | -20 log10 of the gain from vdd to the differential output, the lower of the two frequencies |
 |         |          | psrr_se_db | the same to outp and to outn, the lowest of the four values |
-| cm_step | vcm 100 mV up at 50 ns and back at 550 ns, 1 ns edges, 1050 ns transient | cm_settle_ns | from the start of an edge to the last time the output common mode lies more than 1 mV from its value at the end of that step's 500 ns window, the longer of the two steps |
+| cm_step | vcm 100 mV up at 50 ns and back at 550 ns, 1 ns edges, 1050 ns transient with steps of at most 0.5 ns | cm_settle_ns | from the start of an edge to the last time the output common mode lies more than 1 mV from its value at the end of that step's 500 ns window, the longer of the two steps |
 |         |          | cm_overshoot_pct | the greatest excursion past that final value, in percent of 100 mV, the larger of the two steps |
 
 The decks write `cmrr.dat`, `psrr.dat` and `cm_step.dat` to `$SIGNOFF_DIR`,
@@ -391,8 +396,10 @@ plus `vin_cm_mv`, and a current source draws `idac_ua` from each summing
 node. Two AC runs, at 1 Hz and 500 kHz, set the drive for 1 Vpp differential
 at x1 and its start phase to -arg(h(500 kHz) - h(1 Hz)). From that phase a
 one-pole stage takes no step from its operating point, so the sine starts
-at steady state. The transient runs 14 us with steps of at most 5 ns (400 a
-period) and writes the differential output to `hd3.dat`.
+at steady state. The transient runs 14 us with steps of at most 10 ns (200 a
+period) and writes the differential output to `hd3.dat`. At tt and 27 C on
+the extracted stage a 5 ns step read HD3 as -94.453 dBc and the 10 ns step
+-94.444 dBc, in 20 s of CPU time against 30 s.
 
 The post script `python3 -m glelayout.measure.fft` takes the four periods after
 6 us, resamples them onto 128 points a period by cubic interpolation
