@@ -251,11 +251,12 @@ that part, and the test comes with it.
    * - R8
      - The cells are drawn from the committed ``design/ota_miller.toml``. A
        ``[[rebuilt]]`` entry holds it equal to a fresh sizing, and the
-       fault's build step is ``make all``.
+       fault's build step redraws the OTA and the stage from it
+       (``make ota stage``).
      - ``input_pair_quarter`` must fail ``spec:ugf``
      - in place. The fault patches the committed record, is built with
-       ``make all`` and fails ``spec:ugf`` at 14 of 15 points (33.5 MHz at
-       ss, 125 C).
+       ``make ota stage`` and must fail ``spec:ugf`` in every
+       ``signoff run``.
    * - R9
      - The units of one capacitor share one bottom plate, and the integrating
        array may sit over the resistor array. Otherwise the area row is
