@@ -17,7 +17,7 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 stacked stage-rc picture clean
+.PHONY: all gmid cells flf sizing ota stage check-geometry test test-units test-signoff signoff values corners-schematic mc500 stacked stage-rc picture clean
 
 all: gmid cells flf sizing ota stage
 
@@ -62,13 +62,22 @@ ota: $(VENV)/.done
 stage: $(VENV)/.done
 	$(PYTHON) -m glelayout.blocks.stage --out build
 
+# The tests and the sign-off run side by side: the tests are mostly one
+# simulation at a time while the sign-off fills every core, so together they
+# take little longer than the sign-off alone. Each one's output is held until
+# it ends, so the two logs do not mix.
 test: all
-	$(PYTHON) -m pytest -q
-	$(PYTHON) -m glelayout.checks.geometry
-	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory --output-sync=target -j 2 test-units test-signoff
 	$(PYTHON) -m glelayout.measure.balance
 	$(PYTHON) -m glelayout.measure.balance --block flf_stage1
 	$(PYTHON) -m glelayout.measure.values
+
+test-units:
+	$(PYTHON) -m pytest -q
+	$(PYTHON) -m glelayout.checks.geometry
+
+test-signoff:
+	signoff run $(CONFIG)
 
 # array values against the netlists of the last signoff run
 values:
