@@ -1206,13 +1206,25 @@ that fall or rise in the last microsecond to a midpoint 12.5 % below vcm.
 
 ## Layout
 
+The library follows the data flow of the design, from the rules to the
+checks. Its folders are given in the following table.
+
+| Path                   | Contents                                                   |
+|------------------------|------------------------------------------------------------|
+| glelayout/primitives/  | the rule table and what draws from it: tech, units, draw, cell, spice, guard_ring, mos, diffpair, mirror, resistor, mim, and cells, which writes the signed-off cells |
+| glelayout/design/      | the design records: gmid (gm/ID and noise tables), flf (the filter record), sizing (the OTA record) and records (reading and writing them) |
+| glelayout/blocks/      | the blocks from their instance tables: block, route, ota, stage |
+| glelayout/measure/     | what reads benches and runs: probe, fft, noise, settle, rejection and post (the benches' post scripts), balance, values, yields and picture |
+| glelayout/checks/      | geometry, the check of centroid, dummies, rings and pins on the built GDS |
+
+The rest of the project is laid out as in the following table.
+
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, yields, probe, fft, noise, rejection, settle, picture |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table, the stage's area and the 500-sample yields |
 | benches/      | ngspice testbenches, one deck a bench, named as in the configuration |
 | design/       | committed records; flf_stage1.toml is written by `python -m glelayout.design.flf` |
 | doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
-| tests/fixtures/ | figures quoted from the thesis, with their citation      |
+| tests/fixtures/ | figures quoted from the thesis and taken from runs, with their source |
