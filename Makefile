@@ -17,9 +17,9 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 stacked stage-rc picture clean
+.PHONY: all gmid cells flf sizing ota stage views check-geometry test signoff values corners-schematic mc500 stacked stage-rc picture clean
 
-all: gmid cells flf sizing ota stage
+all: gmid cells flf sizing ota stage views
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -61,6 +61,12 @@ ota: $(VENV)/.done
 # integrator stage schematic from the filter and OTA records
 stage: $(VENV)/.done
 	$(PYTHON) -m glelayout.blocks.stage --out build
+
+# xschem symbols of every cell and block from their cell objects, and the
+# blocks' LEF from their GDS, to build/xschem and build/lef; the committed
+# copies under xschem/ and lef/ are held equal to these by signoff
+views: cells ota stage
+	$(PYTHON) -m glelayout.views --out build
 
 test: all
 	$(PYTHON) -m pytest -q

@@ -12,11 +12,11 @@ Two commands set up a fresh machine from a clone:
 
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | creates the Python environment under build/, sweeps the gm/ID tables and writes every layout and netlist |
+| `make`      | creates the Python environment under build/, sweeps the gm/ID tables and writes every layout, netlist, symbol and LEF |
 | `make test` | the same, then the tests, the geometry check and `signoff run signoff/integrator_1v8.toml` |
 
 The project needs these tools on the machine: the `signoff` command, Magic,
-Netgen, KLayout and ngspice, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
+Netgen, KLayout, ngspice and xschem, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
 installs the Debian packages it uses, runs `make test` and prints
 `signoff/pending`.
 
@@ -1197,12 +1197,121 @@ a case just past 5 us, excursions in both orders, a common mode that never
 settles, the rings of section "Start-up sampling", and final common modes
 that fall or rise in the last microsecond to a midpoint 12.5 % below vcm.
 
+## Views
+
+Two hand-over views are generated from the cells they describe: an xschem
+symbol for every signed-off cell and both blocks, and a LEF abstract of
+`ota_miller` and `flf_stage1`. `python -m glelayout.views` writes them to
+`build/xschem/` and `build/lef/`, and `make views`, which `make` runs after
+the layouts, calls it. The committed copies under `xschem/` and `lef/` name
+their generator in their first lines, and two `[[rebuilt]]` entries of the
+configuration hold them equal to a fresh build. After a change to a cell or
+a layout, `make views` followed by `python -m glelayout.views --out .`
+rewrites the committed copies. Magic's run folders stay under `build/views/`
+in either case.
+
+### Symbols
+
+Each symbol is drawn from the cell object that also writes the cell's GDS
+and subcircuit, so its pins are the cell's ports in subcircuit order. A
+symbol holds the items listed in the following table.
+
+| Item      | Content                                                                 |
+|-----------|-------------------------------------------------------------------------|
+| pins      | one for each port, in subcircuit order, with its direction (in, out or inout) |
+| body pin  | `b` or `sub` of a cell, `vdd` and `vss` of a block                      |
+| `format`  | `@name @pinlist CELL`, so an instance is netlisted as a call of the subcircuit `CELL` |
+| type      | `primitive`, so xschem looks for no schematic below the symbol          |
+| drawing   | `ota_miller`: an amplifier triangle; every other cell: a box            |
+
+The OTA's triangle takes `inp`, `inn`, `vcm`, `ibias` and `cmi` on its left
+edge, `outp` and `outn` at the tip, `vdd` above and `vss` and `cms` below, so
+`cms` and `cmi` sit next to each other for the joint outside the cell. The
+box of `flf_stage1` takes every input on the left and `x1p` and `x1n` on the
+right, with `vdd` above and `vss` below. The directions of the block ports
+are those of the port tables in the glelayout architecture, sections 5.2 and
+6.3. In the cells, gates, `ref` and `casc` are inputs on the left, drains and
+mirror outputs are outputs on the right, and the passive terminals are inout,
+the `a` and top-plate ends on the left. Source and body go below the box in
+nfet and passive cells and above it in pfet cells. A port with no direction
+in `glelayout.views.symbols` is refused, with its name.
+
+A symbol names the subcircuit only, so a schematic that uses it must include
+the cell's netlist, `build/spice/CELL.spice`, as a bench does.
+
+### Symbol check
+
+`tests/test_views.py` netlists one test schematic for each block with xschem
+in batch (`xschem -n -s -q -x`), with the kit's xschemrc and the committed
+symbols on the search path. Each run gets a HOME of its own that holds an
+empty `.xschem`, because without it some batch runs exit 1 and write no
+netlist, and it keeps the undo buffer in memory. The schematics under
+`tests/cases/views/` are listed in the following table.
+
+| Schematic            | Testbench                                                           | Reference deck                      |
+|----------------------|---------------------------------------------------------------------|-------------------------------------|
+| `op_ota_miller.sch`  | the op bench: unity-gain differential feedback, cms joined to cmi by a 0 V source, 1 pF loads | `benches/op.sp`         |
+| `op_flf_stage1.sch`  | .op with each input and state 3 to 30 mV off vcm and 0.2 and 0.1 uA drawn from the summing nodes, 1 pF loads | `tests/cases/views/op_flf_stage1.sp` |
+
+Each net on a pin of the block is named after the port it stands for, so
+the check holds the nets of the netlisted instance equal to the subcircuit's
+ports in order. The netlisted testbench is then simulated with ngspice under
+the header that signoff gives a bench (the kit's models at tt, 27 C, vdd of
+1.8 V, `design/ota_miller.param` and the block's netlist), and every figure
+must lie within 0.1 % of the reference deck's, run the same way, or within
+1 nV where the reference is near zero (`vos_mv` of the symmetric OTA). The
+inputs of the stage testbench all differ, so that exchanging any two of them
+moves the outputs.
+
+`tests/cases/views/ota_miller_pins_exchanged.patch` is a deliberate test bug
+that exchanges the places of the pins `inp` and `inn` in a copy of the OTA's
+symbol. The check reports pins 1 and 2 of the instance on the wrong nets.
+The op figures alone do not catch it, because the op testbench is symmetric
+and .op lands on the same point with only the sign of `vos_mv` changed. That
+case stands in the tests as a listed miss.
+
+`python -m pytest tests/test_views.py` passed 55 tests, with the listed miss
+as expected, in 80 s.
+
+### LEF
+
+Magic reads the built GDS with the kit's magicrc. The point labels of the
+block's top cell are replaced by one port label over the met3 rectangle
+under each label, which is the stub that carries the port out to the
+outline, or for `vdd` and `vss` the 1 um met3 patch at the left end of each
+rail. `lef write -hide -toplayer` then writes a pin on met3 for each port,
+in subcircuit order, and obstructions over all other metal of each layer.
+Each pin carries the direction of the symbol and USE ANALOG, POWER (`vdd`)
+or GROUND (`vss`). Magic writes no date or path into the file, so its text
+depends on the GDS alone. The LEF abstracts that `make views` wrote from the
+present layouts are listed in the following table.
+
+| Block        | Size                 | Pins | Obstructions                        |
+|--------------|----------------------|------|-------------------------------------|
+| `ota_miller` | 98.15 um x 235.95 um | 10   | nwell, li1, met1, met2, met3, met4  |
+| `flf_stage1` | 259.35 um x 247.65 um | 14  | nwell, li1, met1, met2, met3, met4  |
+
+The supply pins are only the met3 patches, and the met1 and met2 rails lie
+under obstructions, so a floorplan reaches each supply through its patch.
+
+Both blocks carry `lef` keys in the configuration, so signoff's lef check
+judges the committed files. `signoff run signoff/integrator_1v8.toml --only
+lef,rebuilt,drc,lvs -j 3` passed every item in 28 s: lef 6 of 6 (on both
+blocks every metal under a pin or an obstruction, every pin on its own net's
+metal, and the size), rebuilt 16 of 16 (the 11 symbols and 2 LEF files
+among them), drc 11 of 11 and lvs 13 of 13. `tests/test_views.py` also reads
+the committed LEF and holds its pins to the ports, each on one met3
+rectangle inside the outline and, but for the supplies, at its edge, and
+writes the OTA's LEF twice to hold the two texts equal.
+
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, yields, probe, fft, noise, rejection, settle, picture |
+| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, yields, probe, fft, noise, rejection, settle, picture, and the views (symbols, lef, check) |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
+| xschem/       | xschem symbols of the cells and blocks, written by `python -m glelayout.views` |
+| lef/          | LEF abstracts of the blocks, written by `python -m glelayout.views` |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
 | doc/          | design review table, the stage's area and the 500-sample yields |
 | benches/      | ngspice testbenches, one deck a bench, named as in the configuration |
