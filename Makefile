@@ -17,9 +17,9 @@ KIT_MODELS  := $(PDK_ROOT)/sky130A/libs.tech/combined
 # package, so a planted fault in a copy of the project is what runs
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: all gmid cells flf sizing ota stage check-geometry test signoff values corners-schematic mc500 stacked stage-rc picture clean
+.PHONY: all gmid cells flf sizing ota stage veriloga check-geometry test signoff values corners-schematic schematic-tt mc500 stacked stage-rc datasheet picture clean
 
-all: gmid cells flf sizing ota stage
+all: gmid cells flf sizing ota stage veriloga
 
 # python environment
 $(VENV)/.done: pyproject.toml
@@ -62,6 +62,21 @@ ota: $(VENV)/.done
 stage: $(VENV)/.done
 	$(PYTHON) -m glelayout.blocks.stage --out build
 
+# behavioural OTA model and its parameters from the committed fit
+OSDI := build/veriloga/ota_miller.osdi
+
+veriloga: $(OSDI) build/veriloga/ota_miller_model.spice
+
+$(OSDI): veriloga/ota_miller.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+build/veriloga/ota_miller_model.spice: design/ota_miller_model.toml | $(VENV)/.done
+	$(PYTHON) -m glelayout.views.model include
+
+# After the sign-off, the measured record must equal the fresh run to its
+# printed digit, the model must hold against the fresh extraction and the
+# datasheet must equal a fresh one from the record.
 test: all
 	$(PYTHON) -m pytest -q
 	$(PYTHON) -m glelayout.checks.geometry
@@ -69,6 +84,10 @@ test: all
 	$(PYTHON) -m glelayout.measure.balance
 	$(PYTHON) -m glelayout.measure.balance --block flf_stage1
 	$(PYTHON) -m glelayout.measure.values
+	$(SCHEMATIC_TT)
+	$(PYTHON) -m glelayout.views.measured compare
+	$(PYTHON) -m glelayout.views.model check
+	$(PYTHON) -m glelayout.datasheet --check
 
 # array values against the netlists of the last signoff run
 values:
@@ -82,6 +101,29 @@ corners-schematic: all
 	signoff sim $(CONFIG) $(BENCHES) --schematic --corner $(CORNERS) \
 	    --at temp=$(TEMPS) --samples 0 -j $(CORES) \
 	    --out build/signoff/corners-schematic
+
+# every bench on the schematics at tt and 27 C, the datasheet's figures
+# before extraction; signoff sim exits 1 on a missed row, which
+# dynamic_range is, so the run fails here only where it printed no figure
+SCHEMATIC_TT := signoff sim $(CONFIG) $(BENCHES) --schematic --corner tt --at temp=27 \
+                --samples 0 -j $(CORES) --out build/signoff/schematic-tt \
+                > build/signoff/schematic-tt.txt 2>&1 || true; \
+                cat build/signoff/schematic-tt.txt; \
+                grep -q '^row .*, \(met\|missed\) on the schematic:' build/signoff/schematic-tt.txt && \
+                ! grep -q 'not measured\|SIGNOFF ERROR' build/signoff/schematic-tt.txt
+
+schematic-tt: all
+	mkdir -p build/signoff
+	$(SCHEMATIC_TT)
+
+# The measured record from the last signoff run and the schematic run, the
+# model's parameters fitted to it and the datasheet with its plots, all
+# committed. Run after signoff run signoff/integrator_1v8.toml.
+datasheet: schematic-tt
+	$(PYTHON) -m glelayout.views.measured write
+	$(PYTHON) -m glelayout.views.model fit
+	$(PYTHON) -m glelayout.views.model include
+	$(PYTHON) -m glelayout.datasheet
 
 # 500 mismatch samples of op and hd3 at tt on the extracted netlists, and the
 # yield of every binding row they read

@@ -18,7 +18,7 @@ COLOURS = {
 SIZE = (1600, 2000)
 
 
-def picture(gds, png):
+def picture(gds, png, size=SIZE):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -36,7 +36,7 @@ def picture(gds, png):
         item.next()
     view.zoom_fit()
     os.makedirs(os.path.dirname(png) or ".", exist_ok=True)
-    view.save_image(png, *SIZE)
+    view.save_image(png, *size)
 
 
 def main(argv=None):
