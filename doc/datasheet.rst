@@ -4,20 +4,20 @@
 ota_miller and flf_stage1 datasheet
 ===================================
 
-``ota_miller`` is a fully differential two-stage Miller OTA with common-mode
-feedback to ``vcm``, and ``flf_stage1`` is the first stage of a third-order FLF loop
-filter built around it, both drawn in sky130A for a 1.8 V supply. Every figure below
-is taken from the run named beside it, and the test command holds each one equal to
-its own run of the same commit.
+``ota_miller`` is a fully differential two-stage Miller OTA with common-mode feedback to
+``vcm``, and ``flf_stage1`` is the first stage of a third-order FLF loop filter built
+around it. Both are drawn in sky130A for a 1.8 V supply. Each figure below names the
+command of the run that gave it. The test command holds every figure of the signoff run
+and of the schematic run equal to its own runs of the same commit.
 
 1 Specification
 ===============
 
-Every row of the specification was judged in ``signoff run signoff/integrator_1v8.toml`` on the extracted
-netlists at every corner point, and the run ended SIGNOFF OPEN. The
-worst figure of each row, its corner point and its margin to the limit are given in
-the following table. A negative margin is a missed row, which stands in the pending
-list.
+Every row of the specification is judged by ``signoff run signoff/integrator_1v8.toml``
+on the extracted netlists at each of its corner points. The run behind this datasheet
+ended SIGNOFF OPEN. The worst figure of each row, the corner point where it occurs and
+its margin to the limit are given in the following table. A negative margin marks a
+missed row, which stands in the pending list with that figure.
 
 .. list-table::
    :header-rows: 1
@@ -166,9 +166,9 @@ list.
 2 Before and after extraction
 =============================
 
-The figures on the schematics come from ``make schematic-tt``, which
-runs every bench at tt and 27 C, and those after extraction from the same point of
-``signoff run signoff/integrator_1v8.toml``. They are compared in the following table.
+The schematic figures come from ``make schematic-tt``, which runs every bench on the
+schematics at tt and 27 C. The extracted figures come from the same points of ``signoff
+run signoff/integrator_1v8.toml``. Both are given side by side in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -283,10 +283,10 @@ runs every bench at tt and 27 C, and those after extraction from the same point 
 3 Yields over 500 samples
 =========================
 
-``make mc500`` runs the op and hd3 benches over 500 fixed-seed mismatch samples
-at tt and 27 C on the extracted netlists. The CI run does not repeat it, because it
-takes some 30 minutes, so these yields are taken from the report Yields over 500 samples. They are
-given in the following table.
+``make mc500`` runs the op and hd3 benches over 500 fixed-seed mismatch samples at tt
+and 27 C on the extracted netlists. The test command does not repeat it, because it
+takes some 30 minutes, so the yields are taken from the report "Yields over 500 samples"
+and are not held to a run of this commit. They are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -321,10 +321,11 @@ given in the following table.
 4 Loop gain
 ===========
 
-The differential loop (loopgain bench) and the common-mode feedback loop (cmloop
-bench) of ``ota_miller`` are plotted below at tt and 27 C after extraction, from
-``signoff run signoff/integrator_1v8.toml``. Each output carries 1 pF to ground. Their figures
-are given in the following table.
+The differential loop of ``ota_miller`` is read by the loopgain bench and its
+common-mode feedback loop by the cmloop bench, with 1 pF from each output to ground.
+Their figures at tt and 27 C after extraction, from ``signoff run
+signoff/integrator_1v8.toml``, are given in the following table, and both loops are
+plotted below it.
 
 .. list-table::
    :header-rows: 1
@@ -356,10 +357,10 @@ are given in the following table.
 5 Distortion
 ============
 
-The hd3 bench drives ``flf_stage1`` at 500 kHz to 1 Vpp differential at its output.
-At tt and 27 C after extraction it reads HD3 -94.453 dBc and HD2
--138.51 dBc at 0.99991 Vpp, from ``signoff run signoff/integrator_1v8.toml``.
-The spectrum of the capture is plotted below, relative to the fundamental.
+The hd3 bench drives ``flf_stage1`` at 500 kHz to 1 Vpp differential at its output. At
+tt and 27 C after extraction it reads an HD3 of -94.453 dBc and an HD2 of -138.51 dBc at
+0.99991 Vpp, from ``signoff run signoff/integrator_1v8.toml``. The spectrum of its
+capture is plotted below, relative to the fundamental.
 
 .. image:: datasheet/hd3.png
    :alt: Output spectrum of the hd3 bench at tt and 27 C
@@ -368,12 +369,12 @@ The spectrum of the capture is plotted below, relative to the fundamental.
 6 Noise
 =======
 
-The noise bench integrates the differential output noise of ``flf_stage1`` from
-10 Hz to 500 kHz. At tt and 27 C after extraction it reads 951.22 uV rms
-and a dynamic range of 52.987 dB against 600 mV peak, from
-``signoff run signoff/integrator_1v8.toml``. The resistors' part below is the stage with the
-noiseless behavioural model in place of the OTA, and the MOS part is the measured
-spectrum less it, so it holds the OTA's devices.
+The noise bench integrates the differential output noise of ``flf_stage1`` from 10 Hz to
+500 kHz. At tt and 27 C after extraction it reads 951.22 uV rms, a dynamic range of
+52.987 dB against a 600 mV peak sine, from ``signoff run signoff/integrator_1v8.toml``.
+The spectrum is plotted below with its parts. The resistors' part is the stage's
+schematic with the noiseless behavioural model in place of the OTA, and the MOS part is
+the measured spectrum less the resistors' part, so it holds every device of the OTA.
 
 .. image:: datasheet/noise.png
    :alt: Output noise density of flf_stage1 at tt and 27 C with its parts
@@ -382,8 +383,8 @@ spectrum less it, so it holds the OTA's devices.
 7 Area
 ======
 
-The bounding box of every cell after ``signoff run signoff/integrator_1v8.toml`` is given in
-the following table. The stage is drawn as planned, with the resistor bank and the
+The bounding box of each cell in ``signoff run signoff/integrator_1v8.toml`` is given in
+the following table. The stage is the planned drawing, with the resistor bank and the
 integrating array beside the OTA. The report "flf_stage1 area" compares it with the
 stacked drawing, which puts the bank under the array.
 
@@ -420,12 +421,17 @@ stacked drawing, which puts the bank under the array.
 8 Behavioural model
 ===================
 
-``veriloga/ota_miller.va`` models the OTA for system simulation, with the ports of
+``veriloga/ota_miller.va`` models the OTA for system simulation with the ports of
 ``ota_miller``. ``make`` compiles it with OpenVAF to ``build/veriloga/ota_miller.osdi``
-and writes ``build/veriloga/ota_miller_model.spice``, a subcircuit ``ota_miller`` with
-the parameters below, which ``glelayout.views.model`` fitted to the figures of this
-datasheet at tt and 27 C. A deck loads it with ``pre_osdi`` in a ``.control`` block
-before the netlist is read. The offset parameter is 0 unless the deck sets it.
+and writes ``build/veriloga/ota_miller_model.spice``, which holds a subcircuit
+``ota_miller`` with the parameters below. A deck loads the model with ``pre_osdi`` in a
+``.control`` block before the netlist is read, and includes the subcircuit.
+
+The parameters are fitted to this datasheet's figures at tt and 27 C. The poles and the
+zero of each loop are fitted to its measured return ratio, the limits and the input
+capacitance are measured on the extracted OTA, and the input noise is fitted to the
+stage's noise spectrum less the resistors' part. The input offset is 0 unless a deck
+sets ``offset``. The parameters are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -500,8 +506,8 @@ before the netlist is read. The offset parameter is 0 unless the deck sets it.
 9 Layouts
 =========
 
-Each cell is pictured below as ``make`` draws it, with the wells, diffusion, poly and
-metal layers shown.
+Each cell is pictured below as ``make`` draws it, with its wells, diffusion, taps, poly,
+local interconnect, metal and MIM layers.
 
 ``ota_miller``
 

@@ -6,6 +6,7 @@ import argparse
 import difflib
 import os
 import sys
+import textwrap
 
 from . import measured, model
 
@@ -53,6 +54,11 @@ def figure(value):
     return f"{value:.5g}"
 
 
+def para(*sentences):
+    """One paragraph, wrapped at 88 columns, then a blank line."""
+    return textwrap.wrap(" ".join(sentences), 88, break_long_words=False, break_on_hyphens=False) + [""]
+
+
 def heading(text, rule, over=False):
     line = rule * len(text)
     return ([line] if over else []) + [text, line, ""]
@@ -81,23 +87,25 @@ def image(name, alt):
 def specification(record):
     run = record["run"]
     lines = heading("1 Specification", "=")
-    lines += [f"Every row of the specification was judged in ``{run['command']}`` on the extracted",
-              f"netlists at every corner point, and the run ended SIGNOFF {run['verdict']}. The",
-              "worst figure of each row, its corner point and its margin to the limit are given in",
-              "the following table. A negative margin is a missed row, which stands in the pending",
-              "list.", ""]
+    lines += para(f"Every row of the specification is judged by ``{run['command']}`` on the extracted",
+                  "netlists at each of its corner points. The run behind this datasheet ended",
+                  f"SIGNOFF {run['verdict']}. The worst figure of each row, the corner point where it",
+                  "occurs and its margin to the limit are given in the following table. A negative",
+                  "margin marks a missed row, which stands in the pending list with that figure.")
     rows = [[f"``{row['name']}``: {row['about']}", f"{limit_text(row)} {row['unit']}",
-             f"{figure(row['worst'])} {row['unit']}", row["where"], f"{figure(row['margin'])}", row["status"]]
+             f"{figure(row['worst'])} {row['unit']}", row["where"], figure(row["margin"]), row["status"]]
             for row in record["row"]]
-    return lines + list_table(["Row", "Limit", "Worst", "Point", "Margin", "Status"], rows, [34, 14, 14, 16, 10, 8])
+    return lines + list_table(["Row", "Limit", "Worst", "Point", "Margin", "Status"], rows,
+                              [34, 14, 14, 16, 10, 8])
 
 
 def extraction(record):
     units = {row["name"]: row["unit"] for row in record["row"]}
     lines = heading("2 Before and after extraction", "=")
-    lines += [f"The figures on the schematics come from ``{record['schematic']['command']}``, which",
-              "runs every bench at tt and 27 C, and those after extraction from the same point of",
-              f"``{record['run']['command']}``. They are compared in the following table.", ""]
+    lines += para(f"The schematic figures come from ``{record['schematic']['command']}``, which runs",
+                  "every bench on the schematics at tt and 27 C. The extracted figures come from the",
+                  f"same points of ``{record['run']['command']}``. Both are given side by side in the",
+                  "following table.")
     rows = [[f"``{p['row']}``", p["where"], f"{figure(p['schematic'])} {units.get(p['row'], '')}",
              f"{figure(p['layout'])} {units.get(p['row'], '')}"] for p in record["point"]]
     return lines + list_table(["Row", "Point", "Schematic", "Extracted"], rows, [34, 30, 18, 18])
@@ -106,10 +114,10 @@ def extraction(record):
 def sample_yields(record):
     found = record["yields"]
     lines = heading("3 Yields over 500 samples", "=")
-    lines += [f"``{found['command']}`` runs the op and hd3 benches over 500 fixed-seed mismatch samples",
-              "at tt and 27 C on the extracted netlists. The CI run does not repeat it, because it",
-              f"takes some 30 minutes, so these yields are taken from {found['source']}. They are",
-              "given in the following table.", ""]
+    lines += para(f"``{found['command']}`` runs the op and hd3 benches over 500 fixed-seed mismatch",
+                  "samples at tt and 27 C on the extracted netlists. The test command does not repeat",
+                  f"it, because it takes some 30 minutes, so the yields are taken from {found['source']}",
+                  "and are not held to a run of this commit. They are given in the following table.")
     rows = [[entry["rows"], f"``{entry['figure']}``", entry["limit"], entry["samples"], entry["yield"],
              entry["worst"]] for entry in found["rows"]]
     return lines + list_table(["Rows", "Figure", "Limit", "Samples", "Yield", "Worst sample"], rows,
@@ -118,10 +126,10 @@ def sample_yields(record):
 
 def loops(record):
     lines = heading("4 Loop gain", "=")
-    lines += ["The differential loop (loopgain bench) and the common-mode feedback loop (cmloop",
-              "bench) of ``ota_miller`` are plotted below at tt and 27 C after extraction, from",
-              f"``{record['run']['command']}``. Each output carries 1 pF to ground. Their figures",
-              "are given in the following table.", ""]
+    lines += para("The differential loop of ``ota_miller`` is read by the loopgain bench and its",
+                  "common-mode feedback loop by the cmloop bench, with 1 pF from each output to",
+                  f"ground. Their figures at tt and 27 C after extraction, from ``{record['run']['command']}``,",
+                  "are given in the following table, and both loops are plotted below it.")
     rows = []
     for key, name in (("loop", "differential"), ("cm_loop", "common-mode feedback")):
         loop = record[key]
@@ -136,45 +144,51 @@ def loops(record):
 def distortion(record):
     hd3 = record["hd3"]
     lines = heading("5 Distortion", "=")
-    lines += ["The hd3 bench drives ``flf_stage1`` at 500 kHz to 1 Vpp differential at its output.",
-              f"At tt and 27 C after extraction it reads HD3 {figure(hd3['hd3_dbc'])} dBc and HD2",
-              f"{figure(hd3['hd2_dbc'])} dBc at {figure(hd3['vout_vpp'])} Vpp, from ``{record['run']['command']}``.",
-              "The spectrum of the capture is plotted below, relative to the fundamental.", ""]
+    lines += para("The hd3 bench drives ``flf_stage1`` at 500 kHz to 1 Vpp differential at its",
+                  f"output. At tt and 27 C after extraction it reads an HD3 of {figure(hd3['hd3_dbc'])} dBc and",
+                  f"an HD2 of {figure(hd3['hd2_dbc'])} dBc at {figure(hd3['vout_vpp'])} Vpp, from",
+                  f"``{record['run']['command']}``. The spectrum of its capture is plotted below,",
+                  "relative to the fundamental.")
     return lines + image("hd3.png", "Output spectrum of the hd3 bench at tt and 27 C")
 
 
 def noise_section(record):
     found = record["noise"]
     lines = heading("6 Noise", "=")
-    lines += ["The noise bench integrates the differential output noise of ``flf_stage1`` from",
-              f"10 Hz to 500 kHz. At tt and 27 C after extraction it reads {figure(found['vn_uv'])} uV rms",
-              f"and a dynamic range of {figure(found['dr_db'])} dB against 600 mV peak, from",
-              f"``{record['run']['command']}``. The resistors' part below is the stage with the",
-              "noiseless behavioural model in place of the OTA, and the MOS part is the measured",
-              "spectrum less it, so it holds the OTA's devices.", ""]
+    lines += para("The noise bench integrates the differential output noise of ``flf_stage1`` from",
+                  f"10 Hz to 500 kHz. At tt and 27 C after extraction it reads {figure(found['vn_uv'])} uV rms,",
+                  f"a dynamic range of {figure(found['dr_db'])} dB against a 600 mV peak sine, from",
+                  f"``{record['run']['command']}``. The spectrum is plotted below with its parts. The",
+                  "resistors' part is the stage's schematic with the noiseless behavioural model in",
+                  "place of the OTA, and the MOS part is the measured spectrum less the resistors'",
+                  "part, so it holds every device of the OTA.")
     return lines + image("noise.png", "Output noise density of flf_stage1 at tt and 27 C with its parts")
 
 
 def area(record):
     cells = record["area_um2"]
     lines = heading("7 Area", "=")
-    lines += [f"The bounding box of every cell after ``{record['run']['command']}`` is given in",
-              "the following table. The stage is drawn as planned, with the resistor bank and the",
-              "integrating array beside the OTA. The report \"flf_stage1 area\" compares it with the",
-              "stacked drawing, which puts the bank under the array.", ""]
-    rows = [[f"``{cell}``", f"{figure(cells[cell])}"] for cell in CELLS if cell in cells]
-    rows += [[f"``{cell}``", f"{figure(value)}"] for cell, value in cells.items() if cell not in CELLS]
+    lines += para(f"The bounding box of each cell in ``{record['run']['command']}`` is given in the",
+                  "following table. The stage is the planned drawing, with the resistor bank and the",
+                  "integrating array beside the OTA. The report \"flf_stage1 area\" compares it with",
+                  "the stacked drawing, which puts the bank under the array.")
+    rows = [[f"``{cell}``", figure(cells[cell])] for cell in CELLS if cell in cells]
+    rows += [[f"``{cell}``", figure(value)] for cell, value in cells.items() if cell not in CELLS]
     return lines + list_table(["Cell", "Area (um2)"], rows, [60, 40])
 
 
 def behavioural(parameters):
     lines = heading("8 Behavioural model", "=")
-    lines += ["``veriloga/ota_miller.va`` models the OTA for system simulation, with the ports of",
-              "``ota_miller``. ``make`` compiles it with OpenVAF to ``build/veriloga/ota_miller.osdi``",
-              "and writes ``build/veriloga/ota_miller_model.spice``, a subcircuit ``ota_miller`` with",
-              "the parameters below, which ``glelayout.views.model`` fitted to the figures of this",
-              "datasheet at tt and 27 C. A deck loads it with ``pre_osdi`` in a ``.control`` block",
-              "before the netlist is read. The offset parameter is 0 unless the deck sets it.", ""]
+    lines += para("``veriloga/ota_miller.va`` models the OTA for system simulation with the ports of",
+                  "``ota_miller``. ``make`` compiles it with OpenVAF to ``build/veriloga/ota_miller.osdi``",
+                  "and writes ``build/veriloga/ota_miller_model.spice``, which holds a subcircuit",
+                  "``ota_miller`` with the parameters below. A deck loads the model with ``pre_osdi``",
+                  "in a ``.control`` block before the netlist is read, and includes the subcircuit.")
+    lines += para("The parameters are fitted to this datasheet's figures at tt and 27 C. The poles and",
+                  "the zero of each loop are fitted to its measured return ratio, the limits and the",
+                  "input capacitance are measured on the extracted OTA, and the input noise is fitted",
+                  "to the stage's noise spectrum less the resistors' part. The input offset is 0",
+                  "unless a deck sets ``offset``. The parameters are given in the following table.")
     rows = [[f"``{name}``", PARAMETER_TEXT[name][0], f"{parameters[name]:.4g}", PARAMETER_TEXT[name][1]]
             for name in model.ORDER]
     return lines + list_table(["Parameter", "Meaning", "Value", "Unit"], rows, [18, 52, 16, 14])
@@ -182,8 +196,8 @@ def behavioural(parameters):
 
 def layouts():
     lines = heading("9 Layouts", "=")
-    lines += ["Each cell is pictured below as ``make`` draws it, with the wells, diffusion, poly and",
-              "metal layers shown.", ""]
+    lines += para("Each cell is pictured below as ``make`` draws it, with its wells, diffusion, taps,",
+                  "poly, local interconnect, metal and MIM layers.")
     for cell in CELLS:
         lines += [f"``{cell}``", ""] + image(f"{cell}.png", f"layout of {cell}")
     return lines
@@ -192,13 +206,15 @@ def layouts():
 def text(record, parameters):
     lines = [GENERATOR, ""]
     lines += heading("ota_miller and flf_stage1 datasheet", "=", over=True)
-    lines += ["``ota_miller`` is a fully differential two-stage Miller OTA with common-mode",
-              "feedback to ``vcm``, and ``flf_stage1`` is the first stage of a third-order FLF loop",
-              "filter built around it, both drawn in sky130A for a 1.8 V supply. Every figure below",
-              "is taken from the run named beside it, and the test command holds each one equal to",
-              "its own run of the same commit.", ""]
+    lines += para("``ota_miller`` is a fully differential two-stage Miller OTA with common-mode",
+                  "feedback to ``vcm``, and ``flf_stage1`` is the first stage of a third-order FLF",
+                  "loop filter built around it. Both are drawn in sky130A for a 1.8 V supply.",
+                  "Each figure below names the command of the run that gave it. The test command",
+                  "holds every figure of the signoff run and of the schematic run equal to its own",
+                  "runs of the same commit.")
     for section in (specification(record), extraction(record), sample_yields(record), loops(record),
-                    distortion(record), noise_section(record), area(record), behavioural(parameters), layouts()):
+                    distortion(record), noise_section(record), area(record), behavioural(parameters),
+                    layouts()):
         lines += section + [""]
     return "\n".join(lines).rstrip("\n") + "\n"
 

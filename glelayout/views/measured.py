@@ -432,7 +432,7 @@ def yields_from_run(run=MC500, config=CONFIG):
 def sample_yields():
     if os.path.isdir(MC500):
         return {"command": YIELDS_COMMAND, "source": MC500, "rows": yields_from_run()}
-    return {"command": YIELDS_COMMAND, "source": "the report Yields over 500 samples",
+    return {"command": YIELDS_COMMAND, "source": 'the report "Yields over 500 samples"',
             "rows": yields_from_report()}
 
 
