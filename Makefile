@@ -71,7 +71,7 @@ $(OSDI): veriloga/ota_miller.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-build/veriloga/ota_miller_model.spice: design/ota_miller_model.toml | $(VENV)/.done
+build/veriloga/ota_miller_model.spice: design/ota_miller_model.toml glelayout/views/model.py | $(VENV)/.done
 	$(PYTHON) -m glelayout.views.model include
 
 # After the sign-off, the measured record must equal the fresh run to its

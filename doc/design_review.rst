@@ -89,9 +89,13 @@ table gives the state of each part once the current work has landed.
      - built
      - the benches run in the spec item and the faults in the faults item of
        the same run
-   * - xschem symbols, LEF, Verilog-A model, datasheet
+   * - xschem symbols, LEF
      - not built yet
      -
+   * - Verilog-A model, measured record, datasheet
+     - built
+     - the record comparison, the model check and the datasheet check run
+       after ``signoff run`` in ``make test`` (R32)
 
 1.2 Failing cases
 -----------------
@@ -821,5 +825,12 @@ parts that are not built yet.
        datasheet`` from a named run, feeds the model and the datasheet, and
        after ``signoff run`` the test command compares the record with the
        fresh report and runs the model check on the fresh extraction.
-     - that comparison in ``make test``
-     - open, issue 26
+     - ``python -m glelayout.views.measured compare`` in ``make test``,
+       which fails on any figure of ``design/measured.toml`` that differs
+       in its printed digits from the fresh sign-off run and schematic
+       run, then ``python -m glelayout.views.model check`` on the fresh
+       extraction and ``python -m glelayout.datasheet --check``
+     - built. The model check passes at tt and 27 C against the run
+       behind the committed record. That record was written from a run
+       with the decks of b6496c5, so the comparison reports it stale until
+       ``make datasheet`` follows a sign-off run of the commit that lands.

@@ -207,7 +207,7 @@ def test_last_printed_digit_off_by_one(case, step):
     committed = fresh(case)
     committed["row"][0]["worst"] = round(committed["row"][0]["worst"] + step, 3)
     found = measured.differences(committed, fresh(case))
-    assert len(found) == 1 and found[0].startswith("row[dc_gain].worst is ")
+    assert len(found) == 1 and found[0].startswith("row.dc_gain.worst is ")
 
 
 def test_curve_point_off_by_one_digit(case):
@@ -221,8 +221,21 @@ def test_curve_point_off_by_one_digit(case):
 def test_row_only_in_the_run(case):
     committed = fresh(case)
     committed["row"].pop()
-    found = measured.differences(committed, fresh(case))
-    assert found == ["row holds 3 entries in the record and 4 in the run"]
+    assert measured.differences(committed, fresh(case)) == ["row.supply_current is in the run but not in the record"]
+
+
+def test_point_only_in_the_record(case):
+    committed = fresh(case)
+    committed["point"].append(dict(committed["point"][0], where="tt temp=27 vicm_mv=90"))
+    assert measured.differences(committed, fresh(case)) == [
+        "point.dc_gain at tt temp=27 vicm_mv=90 is in the record but not in the run"]
+
+
+def test_curve_of_another_length(case):
+    committed = fresh(case)
+    committed["noise"]["density_nv"].pop()
+    assert measured.differences(committed, fresh(case)) == [
+        "noise.density_nv holds 47 entries in the record and 48 in the run"]
 
 
 def test_compare_against_the_case_run(case, tmp_path):

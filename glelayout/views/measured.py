@@ -563,8 +563,19 @@ def read(path=RECORD):
 #  Comparison with a fresh run
 # ------------------------------------------------------------------------------
 
+def entry_key(entry):
+    """The name of a row, or the row and point of a point, that lists of
+    entries are matched by."""
+    if isinstance(entry, dict) and "row" in entry and "where" in entry:
+        return f"{entry['row']} at {entry['where']}"
+    if isinstance(entry, dict) and "name" in entry:
+        return entry["name"]
+    return None
+
+
 def differences(committed, fresh, path=""):
-    """Every place where two records differ, as one line each."""
+    """Every place where two records differ, as one line each. Named
+    entries are matched by name, other lists by position."""
     found = []
     if isinstance(committed, dict) and isinstance(fresh, dict):
         for key in list(committed) + [k for k in fresh if k not in committed]:
@@ -576,15 +587,16 @@ def differences(committed, fresh, path=""):
             else:
                 found += differences(committed[key], fresh[key], where)
     elif isinstance(committed, list) and isinstance(fresh, list):
-        if len(committed) != len(fresh):
+        keys = [entry_key(entry) for entry in committed + fresh]
+        if committed and fresh and None not in keys:
+            ours = {entry_key(entry): entry for entry in committed}
+            theirs = {entry_key(entry): entry for entry in fresh}
+            found += differences(ours, theirs, path)
+        elif len(committed) != len(fresh):
             found.append(f"{path} holds {len(committed)} entries in the record and {len(fresh)} in the run")
         else:
             for k, (a, b) in enumerate(zip(committed, fresh)):
-                name = a.get("name", a.get("row")) if isinstance(a, dict) else None
-                label = f"{path}[{name}]" if name else f"{path}[{k}]"
-                if isinstance(a, dict) and "where" in a and "row" in a:
-                    label = f"{path}[{a['row']} at {a['where']}]"
-                found += differences(a, b, label)
+                found += differences(a, b, f"{path}[{k}]")
     elif committed != fresh:
         found.append(f"{path} is {committed!r} in the record and {fresh!r} in the run")
     return found

@@ -16,7 +16,6 @@ from ..blocks import ota
 from ..design.records import number, read_toml
 from ..measure import noise, probe
 
-SOURCE = os.path.join("veriloga", "ota_miller.va")
 OSDI = os.path.join("build", "veriloga", "ota_miller.osdi")
 PARAMETERS = os.path.join("design", "ota_miller_model.toml")
 INCLUDE = os.path.join("build", "veriloga", "ota_miller_model.spice")

@@ -26,9 +26,6 @@ NOISE_FLICKER = 1e-9
 HD3_DBC = -90.0
 HD2_DBC = -120.0
 
-CONFIG_ROWS = """include = "limits.toml"
-"""
-
 LIMITS = """kind = "analog"
 kit  = "sky130"
 

@@ -12,11 +12,12 @@ Two commands set up a fresh machine from a clone:
 
 | Command     | What it does                                                              |
 |-------------|---------------------------------------------------------------------------|
-| `make`      | creates the Python environment under build/, sweeps the gm/ID tables and writes every layout and netlist |
-| `make test` | the same, then the tests, the geometry check and `signoff run signoff/integrator_1v8.toml` |
+| `make`      | creates the Python environment under build/, sweeps the gm/ID tables, writes every layout and netlist and compiles the behavioural model |
+| `make test` | the same, then the tests, the geometry check, `signoff run signoff/integrator_1v8.toml`, the schematic run at tt and 27 C, and the checks of the measured record, the behavioural model and the datasheet against those runs |
+| `make datasheet` | after a sign-off run: the schematic run, the measured record, the model's parameters and `doc/datasheet.rst` with its plots, all to be committed |
 
 The project needs these tools on the machine: the `signoff` command, Magic,
-Netgen, KLayout and ngspice, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
+Netgen, KLayout, ngspice and OpenVAF, and the sky130A PDK under `$PDK_ROOT`. `.ci/run`
 installs the Debian packages it uses, runs `make test` and prints
 `signoff/pending`.
 
@@ -1197,15 +1198,176 @@ a case just past 5 us, excursions in both orders, a common mode that never
 settles, the rings of section "Start-up sampling", and final common modes
 that fall or rise in the last microsecond to a midpoint 12.5 % below vcm.
 
+## Behavioural model and datasheet
+
+The datasheet of the two blocks is `doc/datasheet.rst`, with its plots and
+layout pictures in `doc/datasheet/`. `veriloga/ota_miller.va` is a behavioural
+model of `ota_miller` with the OTA's ports, for simulating the loop filter
+at system level. Both are generated from one committed record of measured
+figures, because `build/` is empty before CI's own run and `signoff run`
+empties its folder first ("Design review of the architecture", R32).
+
+### Measured record
+
+`python -m glelayout.views.measured write` writes `design/measured.toml`
+from the last sign-off run (`build/signoff/integrator_1v8`) and the
+schematic run at tt and 27 C (`build/signoff/schematic-tt`, written by
+`make schematic-tt`). Every figure is kept to five significant digits, as
+signoff's table prints it. The record holds the sections in the following
+table.
+
+| Section     | Contents                                                          | Source |
+|-------------|-------------------------------------------------------------------|--------|
+| `row`       | every row's limit, worst figure, worst point, margin, least and greatest value, and state | report.json, spec/values.csv, the configuration |
+| `point`     | each row's figure at tt and 27 C on the schematic and after extraction | both runs' spec/values.csv |
+| `loop`, `cm_loop` | figures and the return ratio ten points a decade, 1 Hz to 10 GHz | loop.dat of loopgain and cmloop at tt, 27 C |
+| `noise`     | output noise, dynamic range and the density ten points a decade | noise.dat at tt, 27 C |
+| `hd3`       | HD3, HD2, swing and the spectrum to the ninth harmonic            | hd3.dat at tt, 27 C |
+| `area_um2`  | the bounding box of every cell                                    | report.json |
+| `ota`       | input capacitance at 500 kHz and the highest and lowest output    | two decks of `glelayout.views.measured` on the run's extracted OTA at tt, 27 C |
+| `yields`    | the 500-sample yields and the command that made them             | `build/signoff/mc500` if present, else the report "Yields over 500 samples" |
+
+No bench of the sign-off reads the input capacitance or the output limits,
+so the record measures both on the run's own extracted OTA. Each input's
+capacitance is read at 500 kHz with the loop closed at DC only, and the
+limits are the outputs with the CMFB input held 0.3 V above and below vcm.
+
+`python -m glelayout.views.measured compare` builds the same record from the
+runs again and fails with one line naming the first figure that differs in
+its printed digits, and how many more do. The yields are left out of the
+comparison, because `make mc500` takes some 30 minutes and CI does not run
+it.
+
+### Model
+
+The model holds the paths in the following table. Its parameters are
+fitted by `python -m glelayout.views.model fit` and written to
+`design/ota_miller_model.toml`. `make` compiles the model with OpenVAF to
+`build/veriloga/ota_miller.osdi` and writes
+`build/veriloga/ota_miller_model.spice`, a subcircuit `ota_miller` of the
+model with those parameters. A deck loads the model with `pre_osdi` in a
+`.control` block before the netlist and includes the subcircuit.
+
+| Part           | Model                                                      | Parameters from |
+|----------------|------------------------------------------------------------|-----------------|
+| differential gain | DC gain, dominant pole, second pole and a zero, on two internal nodes | DC gain of the record; the poles and the zero fitted to the loop's gain and phase up to three times the UGF, twenty times heavier near the UGF |
+| common-mode loop | the error of `cmi` against `vcm` through the same form to the output common mode; `cms` follows the outputs' mean through 1 kohm, `cmi` carries 1 fF | the same fit on the cmloop data |
+| outputs        | each output limited smoothly inside its rails, the difference first limited to the full swing, 10 ohm in series | the `ota` section |
+| input          | capacitance from each input to vss, an offset parameter (0 by default) | the `ota` section |
+| noise          | white and flicker (`flicker_noise`) noise in series with the differential input | the noise fit below |
+| supply         | constant current from vdd to vss, while the outputs' load current returns through vss alone; ibias is 60 kohm to vss | supply_current at tt, 27 C less ibias_a |
+
+The outputs carry 10 ohm so that the loop probe's current injection has a
+finite impedance on the OTA's side, which the Middlebrook combination needs.
+It adds a pole above 10 GHz with the benches' 1 pF loads.
+
+The input noise is fitted on the stage. The stage's schematic is run in the
+noise bench twice with the model in place of the OTA, once noiseless, which
+gives the resistors' part, and once with a known white input noise, which
+gives the noise gain from the OTA's input. The extracted spectrum less the
+resistors' part, over that gain, is the OTA's input noise. A white part and
+a flicker part with its own exponent are fitted to it at every point where
+the OTA's part is a fifth or more of the whole. The resistors' part is kept
+in the parameter file, and the datasheet plots it.
+
+### Model check
+
+`python -m glelayout.views.model check` runs the loopgain, cmloop and noise
+benches with the model, the last on the stage's schematic with the model in
+place of the OTA, and compares them with the last sign-off run at tt and
+27 C. The figures that the run judged come from its values table, and the
+common-mode DC gain and UGF and the noise densities from its bench data. The
+limits are given in the following table.
+
+| Figure                                   | Limit                  |
+|------------------------------------------|------------------------|
+| DC gain of each loop                     | within 10 % as a ratio |
+| UGF of each loop                         | within 10 %            |
+| phase margin of each loop                | within 5 deg           |
+| output noise density at 1 kHz and 100 kHz | within 1 dB           |
+| dynamic range of the stage               | within 1 dB            |
+
+A miss fails the check unless `unbuilt:view:veriloga` stands in
+`signoff/pending`, and a check that passes fails while that row still
+stands. Against the sign-off run behind the committed record, the model
+read the figures in the following table (the check took 37 s).
+
+| Figure                  | Model         | Extracted     |
+|-------------------------|---------------|---------------|
+| loop DC gain            | 68.12 dB      | 68.12 dB      |
+| loop UGF                | 88.84 MHz     | 88.82 MHz     |
+| loop phase margin       | 79.16 deg     | 79.45 deg     |
+| cm_loop DC gain         | 67.52 dB      | 67.52 dB      |
+| cm_loop UGF             | 29.71 MHz     | 29.70 MHz     |
+| cm_loop phase margin    | 77.36 deg     | 77.46 deg     |
+| noise at 1 kHz          | 9244.9 nV/rtHz | 9212.9 nV/rtHz |
+| noise at 100 kHz        | 1034.5 nV/rtHz | 1036.1 nV/rtHz |
+| stage dynamic range     | 52.99 dB      | 52.99 dB      |
+
+The check is made at tt and 27 C only. The model has one set of
+parameters, so it does not follow the corners, and its second pole does not
+move with the load, which the extracted OTA's does.
+
+### Datasheet
+
+`python -m glelayout.datasheet` writes `doc/datasheet.rst` and its plots from
+the record and the parameter file, and pictures each cell from the built
+GDS. The datasheet names the command of the run behind each table and no
+commit. `python -m glelayout.datasheet --check` compares its text with a
+fresh one and writes nothing. A missing or garbled record or parameter file
+fails the generator with one line.
+
+### Regenerating for a new design
+
+After the design changes, the record, the parameters and the datasheet are
+written again and committed with it:
+
+1. `signoff run signoff/integrator_1v8.toml`
+2. `make datasheet`
+3. commit `design/measured.toml`, `design/ota_miller_model.toml`,
+   `doc/datasheet.rst` and `doc/datasheet/`.
+
+`make test` then runs, after the sign-off, the schematic run, the record
+comparison, the model check and the datasheet check, so a record that no
+longer equals the fresh run fails CI. The committed record was written from
+a sign-off run with the decks of b6496c5. The start-up decks (3bcd92e) and
+the noise bench (fae3ed7, which prints `mos_noise_share` for the row
+`ota_noise_share`) have changed since, so the comparison of this commit
+reports the record stale until it is written again from a sign-off run of
+this commit.
+At tt and 27 C, `signoff sim signoff/integrator_1v8.toml loopgain cmloop
+noise op --corner tt --at temp=27 --samples 0` at this commit gave the
+loop, common-mode loop, noise and op figures of that run to the printed
+digit (1 min 42 s with 3 jobs).
+
+### Tests
+
+`tests/test_measured.py` builds a small run in a temporary folder
+(`tests/cases/views.py`) and holds the record to its known loops, noise and
+spectrum. It holds a figure off by one in its last printed digit in both
+directions, a curve point and a row missing from the record as
+differences, and a missing or garbled values table, report and record as
+refusals. `tests/test_model.py` runs the model in the loopgain, cmloop and
+op benches and in open loop against its own parameters (loop figures,
+supply current, output common mode, input noise, output limits and input
+capacitance), recovers known poles and zeros by the loop fit, holds every
+limit of the check just inside and just past it in both directions, and
+fails on a missing OSDI file, values table or parameter file. It also fits
+the committed record again and requires the committed parameter file.
+`tests/test_datasheet.py` requires the committed datasheet to equal a fresh
+one, holds the generator's one-line failures, and draws every plot and
+picture.
+
 ## Layout
 
 | Path          | Contents                                                   |
 |---------------|------------------------------------------------------------|
-| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, yields, probe, fft, noise, rejection, settle, picture |
+| glelayout/    | the library: tech, units, gmid, draw, cell, mos, guard_ring, diffpair, mirror, resistor, mim, block, route, cells, ota, sizing, stage, flf, records, spice, geometry, values, balance, yields, probe, fft, noise, rejection, settle, picture, and in views the measured record, the model and the datasheet |
 | signoff/      | sign-off configuration, copy of the locked limits, pending list |
 | tests/        | pytest, tests/cases for the project's own inputs, tests/faults for the planted faults |
-| doc/          | design review table, the stage's area and the 500-sample yields |
+| doc/          | design review table, the stage's area, the 500-sample yields and the datasheet with its plots |
+| veriloga/     | the behavioural model of ota_miller                        |
 | benches/      | ngspice testbenches, one deck a bench, named as in the configuration |
-| design/       | committed records; flf_stage1.toml is written by `python -m glelayout.design.flf` |
+| design/       | committed records; flf_stage1.toml is written by `python -m glelayout.design.flf`, measured.toml by `python -m glelayout.views.measured` and ota_miller_model.toml by `python -m glelayout.views.model` |
 | doc/flf_scaling.rst | FLF filter scaling and the first-stage R and C study   |
 | tests/fixtures/ | figures quoted from the thesis, with their citation      |
