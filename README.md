@@ -1347,8 +1347,11 @@ capacitance is read at 500 kHz with the loop closed at DC only, and the
 limits are the outputs with the CMFB input held 0.3 V above and below vcm.
 
 `python -m glelayout.views.measured compare` builds the same record from the
-runs again and fails with one line naming the first figure that differs in
-its printed digits, and how many more do. The yields are left out of the
+runs again and fails with one line naming the first figure that differs by
+more than a thousandth of the larger figure (or by more than 0.001 for a
+figure under 1 in size), and how many more do; text is compared exactly. A
+run repeated on another host may move the fifth digit of a figure, and a
+changed design moves it far more. The yields are left out of the
 comparison, because `make mc500` takes some 30 minutes and CI does not run
 it.
 
