@@ -43,27 +43,27 @@ missed row, which stands in the pending list with that figure.
      - met
    * - ``phase_margin``: differential loop phase margin, 1 pF from each output to ground
      - at least 60 deg
-     - 71.113 deg
+     - 71.111 deg
      - ff temp=125
-     - 11.113
+     - 11.111
      - met
    * - ``cmfb_phase_margin``: common-mode feedback loop phase margin
      - at least 50 deg
-     - 72.756 deg
+     - 72.755 deg
      - ff temp=125
-     - 22.756
+     - 22.755
      - met
    * - ``hd3``: third harmonic at 500 kHz with 1 Vpp differential output
      - at most -66 dBc
-     - -86.9 dBc
+     - -86.91 dBc
      - ff temp=125
-     - 20.9
+     - 20.91
      - met
    * - ``hd3_mismatch``: third harmonic at 500 kHz with 1 Vpp differential output, every mismatch sample
      - at most -66 dBc
-     - -88.789 dBc
+     - -88.792 dBc
      - tt sample 13
-     - 22.789
+     - 22.792
      - met
    * - ``supply_current``: current from the 1.8 V supply, bias reference included
      - at most 1.5 mA
@@ -121,9 +121,9 @@ missed row, which stands in the pending list with that figure.
      - met
    * - ``phase_margin_input_cm``: differential phase margin at both ends of the input common-mode range
      - at least 60 deg
-     - 71.115 deg
+     - 71.114 deg
      - ff temp=125 vicm_mv=90
-     - 11.115
+     - 11.114
      - met
    * - ``startup``: settling to 1 % after supply and reference ramp from an all-zero state in 1 us
      - at most 5 us
@@ -145,9 +145,9 @@ missed row, which stands in the pending list with that figure.
      - met
    * - ``hd3_input_cm``: third harmonic with the filter input common mode 100 mV off vcm and 10 uA of DAC common-mode current
      - at most -66 dBc
-     - -85.664 dBc
+     - -85.653 dBc
      - ff idac_ua=0 temp=125 vin_cm_mv=100
-     - 19.664
+     - 19.653
      - met
    * - ``psrr_dm``: supply ripple to the differential output at 1 kHz and 1 MHz
      - at least 60 dB
@@ -160,6 +160,12 @@ missed row, which stands in the pending list with that figure.
      - 105.27 ns
      - ss
      - -5.27
+     - missed
+   * - ``ota_noise_share``: MOS devices' share of the output noise power from 10 Hz to 500 kHz; -40 C is left out because the resistors' noise, and so the total, is lowest there and the dynamic range highest
+     - at most 0.5 fraction
+     - 0.98079 fraction
+     - ss temp=27
+     - -0.48079
      - missed
 
 
@@ -184,20 +190,20 @@ run signoff/integrator_1v8.toml``. Both are given side by side in the following 
      - 68.124 dB
    * - ``ugf``
      - tt temp=27
-     - 89.522 MHz
-     - 88.817 MHz
+     - 89.52 MHz
+     - 88.816 MHz
    * - ``phase_margin``
      - tt temp=27
-     - 78.551 deg
-     - 79.452 deg
+     - 78.549 deg
+     - 79.451 deg
    * - ``cmfb_phase_margin``
      - tt temp=27
      - 80.472 deg
-     - 77.463 deg
+     - 77.462 deg
    * - ``hd3``
      - tt temp=27
-     - -94.551 dBc
-     - -94.453 dBc
+     - -94.542 dBc
+     - -94.444 dBc
    * - ``supply_current``
      - tt temp=27
      - 0.76722 mA
@@ -232,16 +238,16 @@ run signoff/integrator_1v8.toml``. Both are given side by side in the following 
      - 86.689 MHz
    * - ``ugf_input_cm``
      - tt temp=27 vicm_mv=90
-     - 90.046 MHz
-     - 89.388 MHz
+     - 90.045 MHz
+     - 89.387 MHz
    * - ``phase_margin_input_cm``
      - tt temp=27 vicm_mv=-160
-     - 78.762 deg
-     - 79.67 deg
+     - 78.761 deg
+     - 79.669 deg
    * - ``phase_margin_input_cm``
      - tt temp=27 vicm_mv=90
-     - 78.496 deg
-     - 79.395 deg
+     - 78.495 deg
+     - 79.394 deg
    * - ``startup``
      - tt temp=27
      - 0.99397 us
@@ -256,20 +262,20 @@ run signoff/integrator_1v8.toml``. Both are given side by side in the following 
      - 0.37451 V
    * - ``hd3_input_cm``
      - tt idac_ua=0 temp=27 vin_cm_mv=-100
-     - -95.022 dBc
-     - -94.909 dBc
+     - -95.01 dBc
+     - -94.899 dBc
    * - ``hd3_input_cm``
      - tt idac_ua=0 temp=27 vin_cm_mv=100
-     - -93.962 dBc
-     - -93.883 dBc
+     - -93.953 dBc
+     - -93.874 dBc
    * - ``hd3_input_cm``
      - tt idac_ua=10 temp=27 vin_cm_mv=-100
-     - -95.392 dBc
-     - -95.268 dBc
+     - -95.382 dBc
+     - -95.258 dBc
    * - ``hd3_input_cm``
      - tt idac_ua=10 temp=27 vin_cm_mv=100
-     - -94.447 dBc
-     - -94.352 dBc
+     - -94.437 dBc
+     - -94.343 dBc
    * - ``psrr_dm``
      - tt
      - 200 dB
@@ -277,7 +283,11 @@ run signoff/integrator_1v8.toml``. Both are given side by side in the following 
    * - ``cm_settle``
      - tt
      - 69.604 ns
-     - 83.559 ns
+     - 83.558 ns
+   * - ``ota_noise_share``
+     - tt temp=27
+     - 0.97927 fraction
+     - 0.97959 fraction
 
 
 3 Yields over 500 samples
@@ -338,13 +348,13 @@ plotted below it.
      - Gain margin
    * - differential
      - 68.124 dB
-     - 88.817 MHz
-     - 79.452 deg
-     - 25.533 dB
+     - 88.815 MHz
+     - 79.451 deg
+     - 25.532 dB
    * - common-mode feedback
      - 67.519 dB
      - 29.699 MHz
-     - 77.463 deg
+     - 77.462 deg
      - 26.94 dB
 
 .. image:: datasheet/loop.png
@@ -358,8 +368,8 @@ plotted below it.
 ============
 
 The hd3 bench drives ``flf_stage1`` at 500 kHz to 1 Vpp differential at its output. At
-tt and 27 C after extraction it reads an HD3 of -94.453 dBc and an HD2 of -138.51 dBc at
-0.99991 Vpp, from ``signoff run signoff/integrator_1v8.toml``. The spectrum of its
+tt and 27 C after extraction it reads an HD3 of -94.444 dBc and an HD2 of -136.97 dBc at
+0.99985 Vpp, from ``signoff run signoff/integrator_1v8.toml``. The spectrum of its
 capture is plotted below, relative to the fundamental.
 
 .. image:: datasheet/hd3.png
@@ -447,15 +457,15 @@ sets ``offset``. The parameters are given in the following table.
      - V/V
    * - ``pole1_hz``
      - dominant pole
-     - 3.546e+04
+     - 3.543e+04
      - Hz
    * - ``pole2_hz``
      - second pole
-     - 4.786e+08
+     - 4.879e+08
      - Hz
    * - ``zero_tau``
      - zero time constant, negative in the right half plane
-     - -8.535e-13
+     - -5.96e-12
      - s
    * - ``cm_gain``
      - common-mode loop DC gain
@@ -463,15 +473,15 @@ sets ``offset``. The parameters are given in the following table.
      - V/V
    * - ``cm_pole1_hz``
      - common-mode loop first pole
-     - 1.699e+04
+     - 1.718e+04
      - Hz
    * - ``cm_pole2_hz``
      - common-mode loop second pole
-     - 1.701e+07
+     - 1.437e+07
      - Hz
    * - ``cm_zero_tau``
      - common-mode loop zero time constant
-     - 5.855e-09
+     - 6.99e-09
      - s
    * - ``cin``
      - input capacitance, each input to vss
@@ -487,7 +497,7 @@ sets ``offset``. The parameters are given in the following table.
      - V
    * - ``noise_white``
      - input noise, white part
-     - 7.651e-17
+     - 7.657e-17
      - V2/Hz
    * - ``noise_flicker``
      - input noise, flicker part at 1 Hz

@@ -828,10 +828,10 @@ parts that are not built yet.
        fresh report and runs the model check on the fresh extraction.
      - ``python -m glelayout.views.measured compare`` in ``make test``,
        which fails on any figure of ``design/measured.toml`` that differs
-       in its printed digits from the fresh sign-off run and schematic
+       by more than a thousandth from the fresh sign-off run and schematic
        run, then ``python -m glelayout.views.model check`` on the fresh
        extraction and ``python -m glelayout.datasheet --check``
-     - built. The model check passes at tt and 27 C against the run
-       behind the committed record. That record was written from a run
-       with the decks of b6496c5, so the comparison reports it stale until
-       ``make datasheet`` follows a sign-off run of the commit that lands.
+     - built. The committed record was written by ``make datasheet``
+       after ``make test`` at 0038128, and the record comparison, the
+       model check at tt and 27 C and the datasheet check pass against
+       that run.

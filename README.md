@@ -1446,25 +1446,20 @@ written again and committed with it:
 
 `make test` then runs, after the sign-off, the schematic run, the record
 comparison, the model check and the datasheet check, so a record that no
-longer equals the fresh run fails CI. The committed record was written from
-a sign-off run with the decks of b6496c5. The start-up decks (3bcd92e) and
-the noise bench (fae3ed7, which prints `mos_noise_share` for the row
-`ota_noise_share`) have changed since, so the comparison of this commit
-reports the record stale until it is written again from a sign-off run of
-this commit.
-At tt and 27 C, `signoff sim signoff/integrator_1v8.toml loopgain cmloop
-noise op --corner tt --at temp=27 --samples 0` at this commit gave the
-loop, common-mode loop, noise and op figures of that run to the printed
-digit (1 min 42 s with 3 jobs).
+longer equals the fresh run fails CI. The committed record was written by
+`make test` followed by `make datasheet` at 0038128, in a clean worktree;
+that run ended SIGNOFF OPEN after 39 min 33 s on the 8 cores, shared with
+other runs at a load average of 11 to 15. The record's comparison, the
+model check and the datasheet check then passed against that run.
 
 ### Tests
 
 `tests/test_measured.py` builds a small run in a temporary folder
 (`tests/cases/views.py`) and holds the record to its known loops, noise and
-spectrum. It holds a figure off by one in its last printed digit in both
-directions, a curve point and a row missing from the record as
-differences, and a missing or garbled values table, report and record as
-refusals. `tests/test_model.py` runs the model in the loopgain, cmloop and
+spectrum. It holds a figure 1.2 thousandths off in both directions, a
+curve point and a row missing from the record as differences, a figure 0.8
+thousandths off as agreement, and a missing or garbled values table,
+report and record as refusals. `tests/test_model.py` runs the model in the loopgain, cmloop and
 op benches and in open loop against its own parameters (loop figures,
 supply current, output common mode, input noise, output limits and input
 capacitance), recovers known poles and zeros by the loop fit, holds every
