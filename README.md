@@ -28,6 +28,39 @@ the specification gates the run, the stretch rows and the project's own rows
 included, so a row that is not met is unmet and pending, with its best figure,
 its worst point and the run that gave it. The tables below mark such rows.
 
+
+### Run time
+
+`.ci/run` on a clean clone of b065e51 with an empty HOME took 27 min 54 s
+on the 8 cores with nothing else running, against 33 min 52 s idle and
+53 min 34 s on a loaded machine before the run-time work of issue 23. The
+time went as given in the following table, from the file times of that
+run's build folder and signoff's own step times.
+
+| Step                                                        | Wall time     |
+|-------------------------------------------------------------|---------------|
+| apt packages and the Python environment                     | 1 min 0 s     |
+| gm/ID tables                                                | 27 s          |
+| layouts, netlists, symbols, LEF and the OTA model           | 1 min 46 s    |
+| `signoff run`: drc, lvs and pex                             | about 40 s    |
+| `signoff run`: spec, 448 runs                               | 15 min 4 s    |
+| `signoff run`: faults, 7 items                              | 7 min 58 s    |
+| pytest (1494 tests) and the geometry check, beside the sign-off | 12 min 45 s |
+| schematic run at tt, 27 C, record, model and datasheet checks | 1 min 37 s  |
+
+The spec's 448 runs took 7880 s of ngspice and post-script time between
+them: hd3 1731 s (105 runs), loopgain 1461 s (45), op 789 s (90),
+startup_ota 656 s (15), cmloop 608 s (15), psrr 401 s (35), startup 393 s
+(15), cmrr 344 s (30), cm_step 305 s (5) and noise 192 s (15). The time was
+cut by run-time engineering alone, every row, point, sample and fault kept:
+the loop sweeps run at 50 points a decade in place of 100, hd3 takes steps
+of at most 10 ns, cm_step 0.5 ns and startup_ota 40 ns with its sampling
+grid over the whole last microsecond, the faults that patch the OTA rebuild
+only the OTA and the stage, and pytest runs beside the sign-off instead of
+before it. At tt and 27 C on the extracted netlists (eae105a) HD3 read
+-94.444 dBc with the 10 ns step against -94.453 dBc with 5 ns, and
+startup_ota the same 18.229 mV and 0.3745 V with its 40 ns step; the
+sections of each bench below give these comparisons.
 ## Cells
 
 The signed-off cells are listed in the following table. `make` writes each one
