@@ -809,18 +809,27 @@ parts that are not built yet.
        of the budget, and the area targets come from instance box sums.
      - the row ota_noise_share at every corner at 27 C and 125 C, and the
        area study
-     - open, issue 24 (noise sizing) and issue 27 (compact drawing)
+     - open. The row and its bench are in place and read 0.981 after
+       extraction (signoff run at 0038128). An OTA sized against the
+       budget (800 um2 a side) reads at most 0.48 on the schematic, but
+       after extraction it missed the phase margin row (39.2 deg at ff,
+       125 C), because the li gate buses of its 40-finger pair and the
+       Miller branch's wiring add resistance the sizing does not model. It
+       is not in the design (issue 24).
    * - R30
      - Noise is taken on a subgrid of every L, corner and temperature,
        VDS 0.9 V, VSB 0 and 0.3 V and VGS in 50 mV steps.
      - the build time of the noise tables, stated with the CI time
-     - open, issue 24
+     - open. The subgrid tables were built (3 min 28 s with the DC tables
+       at 6 jobs) but stand with the noise sizing outside the design
+       (issue 24).
    * - R31
      - Each attempt scales the pair's area, and its current where the
        thermal floor needs it, with C, and states its supply current and
        area.
      - the trade study with its runs
-     - open, issue 27
+     - open. The study was run on the schematic with the noise-sized OTA
+       and waits for that OTA (issue 27).
    * - R32
      - A committed record of the measured figures, written by ``make
        datasheet`` from a named run, feeds the model and the datasheet, and
