@@ -12,14 +12,15 @@ filter input at ``vcm`` with no DAC current. The rows with input levels
 at that point only.
 
 The yields are given in the following table, from ``make mc500`` on the
-layouts and benches of commit 08faa51. The run took 30 min 11 s on 8
-cores. ``make mc500`` was not run again since. The hd3 bench now takes
-steps of at most 10 ns in place of 5 ns (at tt and 27 C HD3 read -94.444
-dBc against -94.453 dBc), and the sign-off run at 0038128 gave the
-30-sample figures that the README of 08faa51 gives, to its digits (offset
-7.8 mV, hd3_mismatch -88.8 dBc at sample 13). An earlier run at commit 4af1765, before the router widened its met2
-wires that step along y and re-routed some of the stage's wires, gave the
-same figures to the printed digit in 25 min 41 s.
+layouts and benches of commit 08faa51. The run took 30 min 11 s on 8 cores.
+``make mc500`` was not run again since. The hd3 bench now takes steps of at
+most 10 ns in place of 5 ns (at tt and 27 C HD3 read -94.444 dBc against
+-94.453 dBc), and the sign-off run at 0038128 gave the 30-sample figures
+that the README of 08faa51 gives, to its digits (offset 7.8 mV,
+hd3_mismatch -88.8 dBc at sample 13). An earlier run at commit 4af1765,
+before the router widened its met2 wires that step along y and re-routed
+some of the stage's wires, gave the same figures to the printed digit in 25
+min 41 s.
 
 .. list-table::
    :header-rows: 1
