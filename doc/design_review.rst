@@ -837,7 +837,7 @@ parts that are not built yet.
        fresh report and runs the model check on the fresh extraction.
      - ``python -m glelayout.views.measured compare`` in ``make test``,
        which fails on any figure of ``design/measured.toml`` that differs
-       by more than a thousandth from the fresh sign-off run and schematic
+       in its printed digits from the fresh sign-off run and schematic
        run, then ``python -m glelayout.views.model check`` on the fresh
        extraction and ``python -m glelayout.datasheet --check``
      - built. The committed record was written by ``make datasheet``

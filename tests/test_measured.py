@@ -202,40 +202,17 @@ def test_equal_record_has_no_difference(case):
     assert measured.differences(fresh(case), fresh(case)) == []
 
 
-@pytest.mark.parametrize("part", [+1.2e-3, -1.2e-3])
-def test_figure_just_past_agreement(case, part):
+@pytest.mark.parametrize("step", [+0.001, -0.001])
+def test_last_printed_digit_off_by_one(case, step):
     committed = fresh(case)
-    worst = committed["row"][0]["worst"]
-    committed["row"][0]["worst"] = worst * (1 + part)
+    committed["row"][0]["worst"] = round(committed["row"][0]["worst"] + step, 3)
     found = measured.differences(committed, fresh(case))
     assert len(found) == 1 and found[0].startswith("row.dc_gain.worst is ")
-    # the same step in the other order
-    assert len(measured.differences(fresh(case), committed)) == 1
 
 
-@pytest.mark.parametrize("part", [+0.8e-3, -0.8e-3])
-def test_figure_within_agreement(case, part):
+def test_curve_point_off_by_one_digit(case):
     committed = fresh(case)
-    committed["row"][0]["worst"] = committed["row"][0]["worst"] * (1 + part)
-    assert measured.differences(committed, fresh(case)) == []
-    assert measured.differences(fresh(case), committed) == []
-
-
-@pytest.mark.parametrize("small, step, apart", [(0.02, 0.0011, True), (0.02, 0.0009, False),
-                                               (-0.5, -0.0011, True), (0.0, 0.0009, False)])
-def test_small_figures_agree_within_a_thousandth(small, step, apart):
-    assert (measured.differences({"m": small}, {"m": small + step}) != []) == apart
-    assert (measured.differences({"m": small + step}, {"m": small}) != []) == apart
-
-
-def test_text_differs_exactly():
-    assert measured.differences({"s": "tt temp=27"}, {"s": "tt temp=27.0"}) == [
-        "s is 'tt temp=27' in the record and 'tt temp=27.0' in the run"]
-
-
-def test_curve_point_past_agreement(case):
-    committed = fresh(case)
-    committed["loop"]["gain_db"][50] = measured.printed(committed["loop"]["gain_db"][50] * (1 + 3e-3) + 2e-3)
+    committed["loop"]["gain_db"][50] = measured.printed(committed["loop"]["gain_db"][50] * (1 + 2e-5))
     assert measured.differences(committed, fresh(case)) == [
         f"loop.gain_db[50] is {committed['loop']['gain_db'][50]!r} in the record and "
         f"{fresh(case)['loop']['gain_db'][50]!r} in the run"]
@@ -268,10 +245,10 @@ def test_compare_against_the_case_run(case, tmp_path):
     measured.write(record, path)
     work = str(folder / "compare")
     assert measured.compare(path, run, schematic, config, work) == []
-    stale = dict(record, area_um2=dict(record["area_um2"], flf_stage1=64310.0))
+    stale = dict(record, area_um2=dict(record["area_um2"], flf_stage1=64229.0))
     measured.write(stale, path)
     assert measured.compare(path, run, schematic, config, work) == [
-        "area_um2.flf_stage1 is 64310.0 in the record and 64228.0 in the run"]
+        "area_um2.flf_stage1 is 64229.0 in the record and 64228.0 in the run"]
 
 
 def test_compare_command_fails_with_one_line(case, tmp_path):

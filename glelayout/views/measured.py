@@ -31,10 +31,6 @@ GENERATOR = "# written by python -m glelayout.views.measured; do not edit"
 # Every figure is kept as signoff's table prints it, to five significant
 # digits, and the comparison after a run rounds the fresh figures alike.
 DIGITS = 5
-# Two figures agree when they differ by at most this part of the larger, or
-# of 1 for figures under 1 in size: a run repeated on another host may move
-# the fifth digit, a changed design moves far more.
-AGREE = 1e-3
 
 # the typical point, its run folder and its place in values.csv
 POINT_FOLDER = "tt_temp_27"
@@ -577,15 +573,9 @@ def entry_key(entry):
     return None
 
 
-def agree(committed, fresh):
-    """Whether two figures agree within AGREE of the larger, or of 1."""
-    return abs(committed - fresh) <= AGREE * max(abs(committed), abs(fresh), 1.0)
-
-
 def differences(committed, fresh, path=""):
-    """Every place where two records differ, as one line each: figures by
-    agree(), everything else exactly. Named entries are matched by name,
-    other lists by position."""
+    """Every place where two records differ, as one line each. Named
+    entries are matched by name, other lists by position."""
     found = []
     if isinstance(committed, dict) and isinstance(fresh, dict):
         for key in list(committed) + [k for k in fresh if k not in committed]:
@@ -607,10 +597,6 @@ def differences(committed, fresh, path=""):
         else:
             for k, (a, b) in enumerate(zip(committed, fresh)):
                 found += differences(a, b, f"{path}[{k}]")
-    elif isinstance(committed, (int, float)) and isinstance(fresh, (int, float)) \
-            and not isinstance(committed, bool) and not isinstance(fresh, bool):
-        if not agree(committed, fresh):
-            found.append(f"{path} is {committed!r} in the record and {fresh!r} in the run")
     elif committed != fresh:
         found.append(f"{path} is {committed!r} in the record and {fresh!r} in the run")
     return found
@@ -650,8 +636,7 @@ def main(argv=None):
         more = f" (and {len(found) - 1} more)" if len(found) > 1 else ""
         print(f"{prog}: {args.record} is stale against {args.run}: {found[0]}{more}", file=sys.stderr)
         return 1
-    print(f"{prog}: {args.record} agrees with {args.run} and {args.schematic} "
-          f"within {AGREE:g} of each figure")
+    print(f"{prog}: {args.record} equals {args.run} and {args.schematic} to the printed digit")
     return 0
 
 

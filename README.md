@@ -28,7 +28,6 @@ the specification gates the run, the stretch rows and the project's own rows
 included, so a row that is not met is unmet and pending, with its best figure,
 its worst point and the run that gave it. The tables below mark such rows.
 
-
 ### Run time
 
 `.ci/run` on a clean clone of b065e51 with an empty HOME took 27 min 54 s
@@ -37,16 +36,16 @@ on the 8 cores with nothing else running, against 33 min 52 s idle and
 time went as given in the following table, from the file times of that
 run's build folder and signoff's own step times.
 
-| Step                                                        | Wall time     |
-|-------------------------------------------------------------|---------------|
-| apt packages and the Python environment                     | 1 min 0 s     |
-| gm/ID tables                                                | 27 s          |
-| layouts, netlists, symbols, LEF and the OTA model           | 1 min 46 s    |
-| `signoff run`: drc, lvs and pex                             | about 40 s    |
-| `signoff run`: spec, 448 runs                               | 15 min 4 s    |
-| `signoff run`: faults, 7 items                              | 7 min 58 s    |
+| Step                                                            | Wall time   |
+|-----------------------------------------------------------------|-------------|
+| apt packages and the Python environment                         | 1 min 0 s   |
+| gm/ID tables                                                    | 27 s        |
+| layouts, netlists, symbols, LEF and the OTA model               | 1 min 46 s  |
+| `signoff run`: drc, lvs and pex                                 | about 40 s  |
+| `signoff run`: spec, 448 runs                                   | 15 min 4 s  |
+| `signoff run`: faults, 7 items                                  | 7 min 58 s  |
 | pytest (1494 tests) and the geometry check, beside the sign-off | 12 min 45 s |
-| schematic run at tt, 27 C, record, model and datasheet checks | 1 min 37 s  |
+| schematic run at tt, 27 C, record, model and datasheet checks   | 1 min 37 s  |
 
 The spec's 448 runs took 7880 s of ngspice and post-script time between
 them: hd3 1731 s (105 runs), loopgain 1461 s (45), op 789 s (90),
@@ -61,6 +60,7 @@ before it. At tt and 27 C on the extracted netlists (eae105a) HD3 read
 -94.444 dBc with the 10 ns step against -94.453 dBc with 5 ns, and
 startup_ota the same 18.229 mV and 0.3745 V with its 40 ns step; the
 sections of each bench below give these comparisons.
+
 ## Cells
 
 The signed-off cells are listed in the following table. `make` writes each one
@@ -1380,11 +1380,8 @@ capacitance is read at 500 kHz with the loop closed at DC only, and the
 limits are the outputs with the CMFB input held 0.3 V above and below vcm.
 
 `python -m glelayout.views.measured compare` builds the same record from the
-runs again and fails with one line naming the first figure that differs by
-more than a thousandth of the larger figure (or by more than 0.001 for a
-figure under 1 in size), and how many more do; text is compared exactly. A
-run repeated on another host may move the fifth digit of a figure, and a
-changed design moves it far more. The yields are left out of the
+runs again and fails with one line naming the first figure that differs in
+its printed digits, and how many more do. The yields are left out of the
 comparison, because `make mc500` takes some 30 minutes and CI does not run
 it.
 
@@ -1483,16 +1480,18 @@ longer equals the fresh run fails CI. The committed record was written by
 `make test` followed by `make datasheet` at 0038128, in a clean worktree;
 that run ended SIGNOFF OPEN after 39 min 33 s on the 8 cores, shared with
 other runs at a load average of 11 to 15. The record's comparison, the
-model check and the datasheet check then passed against that run.
+model check and the datasheet check then passed against that run. The
+runs of two clean clones (b065e51 and da866df) gave every figure of the
+record to its printed digit.
 
 ### Tests
 
 `tests/test_measured.py` builds a small run in a temporary folder
 (`tests/cases/views.py`) and holds the record to its known loops, noise and
-spectrum. It holds a figure 1.2 thousandths off in both directions, a
-curve point and a row missing from the record as differences, a figure 0.8
-thousandths off as agreement, and a missing or garbled values table,
-report and record as refusals. `tests/test_model.py` runs the model in the loopgain, cmloop and
+spectrum. It holds a figure off by one in its last printed digit in both
+directions, a curve point and a row missing from the record as
+differences, and a missing or garbled values table, report and record as
+refusals. `tests/test_model.py` runs the model in the loopgain, cmloop and
 op benches and in open loop against its own parameters (loop figures,
 supply current, output common mode, input noise, output limits and input
 capacitance), recovers known poles and zeros by the loop fit, holds every
