@@ -1,4 +1,4 @@
-.. written by python -m glelayout.datasheet from design/measured.toml and design/ota_miller_model.toml; do not edit
+.. written by python -m glelayout.datasheet from design/measured.toml, design/ota_miller_model.toml and design/ota_miller.toml; do not edit
 
 ===================================
 ota_miller and flf_stage1 datasheet
@@ -6,9 +6,15 @@ ota_miller and flf_stage1 datasheet
 
 ``ota_miller`` is a fully differential two-stage Miller OTA with common-mode feedback to
 ``vcm``, and ``flf_stage1`` is the first stage of a third-order FLF loop filter built
-around it. Both are drawn in sky130A for a 1.8 V supply. Each figure below names the
-command of the run that gave it. The test command holds every figure of the signoff run
-and of the schematic run equal to its own runs of the same commit.
+around it. Both are drawn in sky130A for a 1.8 V supply. Every figure holds at 1.8 V,
+and neither block is specified below it. In runs of the extracted netlists at 1.62 V,
+the OTA loses its output common mode at ss and -40 C, and the DC gain and the stage's
+HD3 fail their rows at sf and 125 C. Every figure was measured with ``vcm`` at 1.16 V
+and a 10 uA reference current drawn into ``ibias`` from ``vdd``.
+
+Each figure below names the command of the run that gave it. The test command holds
+every figure of the signoff run and of the schematic run equal to its own runs of the
+same commit.
 
 1 Specification
 ===============

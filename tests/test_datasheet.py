@@ -10,11 +10,13 @@ import sys
 import pytest
 
 import views
+from glelayout.blocks import ota
 from glelayout.views import datasheet, measured, model
 
 ROOT = views.ROOT
 RECORD = os.path.join(ROOT, measured.RECORD)
 PARAMETERS = os.path.join(ROOT, model.PARAMETERS)
+SIZING = os.path.join(ROOT, ota.RECORD)
 
 
 def generate(*args):
@@ -35,7 +37,7 @@ def test_committed_datasheet_equals_a_fresh_one():
 def test_text_names_every_row_and_its_run():
     record = measured.read(RECORD)
     parameters, _ = model.read_parameters(PARAMETERS)
-    body = datasheet.text(record, parameters)
+    body = datasheet.text(record, parameters, *datasheet.bias(ota.read(SIZING)))
     assert body.startswith(datasheet.GENERATOR + "\n")
     for row in record["row"]:
         assert f"``{row['name']}``" in body
@@ -47,7 +49,8 @@ def test_text_carries_no_commit_hash():
     record = measured.read(RECORD)
     parameters, _ = model.read_parameters(PARAMETERS)
     # seven or more hex digits with a letter among them, as git abbreviates
-    assert not re.search(r"\b(?=[0-9a-f]*[a-f])[0-9a-f]{7,40}\b", datasheet.text(record, parameters))
+    body = datasheet.text(record, parameters, *datasheet.bias(ota.read(SIZING)))
+    assert not re.search(r"\b(?=[0-9a-f]*[a-f])[0-9a-f]{7,40}\b", body)
 
 
 def test_margin_sign_follows_the_limit():
@@ -88,6 +91,45 @@ def test_record_with_a_row_missing_its_limit(tmp_path):
 def test_missing_parameters(tmp_path):
     one_line(generate("--parameters", str(tmp_path / "p.toml"), "--out", str(tmp_path / "d.rst")),
              "no model parameter file")
+
+
+def test_bias_from_the_sizing_record():
+    sizing = ota.read(SIZING)
+    assert datasheet.bias(sizing) == pytest.approx((sizing["ota"]["vcm_v"], sizing["ota"]["ibias_a"] * 1e6))
+    record = measured.read(RECORD)
+    parameters, _ = model.read_parameters(PARAMETERS)
+    body = " ".join(datasheet.text(record, parameters, 1.25, 20.0).split())
+    assert "``vcm`` at 1.25 V and a 20 uA reference current drawn into ``ibias`` from ``vdd``" in body
+    assert "holds at 1.8 V" in body and "at 1.62 V" in body
+
+
+def sizing_text(tmp_path, old, new):
+    path = tmp_path / "ota_miller.toml"
+    with open(SIZING) as handle:
+        text = handle.read()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return str(path)
+
+
+def test_missing_sizing_record(tmp_path):
+    one_line(generate("--sizing", str(tmp_path / "ota_miller.toml"), "--out", str(tmp_path / "d.rst")),
+             "no sizing record")
+
+
+def test_sizing_record_without_vcm(tmp_path):
+    path = sizing_text(tmp_path, "vcm_v ", "vcm_gone ")
+    one_line(generate("--sizing", path, "--out", str(tmp_path / "d.rst")), "lacks 'vcm_v'")
+
+
+def test_sizing_record_with_a_garbled_current(tmp_path):
+    path = sizing_text(tmp_path, "ibias_a      = 1e-05", 'ibias_a      = "10u"')
+    one_line(generate("--sizing", path, "--out", str(tmp_path / "d.rst")), "ibias_a is '10u'")
+
+
+def test_sizing_record_with_no_current(tmp_path):
+    path = sizing_text(tmp_path, "ibias_a      = 1e-05", "ibias_a      = 0.0")
+    one_line(generate("--sizing", path, "--out", str(tmp_path / "d.rst")), "not a positive number")
 
 
 def test_check_of_a_changed_datasheet(tmp_path):

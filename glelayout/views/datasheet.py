@@ -9,11 +9,13 @@ import sys
 import textwrap
 
 from . import measured, model
+from ..blocks import ota
 
 OUT = os.path.join("doc", "datasheet.rst")
 PLOTS = "datasheet"
 GDS = os.path.join("build", "gds", "{cell}.gds")
-GENERATOR = ".. written by python -m glelayout.datasheet from design/measured.toml and design/ota_miller_model.toml; do not edit"
+GENERATOR = (".. written by python -m glelayout.datasheet from design/measured.toml, design/ota_miller_model.toml"
+             " and design/ota_miller.toml; do not edit")
 
 # plot size in inches at 100 dpi, and the picture size in pixels
 PLOT_SIZE = (6.0, 3.4)
@@ -203,13 +205,30 @@ def layouts():
     return lines
 
 
-def text(record, parameters):
+def bias(sizing, path=ota.RECORD):
+    """vcm in volts and the reference current in microamperes, from the sizing record."""
+    try:
+        vcm, ibias = sizing["ota"]["vcm_v"], sizing["ota"]["ibias_a"]
+    except (KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: the sizing record lacks {error}")
+    for name, value in (("vcm_v", vcm), ("ibias_a", ibias)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise DatasheetError(f"{path}: the sizing record's {name} is {value!r}, not a positive number")
+    return vcm, ibias * 1e6
+
+
+def text(record, parameters, vcm, ibias):
     lines = [GENERATOR, ""]
     lines += heading("ota_miller and flf_stage1 datasheet", "=", over=True)
     lines += para("``ota_miller`` is a fully differential two-stage Miller OTA with common-mode",
                   "feedback to ``vcm``, and ``flf_stage1`` is the first stage of a third-order FLF",
-                  "loop filter built around it. Both are drawn in sky130A for a 1.8 V supply.",
-                  "Each figure below names the command of the run that gave it. The test command",
+                  "loop filter built around it. Both are drawn in sky130A for a 1.8 V supply. Every",
+                  "figure holds at 1.8 V, and neither block is specified below it.",
+                  "In runs of the extracted netlists at 1.62 V, the OTA loses its output common mode",
+                  "at ss and -40 C, and the DC gain and the stage's HD3 fail their rows at sf and",
+                  f"125 C. Every figure was measured with ``vcm`` at {vcm:g} V and a {ibias:g} uA",
+                  "reference current drawn into ``ibias`` from ``vdd``.")
+    lines += para("Each figure below names the command of the run that gave it. The test command",
                   "holds every figure of the signoff run and of the schematic run equal to its own",
                   "runs of the same commit.")
     for section in (specification(record), extraction(record), sample_yields(record), loops(record),
@@ -302,14 +321,16 @@ def plots(record, split, folder, gds=GDS):
 #  Command line
 # ------------------------------------------------------------------------------
 
-def load(record_path, parameters_path):
+def load(record_path, parameters_path, sizing_path=ota.RECORD):
     try:
         record = measured.read(record_path)
         parameters, split = model.read_parameters(parameters_path)
-    except (measured.MeasuredError, model.ModelError) as error:
+        sizing = ota.read(sizing_path)
+    except (measured.MeasuredError, model.ModelError, ValueError) as error:
         raise DatasheetError(str(error))
+    vcm, ibias = bias(sizing, sizing_path)
     try:
-        return record, parameters, split, text(record, parameters)
+        return record, parameters, split, text(record, parameters, vcm, ibias)
     except (KeyError, TypeError, ValueError) as error:
         raise DatasheetError(f"{record_path}: the measured record lacks or garbles {error}")
 
@@ -318,13 +339,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m glelayout.datasheet")
     parser.add_argument("--record", default=measured.RECORD)
     parser.add_argument("--parameters", default=model.PARAMETERS)
+    parser.add_argument("--sizing", default=ota.RECORD)
     parser.add_argument("--out", default=OUT)
     parser.add_argument("--check", action="store_true",
                         help="compare the datasheet's text with a fresh one, and write nothing")
     args = parser.parse_args(argv)
     prog = "glelayout.datasheet"
     try:
-        record, parameters, split, body = load(args.record, args.parameters)
+        record, parameters, split, body = load(args.record, args.parameters, args.sizing)
         if args.check:
             if not os.path.isfile(args.out):
                 raise DatasheetError(f"{args.out}: no datasheet; make datasheet writes it")

@@ -736,6 +736,21 @@ sizing. `python -m glelayout.blocks.ota` writes the schematic
 one instance table, and signoff judges every OTA row on the netlist that
 Magic extracts from the layout with wire resistance.
 
+The ports are listed in the following table, in subcircuit order. Every
+figure of the project was measured with the bias and supply given here, and
+neither block is specified at another supply.
+
+| Port       | Direction | Function                                                            |
+|------------|-----------|---------------------------------------------------------------------|
+| inp, inn   | in        | differential input                                                  |
+| outp, outn | out       | differential output                                                 |
+| vcm        | in        | output common-mode reference, 1.16 V (`vcm_v` of the sizing record) |
+| cms        | out       | CMFB sense midpoint of the output resistor strings                  |
+| cmi        | in        | CMFB sense gate, joined to cms outside the cell                     |
+| ibias      | in        | 10 uA reference current drawn into the pin from vdd (`ibias_a`)     |
+| vdd        | supply    | 1.8 V                                                               |
+| vss        | supply    | ground                                                              |
+
 The instances are listed in the following table, as the record of the last
 sizing gives them.
 
@@ -959,7 +974,7 @@ The ports are listed in the following table, in subcircuit order.
 | x3p, x3n             | state x3 feedback                               |
 | iip, iin             | summing nodes, where a DAC current can be injected |
 | x1p, x1n             | state x1, the outputs                           |
-| vcm, ibias, vdd, vss | as for the OTA                                  |
+| vcm, ibias, vdd, vss | bias and supply, as in the port table under OTA |
 
 One instance table in `glelayout.blocks.stage` names each instance, its primitive
 and its nets, and every parameter comes from the committed records, so the
@@ -1458,11 +1473,12 @@ move with the load, which the extracted OTA's does.
 ### Datasheet
 
 `python -m glelayout.datasheet` writes `doc/datasheet.rst` and its plots from
-the record and the parameter file, and pictures each cell from the built
-GDS. The datasheet names the command of the run behind each table and no
-commit. `python -m glelayout.datasheet --check` compares its text with a
-fresh one and writes nothing. A missing or garbled record or parameter file
-fails the generator with one line.
+the record and the parameter file, takes `vcm` and the bias current from the
+sizing record, and pictures each cell from the built GDS. The datasheet
+names the command of the run behind each table and no commit. `python -m
+glelayout.datasheet --check` compares its text with a fresh one and writes
+nothing. A missing or garbled record, parameter file or sizing record fails
+the generator with one line.
 
 ### Regenerating for a new design
 
@@ -1499,7 +1515,8 @@ limit of the check just inside and just past it in both directions, and
 fails on a missing OSDI file, values table or parameter file. It also fits
 the committed record again and requires the committed parameter file.
 `tests/test_datasheet.py` requires the committed datasheet to equal a fresh
-one, holds the generator's one-line failures, and draws every plot and
+one, holds the generator's one-line failures (a sizing record without `vcm_v`,
+with a text or a zero `ibias_a` among them), and draws every plot and
 picture.
 
 ## Layout
