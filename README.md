@@ -736,20 +736,19 @@ sizing. `python -m glelayout.blocks.ota` writes the schematic
 one instance table, and signoff judges every OTA row on the netlist that
 Magic extracts from the layout with wire resistance.
 
-The ports are listed in the following table, in subcircuit order. Every
-figure of the project was measured with the bias and supply given here, and
-neither block is specified at another supply.
+The ports are listed in the following table, in subcircuit order, with the
+bias and supply at which every figure of the project was measured.
 
-| Port       | Direction | Function                                                            |
-|------------|-----------|---------------------------------------------------------------------|
-| inp, inn   | in        | differential input                                                  |
-| outp, outn | out       | differential output                                                 |
-| vcm        | in        | output common-mode reference, 1.16 V (`vcm_v` of the sizing record) |
-| cms        | out       | CMFB sense midpoint of the output resistor strings                  |
-| cmi        | in        | CMFB sense gate, joined to cms outside the cell                     |
-| ibias      | in        | 10 uA reference current drawn into the pin from vdd (`ibias_a`)     |
-| vdd        | supply    | 1.8 V                                                               |
-| vss        | supply    | ground                                                              |
+| Port       | Direction | Function                                                                             |
+|------------|-----------|--------------------------------------------------------------------------------------|
+| inp, inn   | in        | differential input                                                                   |
+| outp, outn | out       | differential output                                                                  |
+| vcm        | in        | output common-mode reference, 1.16 V (`vcm_v` of the sizing record)                  |
+| cms        | out       | CMFB sense midpoint of the output resistor strings                                   |
+| cmi        | in        | CMFB sense gate, joined to cms outside the cell                                      |
+| ibias      | in        | 10 uA reference current drawn into the pin from vdd (`ibias_a` of the sizing record) |
+| vdd        | supply    | 1.8 V                                                                                |
+| vss        | supply    | ground                                                                               |
 
 The instances are listed in the following table, as the record of the last
 sizing gives them.
